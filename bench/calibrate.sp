@@ -1,0 +1,43 @@
+Sanderling-clock calibration from reset release to done, whole circuit
+.include ../circuit/sanderling_clock.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+
+* PINS
+* EN rises and RST_N is pulled low together, and RST_N is released 20 ns later
+* so the Verilated reset sees a real edge.
+VEN en_src 0 pwl(0 0 5n 0 5.2n {vdd})
+REN en_src en 50
+VRST rst_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 25n 0 25.2n {vdd})
+RRST rst_src rst_n 50
+
+* REFERENCE CLOCK
+* The host stops the reference once DONE is seen.
+VREF ref_ideal 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+BREF ref_src 0 v = v(ref_ideal) * (v(done) < {vdd/2} ? 1 : 0)
+RREF ref_src refclk 50
+
+* DEVICE UNDER TEST
+XDUT vdd 0 en rst_n iref refclk clkout code5 code4 code3 code2 code1 code0 done sanderling_clock
+CLOAD clkout 0 50f
+CPIN5 code5 0 5f
+CPIN4 code4 0 5f
+CPIN3 code3 0 5f
+CPIN2 code2 0 5f
+CPIN1 code1 0 5f
+CPIN0 code0 0 5f
+CPINDONE done 0 5f
+
+.tran 10p 3.2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rst_n) i(vdd)
+run
+wrdata calibrate.dat v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(rst_n) i(vdd)
+.endc
+.end

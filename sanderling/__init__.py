@@ -1,0 +1,1 @@
+"""Measurements, trim searches and sign-off post-processing for Sanderling-clock."""

@@ -1,0 +1,133 @@
+"""Figures of the deck benches, printed as 'name = number' for the sign-off tool.
+
+Run by the tool after each deck run, in the project's root, with SIGNOFF_DIR
+holding the waveform that the deck wrote.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, average, code_at, crossings, duty_cycle, frequency, steps
+from .waveform import WaveformError, read_wrdata
+
+CODE_PINS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+BIT_NODES = ["v(b5)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+
+
+def calibrate(folder, vdd):
+    """Figures of one calibration, from reset release to the end of the run."""
+    wave = read_wrdata(Path(folder) / "calibrate.dat", ["v(clkout)", "v(done)", "v(rst_n)", "i(vdd)", *CODE_PINS])
+    time, half = wave["time"], vdd / 2
+    figures = {}
+
+    releases = crossings(time, wave["v(rst_n)"], half, "rise")
+    if releases.size != 1:
+        raise MeasureError(f"expected one release of RST_N, found {releases.size}")
+    release = releases[0]
+
+    # first trial, code 32
+    first = crossings(time, wave["v(code5)"], half, "rise", release)
+    second = crossings(time, wave["v(code4)"], half, "rise", release)
+    if first.size and second.size and second[0] - first[0] > 100e-9:
+        figures["untrimmed_mhz"] = frequency(time, wave["v(clkout)"], half, first[0] + 40e-9, second[0] - 2e-9) / 1e6
+
+    done = crossings(time, wave["v(done)"], half, "rise", release)
+    figures["done_rises"] = done.size
+    if not done.size:
+        return figures
+    figures["done_us"] = (done[0] - release) * 1e6
+    figures["code_changes"] = sum(crossings(time, wave[pin], half, "both", done[0]).size for pin in CODE_PINS)
+    figures["code"] = code_at(time, [wave[pin] for pin in CODE_PINS], time[-1], half)
+
+    # locked clock
+    settled, end = done[0] + 50e-9, time[-1]
+    figures["freq_mhz"] = frequency(time, wave["v(clkout)"], half, settled, end) / 1e6
+    figures["duty_pct"] = 100 * duty_cycle(time, wave["v(clkout)"], half, settled, end)
+    figures["power_mw"] = 1e3 * vdd * average(time, -wave["i(vdd)"], settled, end)
+    return figures
+
+
+def code_frequencies(time, clock, bits, level, settle):
+    """Frequency at each code that the bit waveforms hold, measured after settle.
+
+    Returns a dict from code to frequency. A code that changes before a
+    measurement window of at least four cycles is dropped.
+    """
+    changes = np.unique(np.concatenate([crossings(time, bit, level, "both") for bit in bits]))
+    bounds = np.concatenate(([time[0]], changes, [time[-1]]))
+    found = {}
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        code = code_at(time, bits, (start + stop) / 2, level)
+        try:
+            found[code] = frequency(time, clock, level, start + settle, stop)
+        except MeasureError:
+            continue
+    return found
+
+
+def sweep(folder, vdd, settle=8e-9):
+    """Largest and smallest step of a code sweep from 0 to 63."""
+    wave = read_wrdata(Path(folder) / "steps.dat", ["v(clkout)", *BIT_NODES])
+    found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, settle)
+    missing = [code for code in range(64) if code not in found]
+    if missing:
+        raise MeasureError(f"no frequency at codes {missing}")
+    largest, smallest = steps([found[code] for code in range(64)])
+    return {"max_step_mhz": largest / 1e6, "min_step_mhz": smallest / 1e6,
+            "f0_mhz": found[0] / 1e6, "f63_mhz": found[63] / 1e6}
+
+
+def start_time(time, clock, enable, level, swing=0.1, tolerance=0.05, final_cycles=10):
+    """Time from the enable edge to the first cycle after which every cycle is full swing and on frequency."""
+    enabled = crossings(time, enable, level, "rise")
+    if enabled.size != 1:
+        raise MeasureError(f"expected one enable edge, found {enabled.size}")
+    rises = crossings(time, clock, level, "rise", enabled[0])
+    if rises.size < final_cycles + 2:
+        raise MeasureError(f"only {rises.size} clock cycles after enable")
+    periods = np.diff(rises)
+    final = np.mean(periods[-final_cycles:])
+    good = []
+    for start, stop, period in zip(rises[:-1], rises[1:], periods):
+        inside = (time >= start) & (time <= stop)
+        span = clock[inside]
+        good.append(abs(period / final - 1) < tolerance and span.min() < swing * 2 * level and span.max() > (1 - swing) * 2 * level)
+    good = np.asarray(good)
+    bad = np.nonzero(~good)[0]
+    first = 0 if not bad.size else bad[-1] + 1
+    if first > len(good) - final_cycles:
+        raise MeasureError("the clock never settles to full swing on frequency")
+    return rises[first] - enabled[0]
+
+
+def startup(folder, vdd):
+    wave = read_wrdata(Path(folder) / "startup.dat", ["v(clkout)", "v(en)"])
+    return {"start_ns": 1e9 * start_time(wave["time"], wave["v(clkout)"], wave["v(en)"], vdd / 2)}
+
+
+BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m sanderling.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder, float(vdd))
+    except (MeasureError, WaveformError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,169 @@
+"""Trim search on the analog chain, then the frequency with the code held.
+
+Run by the sign-off tool as a command bench: it reads the corner's model
+lines from $SIGNOFF_HEADER and the blocks from $SIGNOFF_NETLIST, simulates in
+$SIGNOFF_DIR, and prints its figures as 'name = number'.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import MeasureError, frequency
+from .waveform import WaveformError, read_wrdata
+
+TARGET_HZ = 800e6
+WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
+DECISION = 128.5        # middle of the count's phase band
+RUN_S = 200e-9          # start-up, settling and measurement
+MEASURE_S = 50e-9
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no waveform."""
+
+
+DECK = """\
+* trim point {name}
+.include {header}
+.include {netlist}
+{temperature}
+
+VDD vdd 0 {supply}
+IREF vdd iref 20u
+VEN en_src 0 pwl(0 0 2n 0 2.2n {supply})
+REN en_src en 50
+{bits}
+XDAC vdd 0 en iref b5 b4 b3 b2 b1 b0 iout sanderling_dac
+XMIRROR vdd 0 en iout vbp vbn sanderling_mirror
+XRING vdd 0 en vbp vbn tap sanderling_ring
+XBUFFER vdd 0 en tap clkout clkdiv sanderling_buffer
+XDIVIDER div div_n clkdiv div_n vdd vdd 0 sg13g2_dfrbp_1
+CLOAD clkout 0 50f
+
+.tran 10p {stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(clkout)
+run
+wrdata {name}.dat v(clkout)
+.endc
+.end
+"""
+
+
+def deck(name, code, supply, header, netlist, temperature=None):
+    """A deck that runs the chain at one code, supply and temperature."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"code {code} is outside 0 to 63")
+    bits = []
+    for bit in range(6):
+        level = supply if code >> bit & 1 else 0
+        bits.append(f"VB{bit} s{bit} 0 {level}\nXD{bit} b{bit} s{bit} vdd 0 sg13g2_buf_1")
+    return DECK.format(name=name, header=header, netlist=netlist, supply=supply, bits="\n".join(bits),
+                       temperature="" if temperature is None else f".temp {temperature}", stop=f"{RUN_S:g}")
+
+
+class Chain:
+    """The analog chain at one corner, simulated point by point in one folder."""
+
+    def __init__(self, folder, header, netlist, supply, temperature=None):
+        self.folder, self.header, self.netlist = Path(folder), header, netlist
+        self.supply, self.temperature = supply, temperature
+        self.runs = 0
+
+    def frequency(self, code, supply=None, temperature=None):
+        supply = self.supply if supply is None else supply
+        temperature = self.temperature if temperature is None else temperature
+        self.runs += 1
+        name = f"point{self.runs:02d}"
+        (self.folder / f"{name}.sp").write_text(deck(name, code, supply, self.header, self.netlist, temperature))
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+        wave = read_wrdata(self.folder / f"{name}.dat", ["v(clkout)"])
+        stop = wave["time"][-1]
+        return frequency(wave["time"], wave["v(clkout)"], supply / 2, stop - MEASURE_S, stop)
+
+
+def search(measure):
+    """Binary search from bit 5 down, keeping a bit while the ring is not fast.
+
+    measure(code) gives the frequency in Hz. Returns the code and the trials.
+    """
+    code, trials = 0, []
+    for bit in range(5, -1, -1):
+        trial = code | 1 << bit
+        found = measure(trial)
+        trials.append((trial, found))
+        if found / 2 * WINDOW_S <= DECISION:
+            code = trial
+    return code, trials
+
+
+def span(values):
+    """Spread of the values over the middle one, in percent."""
+    values = list(values)
+    if len(values) != 3:
+        raise ValueError("need the frequency at the low, middle and high point")
+    return 100 * (max(values) - min(values)) / values[1]
+
+
+def drift(values, reference):
+    """Largest departure from the reference, in percent."""
+    return 100 * max(abs(value - reference) for value in values) / reference
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set; this runs under the sign-off tool") from None
+
+
+def supply_bench():
+    folder, header, netlist, vdd, temp = environment()
+    chain = Chain(folder, header, netlist, 1.20)
+    code, trials = search(chain.frequency)
+    points = [chain.frequency(code, supply) for supply in (1.14, 1.20, 1.26)]
+    return trials, {"code": code, "f_114_mhz": points[0] / 1e6, "f_120_mhz": points[1] / 1e6,
+                    "f_126_mhz": points[2] / 1e6, "span_pct": span(points)}
+
+
+def temperature_bench():
+    folder, header, netlist, vdd, temp = environment()
+    chain = Chain(folder, header, netlist, vdd, 27)
+    code, trials = search(chain.frequency)
+    points = [chain.frequency(code, temperature=celsius) for celsius in (-20, 27, 85)]
+    return trials, {"code": code, "f_cold_mhz": points[0] / 1e6, "f_27_mhz": points[1] / 1e6,
+                    "f_hot_mhz": points[2] / 1e6, "drift_pct": drift(points, points[1])}
+
+
+BENCHES = {"supply": supply_bench, "temperature": temperature_bench}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m sanderling.trim {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        trials, figures = BENCHES[argv[0]]()
+    except (SimulationError, MeasureError, WaveformError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for trial, found in trials:
+        print(f"trial code {trial}: {found / 1e6:.2f} MHz")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,42 @@
+"""Reading of ngspice wrdata files."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(RuntimeError):
+    """A waveform file that is missing, empty or not what a bench wrote."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict holding 'time' and every name asked for, as float arrays.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    with path.open() as stream:
+        header = stream.readline().split()
+        if not header:
+            raise WaveformError(f"{path}: empty file")
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise WaveformError(f"{path}: unreadable data ({error})") from None
+    if data.size == 0:
+        raise WaveformError(f"{path}: header but no data")
+    if data.shape[1] != len(header):
+        raise WaveformError(f"{path}: {len(header)} names but {data.shape[1]} columns")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    if "time" not in columns:
+        raise WaveformError(f"{path}: no time column")
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise WaveformError(f"{path}: missing {', '.join(missing)}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise WaveformError(f"{path}: time does not increase")
+    return {"time": columns["time"], **{name: columns[name.lower()] for name in names}}

@@ -1,0 +1,1 @@
+"""Robust sizing of the sanderling ring, DAC currents and mirror ratio."""

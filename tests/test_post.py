@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from sanderling import post
+from sanderling.measure import MeasureError
+from sanderling.waveform import WaveformError, read_wrdata
+
+
+def clock(time, frequency_hz, vdd=1.2):
+    return vdd * (((time * frequency_hz) % 1) < 0.5)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, data)
+
+
+def test_calibrate_known_run(tmp_path):
+    # Release at 25 ns, code 32 until 600 ns at 900 MHz, code 48 until 1 us,
+    # then done with code 40 at 810 MHz and 0.5 mA from the supply.
+    vdd = 1.2
+    time = np.arange(0, 2e-6, 5e-12)
+    code = np.where(time < 100e-9, 0, np.where(time < 600e-9, 32, np.where(time < 1e-6, 48, 40)))
+    speed = np.where(time < 1e-6, 900e6, 810e6)
+    phase = np.cumsum(speed) * 5e-12
+    columns = {"time": time, "v(clkout)": vdd * ((phase % 1) < 0.5),
+               "v(done)": vdd * (time > 1.2e-6), "v(rst_n)": vdd * ((time < 5e-9) | (time > 25e-9)),
+               "i(vdd)": np.full(time.size, -0.5e-3)}
+    for bit in range(6):
+        columns[f"v(code{bit})"] = vdd * ((code >> bit) & 1)
+    write(tmp_path / "calibrate.dat", columns)
+    figures = post.calibrate(tmp_path, vdd)
+    assert figures["freq_mhz"] == pytest.approx(810, abs=0.5)
+    assert figures["untrimmed_mhz"] == pytest.approx(900, abs=0.5)
+    assert figures["done_us"] == pytest.approx(1.2 - 0.025, abs=1e-3)
+    assert figures["done_rises"] == 1
+    assert figures["code"] == 40
+    assert figures["code_changes"] == 0
+    assert figures["power_mw"] == pytest.approx(0.6, rel=1e-6)
+    assert figures["duty_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_calibrate_without_done_gives_no_frequency(tmp_path):
+    vdd = 1.2
+    time = np.arange(0, 1e-6, 5e-12)
+    columns = {"time": time, "v(clkout)": clock(time, 800e6), "v(done)": 0 * time,
+               "v(rst_n)": vdd * ((time < 5e-9) | (time > 25e-9)), "i(vdd)": 0 * time - 1e-4}
+    for bit in range(6):
+        columns[f"v(code{bit})"] = 0 * time
+    write(tmp_path / "calibrate.dat", columns)
+    figures = post.calibrate(tmp_path, vdd)
+    assert figures["done_rises"] == 0
+    assert "freq_mhz" not in figures and "done_us" not in figures
+
+
+def test_code_frequencies_follow_bits():
+    vdd = 1.2
+    time = np.arange(0, 400e-9, 5e-12)
+    code = (time // 100e-9).astype(int)
+    speed = 700e6 + 10e6 * code
+    phase = np.cumsum(speed) * 5e-12
+    bits = [vdd * ((code >> bit) & 1) for bit in range(5, -1, -1)]
+    found = post.code_frequencies(time, vdd * ((phase % 1) < 0.5), bits, vdd / 2, 10e-9)
+    assert sorted(found) == [0, 1, 2, 3]
+    for code, value in found.items():
+        assert value == pytest.approx(700e6 + 10e6 * code, rel=2e-3)
+
+
+def test_start_time_known_answer():
+    vdd = 1.2
+    time = np.arange(0, 300e-9, 5e-12)
+    enable = vdd * (time > 20e-9)
+    # silent until 80 ns, then full swing at 800 MHz
+    value = np.where(time > 80e-9, clock(time, 800e6), 0.0)
+    assert post.start_time(time, value, enable, vdd / 2) == pytest.approx(60e-9, abs=1.5e-9)
+
+
+def test_start_time_never_settling_fails():
+    vdd = 1.2
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        post.start_time(time, 0 * time, vdd * (time > 20e-9), vdd / 2)
+
+
+def test_waveform_missing_garbled(tmp_path):
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "none.dat", ["v(a)"])
+    (tmp_path / "bad.dat").write_text("time v(a)\n0 1\n1 x\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "bad.dat", ["v(a)"])
+    (tmp_path / "short.dat").write_text("time v(a)\n0 1\n1 2\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "short.dat", ["v(b)"])
+    (tmp_path / "empty.dat").write_text("")
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "empty.dat", ["v(a)"])
