@@ -3,10 +3,10 @@
 .include ../circuit/sanderling_mirror.spice
 
 * starver geometry and mirror_ratio from sizing/result.txt
-.param starve_wp = 12u
-.param starve_wn = 4u
+.param starve_wp = 9u
+.param starve_wn = 3u
 .param starve_l = 0.5u
-.param mirror_ratio = 1.5
+.param mirror_ratio = 6
 .param iref = 20u
 .param ten = 20n
 
@@ -22,11 +22,17 @@ IREF vdd iref {iref}
 XDAC vdd 0 en iref b5 b4 b3 b2 b1 b0 iout sanderling_dac
 VIOUT iin iout 0
 XMIR vdd 0 en iin vbp vbn sanderling_mirror
+* Starver drains are held at VDD/2, the middle of their swing in the ring.
 XSP dp vbp vdd vdd sg13_lv_pmos w={starve_wp} l={starve_l}
 VSP dp half 0
 XSN dn vbn 0 0 sg13_lv_nmos w={starve_wn} l={starve_l}
 VSN half dn 0
 .ends chain
+
+* sizing figures as node voltages for the control block
+VREFUNITS refunits 0 {dac_ref_units}
+VBASEUNITS baseunits 0 {dac_base_units}
+VRATIO ratio 0 {mirror_ratio}
 
 VLO lo 0 0
 VHI hi 0 {vdd}
@@ -39,14 +45,12 @@ X63 vdd en hi hi hi hi hi hi iout63 vbp63 vbn63 half chain
 
 .control
 set num_threads=1
-save v(iout0) v(iout32) v(iout63) i(v.x0.viout) i(v.x32.viout) i(v.x63.viout) i(v.x0.vsp) i(v.x32.vsp) i(v.x63.vsp) i(v.x0.vsn) i(v.x32.vsn) i(v.x63.vsn) v(vbp0) v(vbn0)
+save v(refunits) v(baseunits) v(ratio) v(iout0) v(iout32) v(iout63) i(v.x0.viout) i(v.x32.viout) i(v.x63.viout) i(v.x0.vsp) i(v.x32.vsp) i(v.x63.vsp) i(v.x0.vsn) i(v.x32.vsn) i(v.x63.vsn) v(vbp0) v(vbn0)
 run
 
-let ratio = 1.5
-let ref_units = 76
-let base_units = 70
-let ratio_worst = 0
-let settle_worst = 0
+meas tran ratio find v(ratio) at=1n
+meas tran ref_units find v(refunits) at=1n
+meas tran base_units find v(baseunits) at=1n
 foreach code 0 32 63
   let iout = i(v.x{$code}.viout)
   let isp = i(v.x{$code}.vsp)
@@ -56,7 +60,7 @@ foreach code 0 32 63
   meas tran isp_fin avg isp from=380n to=400n
   meas tran isn_fin avg isn from=380n to=400n
   meas tran vout_fin avg vout from=380n to=400n
-  let expect = ($code + base_units) * 20u / ref_units
+  let expect = ($code + base_units) * 20e-6 / ref_units
   let iout_err = 100 * (iout_fin / expect - 1)
   let perr = 100 * (isp_fin / (ratio * iout_fin) - 1)
   let nerr = 100 * (isn_fin / (ratio * iout_fin) - 1)

@@ -2,8 +2,11 @@ Sanderling-clock calibration from reset release to done, whole circuit
 .include ../circuit/sanderling_clock.spice
 
 * SUPPLY AND REFERENCE
+* iref_scale moves the whole trim curve, so a row can place the first trial
+* where it wants it.
+.param iref_scale=1
 VDD vdd 0 {vdd}
-IREF vdd iref 20u
+IREF vdd iref {20u*iref_scale}
 
 * PINS
 * EN rises and RST_N is pulled low together, and RST_N is released 20 ns later
@@ -30,7 +33,7 @@ CPIN1 code1 0 5f
 CPIN0 code0 0 5f
 CPINDONE done 0 5f
 
-.tran 10p 3.2u
+.tran 10p 2.7u
 
 .control
 set wr_singlescale

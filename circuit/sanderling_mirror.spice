@@ -12,36 +12,37 @@ XENBN enb EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * PMOS DIODE
-* The gate is taken from the cascode drain, so the DAC sees VDD - VSG and no more.
-XP1 xp1 IIN VDD VDD sg13_lv_pmos w=8u l=0.5u ; starve_wp / mirror_ratio, starve_l (sizing/result.txt)
-XP2 IIN vcp xp1 VDD sg13_lv_pmos w=8u l=0.5u ; same as XP1
-XRBP IIN VBP VSS rppd w=0.5u l=5u ; 2.7 kohm, with XCFP keeps ring kicks off the diode
+* The gate is taken below the cascode, so the DAC sees VDD - VSG and no more.
+XP1 xp1 IIN VDD VDD sg13_lv_pmos w=24u l=0.5u   ; starve_wp / mirror_ratio, starve_l
+XP2 IIN vcp xp1 VDD sg13_lv_pmos w=24u l=0.3u   ; wide, so its VSG leaves XP1 room at ss, 1.08 V
+XRBP IIN VBP VSS rppd w=0.5u l=5u               ; 2.7 kohm, with XCFP keeps ring kicks off the diode
 
 * PMOS COPY INTO THE NMOS DIODE
-XP3 xp3 VBP VDD VDD sg13_lv_pmos w=12u l=0.5u ; starve_wp, so the copy carries mirror_ratio x IIN
-XP4 VBN vcp xp3 VDD sg13_lv_pmos w=12u l=0.5u ; same as XP3
-XN2 VBN vcn xn1 VSS sg13_lv_nmos w=4u l=0.5u ; same as XN1
-* XN1 copies the starver exactly, because a narrower NMOS runs 11% weaker per micron.
-XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ; starve_wn, starve_l (sizing/result.txt)
+XP3 xp3 VBP VDD VDD sg13_lv_pmos w=12u l=0.5u   ; starve_wp, so the copy carries the starver current
+XP4 VBN vcp xp3 VDD sg13_lv_pmos w=12u l=0.3u   ; cascode of XP3
+XN2 VBN vcn xn1 VSS sg13_lv_nmos w=4u l=0.5u    ; cascode of XN1
+XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u    ; starve_wn, starve_l, so the NMOS starvers copy it 1:1
 
 * PMOS CASCODE BIAS
-* vcp sits 0.5 (VDD - VSG) below VDD - VSG, which leaves XP1 0.2 to 0.4 V of VSD.
-* While EN is low the branch is cut and XRPB holds vcp at VSS, so the cascodes
-* conduct as soon as EN rises and the diode loop cannot stay at zero current.
+* vcp sits a fifth of the way up to VDD - VSG, close to VSS, because at ss and
+* 1.08 V the diode needs all but about 0.1 V of the supply. While EN is low
+* the branch is cut and XRPB holds vcp at VSS.
 XPEN1 spb enb VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPB1 ypb ypb spb VDD sg13_lv_pmos w=1.5u l=0.5u ; XP1 density at code 32
-XRPT ypb vcp VSS rppd w=0.5u l=115u ; 60 kohm
-XRPB vcp VSS VSS rppd w=0.5u l=115u ; 60 kohm
+XPB1 ypb ypb spb VDD sg13_lv_pmos w=1u l=0.5u   ; about XP1's current density at code 32
+XRPT ypb vcp VSS rppd w=0.5u l=180u             ; 96 kohm
+XRPB vcp VSS VSS rppd w=0.5u l=45u              ; 24 kohm
 
 * NMOS CASCODE BIAS
-XRNT VDD vcn VSS rppd w=0.5u l=115u ; 60 kohm
-XRNB vcn ynb VSS rppd w=0.5u l=115u ; 60 kohm
-XNB2 ynb ynb snb VSS sg13_lv_nmos w=0.5u l=0.5u ; XN1 density at code 32
+XRNT VDD vcn VSS rppd w=0.5u l=115u             ; 60 kohm
+XRNB vcn ynb VSS rppd w=0.5u l=115u             ; 60 kohm
+XNB2 ynb ynb snb VSS sg13_lv_nmos w=0.5u l=0.5u ; about XN1's current density at code 32
 XNEN2 snb EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * FILTERS
-XCFP VDD VBP cap_cmim w=10u l=10u ; 150 fF
-XCFN VBN VSS cap_cmim w=10u l=10u ; 150 fF
+* About 0.9 pF each, because smaller filters let the five starvers' gate
+* kicks move the bias by tens of millivolts every cycle.
+XCFP VDD VBP cap_cmim w=25u l=25u
+XCFN VBN VSS cap_cmim w=25u l=25u
 
 * POWER-DOWN
 XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -1,49 +1,32 @@
 * sanderling_ring, five current-starved inverters
 
+* ONE STAGE
+.subckt sanderling_ring_stage VDD VSS VBP VBN IN OUT
++ wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u
+XSP p VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starver
+XP OUT IN p VDD sg13_lv_pmos w={wp} l={l}       ; switching pair
+XN OUT IN s VSS sg13_lv_nmos w={wn} l={l}
+XSN s VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starver
+XCW OUT VSS cparasitic c=1f
+.ends sanderling_ring_stage
+
 .subckt sanderling_ring VDD VSS EN VBP VBN TAP
-+ wn=0.30u wp=0.60u l=0.13u swn=4.0u swp=12.0u sl=0.50u
++ wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u
 
-* STAGE 1 (TAP to N1)
-XSP1 P1 VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starve_wp, starve_l in sizing/result.txt
-XP1 N1 TAP P1 VDD sg13_lv_pmos w={wp} l={l}       ; ring_wp, ring_l in sizing/result.txt
-XN1 N1 TAP S1 VSS sg13_lv_nmos w={wn} l={l}       ; ring_wn, ring_l in sizing/result.txt
-XSN1 S1 VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starve_wn, starve_l in sizing/result.txt
-
-* STAGE 2 (N1 to N2)
-XSP2 P2 VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starve_wp, starve_l in sizing/result.txt
-XP2 N2 N1 P2 VDD sg13_lv_pmos w={wp} l={l}        ; ring_wp, ring_l in sizing/result.txt
-XN2 N2 N1 S2 VSS sg13_lv_nmos w={wn} l={l}        ; ring_wn, ring_l in sizing/result.txt
-XSN2 S2 VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starve_wn, starve_l in sizing/result.txt
-
-* STAGE 3 (N2 to N3)
-XSP3 P3 VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starve_wp, starve_l in sizing/result.txt
-XP3 N3 N2 P3 VDD sg13_lv_pmos w={wp} l={l}        ; ring_wp, ring_l in sizing/result.txt
-XN3 N3 N2 S3 VSS sg13_lv_nmos w={wn} l={l}        ; ring_wn, ring_l in sizing/result.txt
-XSN3 S3 VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starve_wn, starve_l in sizing/result.txt
-
-* STAGE 4 (N3 to N4)
-XSP4 P4 VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starve_wp, starve_l in sizing/result.txt
-XP4 N4 N3 P4 VDD sg13_lv_pmos w={wp} l={l}        ; ring_wp, ring_l in sizing/result.txt
-XN4 N4 N3 S4 VSS sg13_lv_nmos w={wn} l={l}        ; ring_wn, ring_l in sizing/result.txt
-XSN4 S4 VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starve_wn, starve_l in sizing/result.txt
-
-* STAGE 5 (N4 to TAP)
-XSP5 P5 VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starve_wp, starve_l in sizing/result.txt
-XP5 TAP N4 P5 VDD sg13_lv_pmos w={wp} l={l}       ; ring_wp, ring_l in sizing/result.txt
-XN5 TAP N4 S5 VSS sg13_lv_nmos w={wn} l={l}       ; ring_wn, ring_l in sizing/result.txt
-XSN5 S5 VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starve_wn, starve_l in sizing/result.txt
+* STAGES
+* Hand first cut: switching pair 0.8u/1.6u at 0.13u and starvers 4u/12u at
+* 0.5u, chosen from ring runs with ideal bias so that 800 MHz needs about
+* 41 uA at tt, 70 uA at ss, 1.08 V, -20 C and 37 uA at ff, 1.32 V, 85 C.
+XS1 VDD VSS VBP VBN TAP N1 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
+XS2 VDD VSS VBP VBN N1 N2 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
+XS3 VDD VSS VBP VBN N2 N3 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
+XS4 VDD VSS VBP VBN N3 N4 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
+XS5 VDD VSS VBP VBN N4 TAP sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
 
 * ENABLE HOLD
 * A PMOS pull-up gated by EN holds N2 high while EN is low. It needs no inverted
 * enable, whereas an NMOS to VSS would need a two-transistor inverter inside the ring.
 XHOLD N2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum size, off while running
-
-* WIRE LOADS
-XCW1 N1 VSS cparasitic c=1f
-XCW2 N2 VSS cparasitic c=1f
-XCW3 N3 VSS cparasitic c=1f
-XCW4 N4 VSS cparasitic c=1f
-XCW5 TAP VSS cparasitic c=1f
 
 * DUMMY BUFFER INPUTS
 * Each node except TAP carries a copy of the buffer's input pair, so all five

@@ -50,28 +50,30 @@ def calibrate(folder, vdd):
     return figures
 
 
-def code_frequencies(time, clock, bits, level, settle):
-    """Frequency at each code that the bit waveforms hold, measured after settle.
+def code_frequencies(time, clock, bits, level, window):
+    """Frequency at each code that the bit waveforms hold, over the last window of each code.
 
-    Returns a dict from code to frequency. A code that changes before a
-    measurement window of at least four cycles is dropped.
+    Returns a dict from code to frequency. A code held for less than the
+    window, or with fewer than four cycles in it, is dropped.
     """
     changes = np.unique(np.concatenate([crossings(time, bit, level, "both") for bit in bits]))
     bounds = np.concatenate(([time[0]], changes, [time[-1]]))
     found = {}
     for start, stop in zip(bounds[:-1], bounds[1:]):
+        if stop - start < window:
+            continue
         code = code_at(time, bits, (start + stop) / 2, level)
         try:
-            found[code] = frequency(time, clock, level, start + settle, stop)
+            found[code] = frequency(time, clock, level, stop - window, stop)
         except MeasureError:
             continue
     return found
 
 
-def sweep(folder, vdd, settle=8e-9):
+def sweep(folder, vdd, window=10e-9):
     """Largest and smallest step of a code sweep from 0 to 63."""
     wave = read_wrdata(Path(folder) / "steps.dat", ["v(clkout)", *BIT_NODES])
-    found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, settle)
+    found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, window)
     missing = [code for code in range(64) if code not in found]
     if missing:
         raise MeasureError(f"no frequency at codes {missing}")

@@ -16,7 +16,7 @@ from .waveform import WaveformError, read_wrdata
 TARGET_HZ = 800e6
 WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
 DECISION = 128.5        # middle of the count's phase band
-RUN_S = 200e-9          # start-up, settling and measurement
+RUN_S = 160e-9          # start-up, settling and measurement
 MEASURE_S = 50e-9
 
 

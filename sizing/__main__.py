@@ -1,13 +1,10 @@
-import json
 import math
 import sys
 import time
 
-import numpy as np
-
 from . import design, sweep
 from .spice import PROJECT, RUN_DIR
-from .verify import simulate_codes
+from .verify import verify
 
 RESULT = PROJECT / "sizing" / "result.txt"
 
@@ -16,10 +13,25 @@ def si_micron(value, step):
     return f"{round(value / step) * step * 1e6:.2f}u"
 
 
-def build_models(data, starver, centre=None):
-    models = [design.RingModel(item, starver, centre) for item in data]
-    nominal = next(m for m in models if m.condition == sweep.NOMINAL)
-    return models, nominal
+def distance_from_first_cut(sized, reference, base):
+    """Largest relative change of any variable against the first cut."""
+    first = design.FIRST_CUT
+    changes = {
+        "weff": sized["weff"] / first["weff"],
+        "l": sized["l"] / first["l"],
+        "swn": sized["swn"] / first["swn"],
+        "ratio": sized["ratio"] / first["ratio"],
+        "ref_units": reference / round(design.IREF / first["unit"]),
+        "base_units": base / first["base"],
+    }
+    name, factor = max(changes.items(), key=lambda item: abs(math.log(item[1])))
+    return name, factor
+
+
+def overdrive(current, swn, starver):
+    vn = math.sqrt(current * sweep.STARVE_L / (starver["n"]["k"] * swn))
+    vp = math.sqrt(current * sweep.STARVE_L / (starver["p"]["k"] * swn * sweep.STARVE_P_TO_N))
+    return vn, vp
 
 
 def main():
@@ -28,64 +40,65 @@ def main():
     sweep.save(data, RUN_DIR / "sweep.json")
     starver = sweep.starver_dc()
 
-    models, nominal = build_models(data, starver)
-    relaxed = design.Program(models, nominal).solve()
-    if relaxed is None:
-        sys.exit("sizing: the robust program has no feasible point on the global fits")
-    x = design.Program.unpack(relaxed[0])
-    centre = [x["weff"], x["l"], x["ratio"] * (x["base"] + 32) * x["unit"], x["swn"]]
-    models, nominal = build_models(data, starver, centre)
+    models = [design.RingModel(item) for item in data]
+    nominal = next(m for m in models if m.condition == sweep.NOMINAL)
     program = design.Program(models, nominal)
+    first_margin = program.margin(design.FIRST_CUT)
+
     relaxed = program.solve()
     if relaxed is None:
-        sys.exit("sizing: the robust program has no feasible point on the local fits")
-    found = program.discrete(relaxed[0])
-    if found is None:
-        sys.exit("sizing: no integer base and reference unit counts are feasible")
-    y, _, reference, base = found
-    x = program.unpack(y)
+        relaxed = program.solve_elastic()
+    sized, reference, base = program.discrete(relaxed[0])
+    named = program.named_constraints(sized)
+    worst_name, margin = max(named, key=lambda item: item[1])
+    feasible = margin <= 0
 
-    # ROUNDING
-    wn = round(x["weff"] / 3 / 0.01e-6) * 0.01e-6
-    swn = round(x["swn"] / 0.05e-6) * 0.05e-6
-    sized = dict(x, weff=3 * wn, l=round(x["l"] / 0.01e-6) * 0.01e-6, swn=swn)
-    margin = program.margins(sized)
-    if margin > 0.01:
-        sys.exit(f"sizing: rounded sizes break a constraint by {margin:.3f} in log units")
-
-    predicted = program.report(sized)
     currents = {code: program.current(sized, code) for code in (0, 32, 63)}
-    simulated = simulate_codes(sized, currents)
-    vn, vp = design.overdrive(currents[63], sized["swn"], starver)
+    simulated, corners = verify(sized, currents)
+    predicted = program.report(sized)
+    vn, vp = overdrive(currents[63], sized["swn"], starver)
+    moved, factor = distance_from_first_cut(sized, reference, base)
+    wn = sized["weff"] / (1 + sweep.P_TO_N)
 
     values = [
         ("ring_wn", si_micron(wn, 0.01e-6)),
-        ("ring_wp", si_micron(2 * wn, 0.01e-6)),
+        ("ring_wp", si_micron(sweep.P_TO_N * wn, 0.01e-6)),
         ("ring_l", si_micron(sized["l"], 0.01e-6)),
-        ("starve_wn", si_micron(swn, 0.05e-6)),
-        ("starve_wp", si_micron(sweep.STARVE_P_TO_N * swn, 0.05e-6)),
+        ("starve_wn", si_micron(sized["swn"], 0.05e-6)),
+        ("starve_wp", si_micron(sweep.STARVE_P_TO_N * sized["swn"], 0.05e-6)),
         ("starve_l", si_micron(sweep.STARVE_L, 0.01e-6)),
-        ("mirror_ratio", f"{sized['ratio']:g}"),
+        ("mirror_ratio", f"{sized['ratio']:.2f}"),
         ("ref_units", str(reference)),
         ("base_units", str(base)),
         ("unit_current_na", f"{design.IREF / reference * 1e9:.2f}"),
+        ("starve_current_code0_ua", f"{currents[0] * 1e6:.2f}"),
         ("starve_current_code63_ua", f"{currents[63] * 1e6:.2f}"),
         ("starve_overdrive_n_code63_v", f"{vn:.3f}"),
         ("starve_overdrive_p_code63_v", f"{vp:.3f}"),
         ("supply_current_code63_ua", f"{program.supply_current(sized) * 1e6:.1f}"),
+        ("feasible", "yes" if feasible else "no"),
+        ("worst_violation_percent", f"{max(math.expm1(margin), 0.0) * 100:.1f}"),
+        ("worst_constraint", worst_name),
+        ("first_cut_worst_violation_percent", f"{max(math.expm1(first_margin), 0.0) * 100:.1f}"),
+        ("largest_change_from_first_cut", f"{moved} x{factor:.2f}"),
+        ("yield", f"{design.YIELD}"),
         ("gamma", f"{program.radius ** 2:.3f}"),
         ("uncertain_parameters", " ".join(design.UNCERTAIN)),
     ]
     values += [(key, f"{value:.1f}") for key, value in predicted.items()]
     values += [(f"f_code{code}_tt_simulated_mhz", f"{simulated[code] / 1e6:.1f}") for code in (0, 32, 63)]
+    values += [("f_code32_ss_1p08V_-20C_simulated_mhz", f"{corners[0] / 1e6:.1f}"),
+               ("f_code32_ff_1p32V_+85C_simulated_mhz", f"{corners[1] / 1e6:.1f}")]
     for model in models:
         name = sweep.condition_name(model.condition)
+        spread = model.spread(currents[32])
         values += [
             (f"fit_freq_rms_{name}", f"{model.freq_error['rms']:.4f}"),
             (f"fit_freq_max_{name}", f"{model.freq_error['max']:.4f}"),
             (f"fit_idd_rms_{name}", f"{model.idd_error['rms']:.4f}"),
-            (f"fit_freq_current_exponent_{name}", f"{model.freq.exponents[2]:.3f}"),
+            (f"fit_freq_current_exponent_{name}", f"{model.exponent:.3f}"),
             (f"dropped_points_{name}", str(model.dropped)),
+            (f"logf_per_sigma_code32_{name}", " ".join(f"{value:+.4f}" for value in spread)),
         ]
     values.append(("run_seconds", f"{time.time() - start:.0f}"))
 
@@ -93,6 +106,11 @@ def main():
     lines += [f"{key} = {value}" for key, value in values]
     RESULT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    if not feasible:
+        # Infeasible is a result, so the run still succeeds and the other blocks get a design.
+        print(f"sizing: no design meets every robust constraint, worst {worst_name} by "
+              f"{math.expm1(margin) * 100:.1f}%; result.txt holds the least-violating design",
+              file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -34,17 +34,20 @@ def affine_constraint(a, b, g, h, name=""):
 
 
 def solve(objective, constraints, bounds, radius, start=None, plain=()):
-    """Minimise objective(y) subject to every robust constraint and plain constraints <= 0."""
+    """Minimise objective(y) subject to every robust constraint and plain constraints <= 0.
+
+    A plain constraint may return a vector, every element of which must be <= 0.
+    """
     bounds = np.asarray(bounds, float)
     if start is None:
         start = bounds.mean(axis=1)
     scipy_constraints = [
         {"type": "ineq", "fun": (lambda y, c=c: -c.worst(y, radius))} for c in constraints
-    ] + [{"type": "ineq", "fun": (lambda y, f=f: -f(y))} for f in plain]
+    ] + [{"type": "ineq", "fun": (lambda y, f=f: -np.atleast_1d(f(y)))} for f in plain]
     result = minimize(
         objective, np.asarray(start, float), method="SLSQP", bounds=bounds,
         constraints=scipy_constraints, options={"maxiter": 500, "ftol": 1e-12},
     )
     violation = max([c.worst(result.x, radius) for c in constraints]
-                    + [f(result.x) for f in plain] + [0.0])
+                    + [float(np.max(f(result.x))) for f in plain] + [0.0])
     return result.x, float(result.fun), bool(result.success) and violation < 1e-6, violation

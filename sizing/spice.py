@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 PROJECT = Path(__file__).resolve().parent.parent
 RING = PROJECT / "circuit" / "sanderling_ring.spice"
-RUN_DIR = PROJECT / "build" / "work" / "sizing"
+RUN_DIR = Path(os.environ.get("SIZING_RUN_DIR", PROJECT / "build" / "work" / "sizing"))
 
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ"),
@@ -38,17 +39,18 @@ def ngspice_binary():
 
 
 def run_deck(text, name, timeout=600):
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
     binary = ngspice_binary()
-    shutil.copy(SPICEINIT, RUN_DIR / ".spiceinit")
-    deck = RUN_DIR / f"{name}.sp"
+    folder = RUN_DIR / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
     deck.write_text(text)
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(
-        [binary, "-b", deck.name], cwd=RUN_DIR, env=env,
+        [binary, "-b", deck.name], cwd=folder, env=env,
         capture_output=True, text=True, timeout=timeout,
     )
-    (RUN_DIR / f"{name}.out").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {name} (exit {result.returncode})")
     return result.stdout
@@ -69,3 +71,38 @@ def parse_records(output, tag, fields):
         except ValueError:
             rows.append(None)
     return rows
+
+
+# KIT STATISTICS
+def kit_sigmas(path=MODELS / "sg13g2_moslv_stat.lib"):
+    """Relative one-sigma spread of every lv MOS statistical multiplier, keyed by parameter name."""
+    pattern = re.compile(r"^\.param\s+mc_(sg13g2_lv_[np]mos_\w+?)\s*=\s*'gauss\(\s*\w+\s*,\s*([-+0-9.eE]+)")
+    sigmas = {}
+    for line in Path(path).read_text().splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            sigmas[match.group(1)] = float(match.group(2))
+    if not sigmas:
+        raise SimulationError(f"no statistical parameters found in {path}")
+    return sigmas
+
+
+def corner_values(section, path=MODELS / "cornerMOSlv.lib"):
+    """Multipliers of the lv MOS parameters in one section (mos_tt, mos_ss, mos_ff) of the corner library."""
+    values = {}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib":
+            inside = words[1] == section
+            continue
+        if words and words[0].lower() == ".endl":
+            if inside:
+                break
+            continue
+        match = re.match(r"\.param\s+(sg13g2_lv_[np]mos_\w+?)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if inside and match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise SimulationError(f"section {section} not found in {path}")
+    return values

@@ -63,7 +63,7 @@ def test_code_frequencies_follow_bits():
     speed = 700e6 + 10e6 * code
     phase = np.cumsum(speed) * 5e-12
     bits = [vdd * ((code >> bit) & 1) for bit in range(5, -1, -1)]
-    found = post.code_frequencies(time, vdd * ((phase % 1) < 0.5), bits, vdd / 2, 10e-9)
+    found = post.code_frequencies(time, vdd * ((phase % 1) < 0.5), bits, vdd / 2, 50e-9)
     assert sorted(found) == [0, 1, 2, 3]
     for code, value in found.items():
         assert value == pytest.approx(700e6 + 10e6 * code, rel=2e-3)

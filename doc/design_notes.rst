@@ -1,0 +1,110 @@
+Design notes
+============
+
+Each entry is a failure met while the first whole circuit was brought up, with
+its cause and the fix that was kept.
+
+Whole-circuit transient too slow
+--------------------------------
+
+The first calibrate run at tt had not reached 1 us of simulated time after 25
+minutes. A profile of the first 200 ns showed 4 ms of device evaluation per
+Newton iteration, about 6 us for each of 666 transistors, and 75% of them were
+in the DAC, whose units were self-cascoded pairs (495 transistors).
+
+Fix: one long NMOS a unit (2u/2u), 119 units in all, the enable moved from
+every bit to the common output and dump nodes, and the code and done pins
+driven by the logic's own kit buffers instead of a second row of buffers.
+
+Mirror ratio doubled by DIBL
+----------------------------
+
+With a 24u PMOS diode feeding 12u starvers, the starvers carried the whole DAC
+current instead of half of it. The diode sits at 0.38 V source-drain, the
+starver at 0.6 V, and at 0.5 um the PMOS threshold moves from 0.44 V to 0.37 V
+between the two (operating point at tt, code 0).
+
+Fix: none in the mirror for the first cut. The DAC unit current was lowered
+(32 reference units instead of 12) and the base cut to 24 units, which puts
+the starving current at 33 to 80 uA as planned. A longer channel in the mirror
+and starvers is the better cure and is left for the corner closure.
+
+Ring only partly starved
+------------------------
+
+The architecture's rule that every landing code carries 67 to 128 units
+assumes that frequency follows the starving current. This ring follows about
+the 0.5 to 0.7 power of it at 800 MHz, because the switching pair's own delay
+is a large part of each stage delay at this speed. With that exponent the
+step window and the corner spread cannot both be met, and the robust program
+was infeasible.
+
+Fix: the program models the step with the fitted exponent. The first cut
+accepts steps below 6.25 MHz at the slow corner (see the pending list).
+
+Ellipsoid built from mismatch
+-----------------------------
+
+The first robust program took threshold, length and width spreads from the
+kit's mismatch library. Those are local and small, so the ellipsoid's extreme
+frequencies did not reach the ss and ff corners.
+
+Fix: the ellipsoid takes the kit's global statistical spreads.
+
+Mirror latched at zero current
+------------------------------
+
+The first mirror took its cascode bias current from VBN, so with no current
+in the starvers it had no bias and stayed off.
+
+Fix: the cascode gates are biased by their own rppd branches, cut while EN is
+low, with the resistors holding the gates so that the cascodes conduct as soon
+as EN rises.
+
+Bias lines moved by the ring
+----------------------------
+
+Without filter capacitance on VBP and VBN, the starvers' gate kicks moved the
+bias lines by enough to put the ring frequency off by up to three times in
+the sizing sweeps.
+
+Fix: 0.9 pF cap_cmim filters on both lines.
+
+Verilated library built silently broken
+---------------------------------------
+
+``ngspice vlnggen`` names its library after a source ending in .v, so from .sv
+sources it writes a bare ``.so``, and ngspice exits 0 even when Verilator
+fails.
+
+Fix: the make rule renames ``.so`` to ``sanderling_cal_cosim.so``, and the
+rename fails when Verilator did.
+
+XSPICE defaults
+---------------
+
+d_cosim adds 1 ns to every output unless its model sets ``delay``, and ngspice
+drops trtol to 1 whenever XSPICE parts are present, which made the logic test
+1.7 times slower.
+
+Fix: ``delay=10p`` on the model line and ``xtrtol=7`` in the simulator
+options.
+
+First jitter estimate
+---------------------
+
+The first estimate took the stage current at its trip point with input and
+output tied, 12 uA, where both switches are only half on. The charging current
+of a real edge is the starver current, about 45 uA at code 32.
+
+Fix: the output is held at the trip point with the input at a rail, once for
+each edge, and each edge's own current and noise are used.
+
+Model path in a cell file
+-------------------------
+
+The sign-off tool substitutes ``$ROOT`` in a deck and in what the deck
+includes, but copies cell files as they are, so the d_cosim model line with
+its library path cannot sit in the logic's cell.
+
+Fix: the model line is in the top level, which the decks include.

@@ -1,0 +1,86 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "circuit"))
+
+import gen_dac  # noqa: E402
+
+SMALL = ROOT / "tests" / "cases" / "dac_result_small.txt"
+
+
+def count(netlist, pattern):
+    return len(re.findall(pattern, netlist, flags=re.MULTILINE))
+
+
+def test_small_result_unit_counts():
+    params = gen_dac.parse_result(SMALL)
+    assert params == {"ref_units": 50, "base_units": 52, "unit_current_na": 400.0}
+
+    netlist = gen_dac.build_netlist(params, "tests/cases/dac_result_small.txt")
+    assert count(netlist, r"^XREF_\d+L ") == 50
+    assert count(netlist, r"^XREF_\d+U IREF IREF ") == 50
+    assert count(netlist, r"^XBASE_\d+L ") == 52
+    assert count(netlist, r"^XBASE_\d+U dbase ") == 52
+    for bit in range(6):
+        assert count(netlist, rf"^XB{bit}_\d+L ") == 1 << bit
+        assert count(netlist, rf"^XB{bit}_\d+U d{bit} ") == 1 << bit
+    assert " m=" not in netlist
+    assert ".param dac_ref_units = 50" in netlist
+    assert ".param dac_base_units = 52" in netlist
+
+
+def test_units_ordered_not_swapped():
+    low = gen_dac.build_netlist({"ref_units": 60, "base_units": 90, "unit_current_na": 333.3}, "x")
+    high = gen_dac.build_netlist({"ref_units": 90, "base_units": 60, "unit_current_na": 222.2}, "x")
+    assert count(low, r"^XREF_\d+L ") == 60 and count(low, r"^XBASE_\d+L ") == 90
+    assert count(high, r"^XREF_\d+L ") == 90 and count(high, r"^XBASE_\d+L ") == 60
+
+
+def test_switch_width_scales():
+    assert gen_dac.switch_width(1) == "0.50u"
+    assert gen_dac.switch_width(32) == "1.60u"
+    assert gen_dac.switch_width(150) == "7.50u"
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "ref_units = 50\nunit_current_na = 400\n",  # base missing
+        "base_units = 50\nunit_current_na = 400\n",  # ref missing
+        "ref_units = 50\nbase_units = 50\n",  # unit current missing
+        "ref_units = fifty\nbase_units = 50\nunit_current_na = 400\n",
+        "ref_units = 50\nbase_units = 50.5\nunit_current_na = 400\n",
+        "ref_units = 50\nbase_units = 50\nunit_current_na = 800\n",  # off by 2
+        "ref_units = 50\nbase_units = 50\nunit_current_na = 400\nbase_units = 51\n",
+        "ref_units 50\nbase_units = 50\nunit_current_na = 400\n",
+        "ref_units = 0\nbase_units = 50\nunit_current_na = 400\n",
+    ],
+)
+def test_garbled_result_fails(tmp_path, text):
+    path = tmp_path / "result.txt"
+    path.write_text(text)
+    with pytest.raises(gen_dac.ResultError):
+        gen_dac.parse_result(path)
+
+
+def test_missing_file_fails_from_command_line(tmp_path):
+    output = tmp_path / "dac.spice"
+    run = subprocess.run(
+        [sys.executable, str(ROOT / "circuit" / "gen_dac.py"),
+         "--result", str(tmp_path / "absent.txt"), "--output", str(output)],
+        capture_output=True, text=True,
+    )
+    assert run.returncode != 0
+    assert "no such file" in run.stderr
+    assert not output.exists()
+
+
+def test_committed_netlist_is_current():
+    params = gen_dac.parse_result(gen_dac.DEFAULT_RESULT)
+    expected = gen_dac.build_netlist(params, "sizing/result.txt")
+    assert gen_dac.DEFAULT_OUTPUT.read_text() == expected
