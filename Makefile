@@ -12,8 +12,11 @@ include logic.mk
 sizing:
 	$(PYTHON) -m sizing
 
+# The DAC holds the hand first cut while the robust program is infeasible.
+DAC_UNITS ?= 32 24
+
 dac:
-	$(PYTHON) circuit/gen_dac.py
+	$(PYTHON) circuit/gen_dac.py --units $(DAC_UNITS)
 
 # SIMULATION
 sim: logic
@@ -23,12 +26,14 @@ sim: logic
 pytest: logic
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, then the open items, whatever the verdict.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: logic
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

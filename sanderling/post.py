@@ -70,7 +70,7 @@ def code_frequencies(time, clock, bits, level, window):
     return found
 
 
-def sweep(folder, vdd, window=10e-9):
+def sweep(folder, vdd, window=7e-9):
     """Largest and smallest step of a code sweep from 0 to 63."""
     wave = read_wrdata(Path(folder) / "steps.dat", ["v(clkout)", *BIT_NODES])
     found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, window)

@@ -22,29 +22,26 @@ def test_small_result_unit_counts():
     assert params == {"ref_units": 50, "base_units": 52, "unit_current_na": 400.0}
 
     netlist = gen_dac.build_netlist(params, "tests/cases/dac_result_small.txt")
-    assert count(netlist, r"^XREF_\d+L ") == 50
-    assert count(netlist, r"^XREF_\d+U IREF IREF ") == 50
-    assert count(netlist, r"^XBASE_\d+L ") == 52
-    assert count(netlist, r"^XBASE_\d+U dbase ") == 52
+    assert count(netlist, r"^XREF_\d+ IREF IREF VSS ") == 50
+    assert count(netlist, r"^XBASE_\d+ out IREF VSS ") == 52
     for bit in range(6):
-        assert count(netlist, rf"^XB{bit}_\d+L ") == 1 << bit
-        assert count(netlist, rf"^XB{bit}_\d+U d{bit} ") == 1 << bit
+        assert count(netlist, rf"^XB{bit}_\d+ d{bit} IREF VSS ") == 1 << bit
+        assert count(netlist, rf"^XSO{bit} out B{bit} d{bit} ") == 1
+        assert count(netlist, rf"^XSD{bit} dump bn{bit} d{bit} ") == 1
     assert " m=" not in netlist
-    assert ".param dac_ref_units = 50" in netlist
-    assert ".param dac_base_units = 52" in netlist
 
 
 def test_units_ordered_not_swapped():
     low = gen_dac.build_netlist({"ref_units": 60, "base_units": 90, "unit_current_na": 333.3}, "x")
     high = gen_dac.build_netlist({"ref_units": 90, "base_units": 60, "unit_current_na": 222.2}, "x")
-    assert count(low, r"^XREF_\d+L ") == 60 and count(low, r"^XBASE_\d+L ") == 90
-    assert count(high, r"^XREF_\d+L ") == 90 and count(high, r"^XBASE_\d+L ") == 60
+    assert count(low, r"^XREF_\d+ ") == 60 and count(low, r"^XBASE_\d+ ") == 90
+    assert count(high, r"^XREF_\d+ ") == 90 and count(high, r"^XBASE_\d+ ") == 60
 
 
 def test_switch_width_scales():
     assert gen_dac.switch_width(1) == "0.50u"
-    assert gen_dac.switch_width(32) == "1.60u"
-    assert gen_dac.switch_width(150) == "7.50u"
+    assert gen_dac.switch_width(32) == "1.92u"
+    assert gen_dac.switch_width(150) == "9.00u"
 
 
 @pytest.mark.parametrize(
@@ -81,6 +78,23 @@ def test_missing_file_fails_from_command_line(tmp_path):
 
 
 def test_committed_netlist_is_current():
-    params = gen_dac.parse_result(gen_dac.DEFAULT_RESULT)
-    expected = gen_dac.build_netlist(params, "sizing/result.txt")
-    assert gen_dac.DEFAULT_OUTPUT.read_text() == expected
+    text = gen_dac.DEFAULT_OUTPUT.read_text()
+    source = re.search(r"from (.*)\. Do not edit by hand", text)[1]
+    if source.startswith("--units"):
+        ref_units, base_units = (int(word) for word in source.split()[1:])
+        params = {"ref_units": ref_units, "base_units": base_units, "unit_current_na": gen_dac.IREF_NA / ref_units}
+    else:
+        params = gen_dac.parse_result(ROOT / source)
+    assert text == gen_dac.build_netlist(params, source)
+
+
+def test_unit_counts_from_command_line(tmp_path):
+    output = tmp_path / "dac.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "circuit" / "gen_dac.py"), "--units", "32", "24",
+                          "--output", str(output)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    netlist = output.read_text()
+    assert count(netlist, r"^XREF_\d+ ") == 32 and count(netlist, r"^XBASE_\d+ ") == 24
+    run = subprocess.run([sys.executable, str(ROOT / "circuit" / "gen_dac.py"), "--units", "0", "24",
+                          "--output", str(tmp_path / "bad.spice")], capture_output=True, text=True)
+    assert run.returncode != 0
