@@ -25,7 +25,6 @@ XRING vdd 0 0 vbp vbn tap sanderling_ring
 XTRIP vdd 0 vbp vbn trip trip sanderling_ring_stage
 
 * STAGE UNDER TEST
-
 VIN in 0 dc 0.6 ac 0
 XSTAGE vdd 0 vbp vbn in out sanderling_ring_stage
 VHOLD hold 0 dc 0.6
@@ -63,15 +62,14 @@ setplot previous
 let density = onoise_spectrum[0]
 set fall_density = "$&density"
 
-* estimate at 800 MHz
-let delay = 1 / (10 * 800e6)
-let rise = $rise_density * $rise_density * delay / 2 / ($rise_current * $rise_current)
-let fall = $fall_density * $fall_density * delay / 2 / ($fall_current * $fall_current)
-let jitter_ps = sqrt(5 * (rise + fall)) * 1e12
+* edge figures for the estimate
 let rise_ua = $rise_current * 1e6
 let fall_ua = $fall_current * 1e6
+let rise_pa = $rise_density * 1e12
+let fall_pa = $fall_density * 1e12
 echo "rise_current_ua = $&rise_ua"
 echo "fall_current_ua = $&fall_ua"
-echo "period_jitter_ps = $&jitter_ps"
+echo "rise_noise_pa_rthz = $&rise_pa"
+echo "fall_noise_pa_rthz = $&fall_pa"
 .endc
 .end

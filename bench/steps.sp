@@ -1,7 +1,7 @@
 Sanderling-clock frequency at every code from 0 to 63, analog chain
-* Codes count up every 14 ns after 80 ns at code 0. Each bit is a clock of
-* its own, so code k sits between 80n + k*14n and 80n + (k+1)*14n.
-.param dwell=14n first=80n edge=100p
+* Codes count up every 16 ns after 80 ns at code 0. Each bit is a clock of
+* its own, so code k sits between 80n + k*16n and 80n + (k+1)*16n.
+.param dwell=16n first=80n edge=100p
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}

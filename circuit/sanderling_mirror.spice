@@ -13,15 +13,17 @@ XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * PMOS DIODE
 * The gate is taken below the cascode, so the DAC sees VDD - VSG and no more.
-XP1 xp1 IIN VDD VDD sg13_lv_pmos w=24u l=0.5u   ; starve_wp / mirror_ratio, starve_l
+* XP1 is twice the starver's width, but it runs at 0.4 V less drain voltage,
+* and DIBL at 0.5 um lets each starver carry about 1.2 times IIN at tt.
+XP1 xp1 IIN VDD VDD sg13_lv_pmos w=24u l=0.5u   ; starver length, half its density
 XP2 IIN vcp xp1 VDD sg13_lv_pmos w=24u l=0.3u   ; wide, so its VSG leaves XP1 room at ss, 1.08 V
 XRBP IIN VBP VSS rppd w=0.5u l=5u               ; 2.7 kohm, with XCFP keeps ring kicks off the diode
 
 * PMOS COPY INTO THE NMOS DIODE
-XP3 xp3 VBP VDD VDD sg13_lv_pmos w=12u l=0.5u   ; starve_wp, so the copy carries the starver current
+XP3 xp3 VBP VDD VDD sg13_lv_pmos w=12u l=0.5u   ; the PMOS starver's own size, so it copies the starver current
 XP4 VBN vcp xp3 VDD sg13_lv_pmos w=12u l=0.3u   ; cascode of XP3
 XN2 VBN vcn xn1 VSS sg13_lv_nmos w=4u l=0.5u    ; cascode of XN1
-XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u    ; starve_wn, starve_l, so the NMOS starvers copy it 1:1
+XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u    ; the NMOS starver's own size, so the starvers copy it 1:1
 
 * PMOS CASCODE BIAS
 * vcp sits a fifth of the way up to VDD - VSG, close to VSS, because at ss and

@@ -50,11 +50,13 @@ def calibrate(folder, vdd):
     return figures
 
 
-def code_frequencies(time, clock, bits, level, window):
+def code_frequencies(time, clock, bits, level, window, least_cycles=2):
     """Frequency at each code that the bit waveforms hold, over the last window of each code.
 
     Returns a dict from code to frequency. A code held for less than the
-    window, or with fewer than four cycles in it, is dropped.
+    window, or with fewer than least_cycles whole cycles in it, is dropped,
+    as are the short codes that bits switching a few picoseconds apart pass
+    through.
     """
     changes = np.unique(np.concatenate([crossings(time, bit, level, "both") for bit in bits]))
     bounds = np.concatenate(([time[0]], changes, [time[-1]]))
@@ -64,13 +66,13 @@ def code_frequencies(time, clock, bits, level, window):
             continue
         code = code_at(time, bits, (start + stop) / 2, level)
         try:
-            found[code] = frequency(time, clock, level, stop - window, stop)
+            found[code] = frequency(time, clock, level, stop - window, stop, least_cycles)
         except MeasureError:
             continue
     return found
 
 
-def sweep(folder, vdd, window=7e-9):
+def sweep(folder, vdd, window=8e-9):
     """Largest and smallest step of a code sweep from 0 to 63."""
     wave = read_wrdata(Path(folder) / "steps.dat", ["v(clkout)", *BIT_NODES])
     found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, window)
@@ -110,7 +112,50 @@ def startup(folder, vdd):
     return {"start_ns": 1e9 * start_time(wave["time"], wave["v(clkout)"], wave["v(en)"], vdd / 2)}
 
 
-BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup}
+def period_jitter(rise_current, fall_current, rise_noise, fall_noise, frequency_hz=800e6, stages=5):
+    """RMS period jitter from the white current noise of one stage's rising and falling edges.
+
+    Each edge integrates its noise current (A/sqrt(Hz), one-sided) over one
+    stage delay, 1 / (2 stages f), on the node capacitance that its own
+    current charges, so the delay spread is sqrt(S t / 2) / I. A period holds
+    one rising and one falling delay of every stage, which add in power.
+    """
+    values = (rise_current, fall_current, rise_noise, fall_noise, frequency_hz)
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise MeasureError(f"edge currents, noise densities and frequency must be positive: {values}")
+    delay = 1 / (2 * stages * frequency_hz)
+    rise = rise_noise ** 2 * delay / 2 / rise_current ** 2
+    fall = fall_noise ** 2 * delay / 2 / fall_current ** 2
+    return float(np.sqrt(stages * (rise + fall)))
+
+
+def printed(path, names):
+    """Values a deck printed as 'name = number', the last of each."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise MeasureError(f"{path}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value of {', '.join(missing)}")
+    return found
+
+
+def jitter(folder, vdd):
+    values = printed(Path(folder) / "run.log", ["rise_current_ua", "fall_current_ua", "rise_noise_pa_rthz", "fall_noise_pa_rthz"])
+    estimate = period_jitter(values["rise_current_ua"] * 1e-6, values["fall_current_ua"] * 1e-6,
+                             values["rise_noise_pa_rthz"] * 1e-12, values["fall_noise_pa_rthz"] * 1e-12)
+    return {"period_jitter_ps": estimate * 1e12}
+
+
+BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup, "jitter": jitter}
 
 
 def main(argv):

@@ -37,6 +37,11 @@ def read_wrdata(path, names):
         raise WaveformError(f"{path}: missing {', '.join(missing)}")
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: values that are not finite")
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
-    return {"time": columns["time"], **{name: columns[name.lower()] for name in names}}
+
+    # ngspice writes two points at a breakpoint, and wrdata's digits can make
+    # two close points equal, so a repeated time keeps its last point only.
+    step = np.diff(columns["time"])
+    if np.any(step < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    keep = np.append(step > 0, True)
+    return {"time": columns["time"][keep], **{name: columns[name.lower()][keep] for name in names}}

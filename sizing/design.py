@@ -28,7 +28,9 @@ BOUNDS = {
     "unit": (IREF / 60, IREF / 4),
     "base": (4.0, 100.0),
 }
-FIRST_CUT = dict(sweep.FIRST_CUT, ratio=0.5, unit=IREF / 12, base=40.0)
+# The circuits' hand first cut. Its mirror ratio is the starver current over
+# IOUT at tt and code 0 from an operating point, 1.19 where the widths say 0.5.
+FIRST_CUT = dict(sweep.FIRST_CUT, ratio=1.19, unit=IREF / 32, base=24.0)
 
 
 class RingModel:

@@ -97,3 +97,45 @@ def test_waveform_missing_garbled(tmp_path):
     (tmp_path / "empty.dat").write_text("")
     with pytest.raises(WaveformError):
         read_wrdata(tmp_path / "empty.dat", ["v(a)"])
+
+
+def test_period_jitter_known_answer():
+    # 1 pA/rtHz on 1 uA over a 2 ns stage delay (50 MHz, five stages):
+    # each edge 1e-21 s2, ten edges in power give 1e-20 s2, so 100 ps.
+    assert post.period_jitter(1e-6, 1e-6, 1e-12, 1e-12, 50e6) == pytest.approx(100e-12, rel=1e-9)
+    assert post.period_jitter(1e-6, 1e-6, 2e-12, 2e-12, 50e6) == pytest.approx(200e-12, rel=1e-9)
+    assert post.period_jitter(0.5e-6, 0.5e-6, 1e-12, 1e-12, 50e6) == pytest.approx(200e-12, rel=1e-9)
+
+
+def test_period_jitter_edges_in_both_orders():
+    one = post.period_jitter(1e-6, 2e-6, 1e-12, 3e-12, 50e6)
+    other = post.period_jitter(2e-6, 1e-6, 3e-12, 1e-12, 50e6)
+    assert one == pytest.approx(other)
+    # rise term 1e-21 s2, fall term 2.25e-21 s2, times five
+    assert one == pytest.approx((5 * 3.25e-21) ** 0.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        post.period_jitter(0.0, 1e-6, 1e-12, 1e-12)
+    with pytest.raises(MeasureError):
+        post.period_jitter(1e-6, 1e-6, float("nan"), 1e-12)
+
+
+def test_printed_values_missing_or_garbled(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nrise_current_ua = 45.5\nfall_current_ua = 46\n")
+    assert post.printed(log, ["rise_current_ua"]) == {"rise_current_ua": 45.5}
+    with pytest.raises(MeasureError):
+        post.printed(log, ["rise_noise_pa_rthz"])
+    log.write_text("rise_current_ua = lots\n")
+    with pytest.raises(MeasureError):
+        post.printed(log, ["rise_current_ua"])
+    with pytest.raises(WaveformError):
+        post.printed(tmp_path / "absent.log", ["rise_current_ua"])
+
+
+def test_waveform_repeated_time_keeps_last_and_backwards_fails(tmp_path):
+    (tmp_path / "repeat.dat").write_text("time v(a)\n0 0\n1 1\n1 2\n2 3\n")
+    wave = read_wrdata(tmp_path / "repeat.dat", ["v(a)"])
+    assert list(wave["time"]) == [0, 1, 2] and list(wave["v(a)"]) == [0, 2, 3]
+    (tmp_path / "back.dat").write_text("time v(a)\n0 0\n2 1\n1 2\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "back.dat", ["v(a)"])
