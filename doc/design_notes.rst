@@ -42,8 +42,8 @@ was infeasible.
 The same cause turns the supply dependence around. At a fixed starving
 current the ring speeds up with supply (750.8, 797.2 and 837.2 MHz at 1.14,
 1.20 and 1.26 V, slow corner, supply bench), where a fully starved ring would
-slow down. The slow corner is therefore the slowest point, and the fast corner
-lands at a lower code than tt (code 14 against 21).
+slow down. The slow corner is therefore the slowest point, and the trim at ff,
+85 C and 1.20 V lands at a lower code than tt (14 against 21).
 
 Fix: the program models the step with the fitted exponent. The first cut
 accepts steps below 6.25 MHz at the slow corner (see the pending list).
