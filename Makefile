@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanderling.toml
 
-.PHONY: all sim test pytest signoff sizing dac clean
+.PHONY: all sim test pytest signoff sizing dac plots clean
 
 all: logic
 
@@ -17,6 +17,10 @@ DAC_UNITS ?= 32 24
 
 dac:
 	$(PYTHON) circuit/gen_dac.py --units $(DAC_UNITS)
+
+# The trim curve plot comes from the steps runs of the last signoff run.
+plots:
+	$(PYTHON) doc/plot_steps.py build/signoff/sanderling/spec/steps doc/frequency_vs_code.png
 
 # SIMULATION
 sim: logic

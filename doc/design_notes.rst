@@ -114,3 +114,14 @@ includes, but copies cell files as they are, so the d_cosim model line with
 its library path cannot sit in the logic's cell.
 
 Fix: the model line is in the top level, which the decks include.
+
+First trial placed just outside its band
+----------------------------------------
+
+The row that runs a calibration with its first trial between 810 and 840 MHz
+first scaled IREF to 0.89, expecting f(32) to follow the current to about the
+0.6 power. The run gave 840.9 MHz, so the code-32 frequency follows IREF only
+to the 0.46 power here (887.6 MHz at full IREF, calibrate at tt). The
+calibration itself landed at 801.4 MHz, code 27.
+
+Fix: IREF at 0.855, which puts f(32) near 825 MHz, in the middle of the band.

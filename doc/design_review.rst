@@ -102,4 +102,4 @@ the pending list.
      - Every switched unit is steered between the output and a dump node
        while EN is high, so its gate charge does not move when its bit does.
      - project rows first_trial_near_target and
-       clock_first_trial_near_target (IREF at 0.89 x 20 uA, tt)
+       clock_first_trial_near_target (IREF at 0.855 x 20 uA, tt)
