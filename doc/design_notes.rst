@@ -124,4 +124,7 @@ first scaled IREF to 0.89, expecting f(32) to follow the current to about the
 to the 0.46 power here (887.6 MHz at full IREF, calibrate at tt). The
 calibration itself landed at 801.4 MHz, code 27.
 
-Fix: IREF at 0.855, which puts f(32) near 825 MHz, in the middle of the band.
+Fix: IREF at 0.855, which puts f(32) at 825.2 MHz, in the middle of the band.
+The calibration then lands at 801.9 MHz, code 29 (calibrate at tt, run with
+``signoff sim signoff/sanderling.toml calibrate --corner tt --at
+iref_scale=0.855``).
