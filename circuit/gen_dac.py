@@ -14,13 +14,13 @@ IREF_NA = 20000.0
 UNITS_RANGE = (1, 1000)
 BITS = (5, 4, 3, 2, 1, 0)
 
-# One long NMOS a unit: 2u/2u runs about 0.1 V of overdrive at 1.7 uA, so it
-# stays saturated with 0.2 V across it, and its 4 um2 keep the threshold
-# spread near 2 mV, a few percent of a unit.
+# One long NMOS a unit: 2u/2u at 0.625 uA (20 uA over 32 reference units)
+# runs near weak inversion, so it stays saturated with 0.2 V across it, and
+# its 4 um2 keep the threshold spread near 2 mV, a few percent of a unit.
 UNIT = "w=2u l=2u"
 
 SWITCH_L = "0.13u"
-SWITCH_W_PER_UNIT = 0.06  # um, keeps the drop near 40 mV at 2 uA a unit
+SWITCH_W_PER_UNIT = 0.06  # um, keeps the drop under 20 mV at 0.6 uA a unit
 SWITCH_W_MIN = 0.5  # um
 ENABLE_W = {"out": "8u", "dump": "4u"}  # the whole output and dump currents
 
@@ -107,6 +107,9 @@ def build_netlist(params, source):
         "XCWG IREF VSS cparasitic c=10f",
         "XCWO IOUT VSS cparasitic c=30f",
         "",
+        f"* Every unit is one {UNIT} NMOS on its own line: near weak inversion at",
+        f"* {unit_na:g} nA, saturated above about 0.2 V, about 2 mV of threshold spread.",
+        "",
         f"* REFERENCE DIODE, ref_units = {ref_units}",
         "* Nothing is in series with IREF, so the gate line stays biased while EN is low.",
     ]
@@ -117,8 +120,8 @@ def build_netlist(params, source):
         "* ENABLE",
         "* EN opens the common output and dump nodes rather than every bit, so the",
         "* steering switches below see only their own bit.",
-        f"XSEN IOUT EN out VSS sg13_lv_nmos w={ENABLE_W['out']} l={SWITCH_L}",
-        f"XSDUMP VDD EN dump VSS sg13_lv_nmos w={ENABLE_W['dump']} l={SWITCH_L}",
+        f"XSEN IOUT EN out VSS sg13_lv_nmos w={ENABLE_W['out']} l={SWITCH_L}   ; all of IOUT, tens of mV at most",
+        f"XSDUMP VDD EN dump VSS sg13_lv_nmos w={ENABLE_W['dump']} l={SWITCH_L}   ; all dumped units",
         "XCWI out VSS cparasitic c=10f",
         "XCWD dump VSS cparasitic c=10f",
         "",
@@ -133,9 +136,9 @@ def build_netlist(params, source):
             "",
             f"* BIT {bit}, {count} units",
             "* Steered between out and dump, never cut off, so a bit change leaves the gate line still.",
-            f"XBN{bit}N bn{bit} B{bit} VSS VSS sg13_lv_nmos {INV_N}",
+            f"XBN{bit}N bn{bit} B{bit} VSS VSS sg13_lv_nmos {INV_N}   ; static inverter, minimum useful size",
             f"XBN{bit}P bn{bit} B{bit} VDD VDD sg13_lv_pmos {INV_P}",
-            f"XSO{bit} out B{bit} d{bit} VSS sg13_lv_nmos w={width} l={SWITCH_L}",
+            f"XSO{bit} out B{bit} d{bit} VSS sg13_lv_nmos w={width} l={SWITCH_L}   ; width scales with the group",
             f"XSD{bit} dump bn{bit} d{bit} VSS sg13_lv_nmos w={width} l={SWITCH_L}",
         ]
         out += unit_lines(f"B{bit}", count, f"d{bit}")
