@@ -3,7 +3,9 @@ Sanderling-clock period jitter estimate from .noise of one biased stage
 * rail, so the current into the hold is the starved charging current of a
 * rising (input low) or falling (input high) edge, and its noise is what the
 * node integrates over one stage delay. A period holds five rising and five
-* falling delays, which add in power.
+* falling delays, which add in power. The estimate itself is worked out by
+* the post script from the four edge figures printed below.
+
 * SUPPLY, REFERENCE AND BIAS AT CODE 32
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
