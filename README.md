@@ -101,7 +101,7 @@ Every locked row that has a bench is met at every corner it names, on the schema
 
 ## Cost
 
-CPU time of one run of each bench, measured on this machine with other runs beside it, and CI's wall time:
+The table gives the wall time of one run of each bench inside a CI run on this machine (8 cores), and the whole run's time below it:
 
 | Bench | Simulated | Runs in CI | Wall time of one run in CI |
 |---|---|---|---|
@@ -113,6 +113,6 @@ CPU time of one run of each bench, measured on this machine with other runs besi
 | temperature (trim search and three temperatures) | 1.4 us | 1 | 12.6 min |
 | planted faults | | 3 steps runs and one logic test | 11 min for both (caught: dac_bits_crossed by monotonic, reversed_code_order by tests/test_cal_cosim.py) |
 
-Each run is one ngspice process on one thread, and the CI run kept 8 cores busy, so a run's wall time is close to its CPU time. The calibrate bench alone at tt took 28.1 CPU minutes. The whole CI run (.ci/run on a clean clone with an empty HOME) took 69 minutes of wall time and 325 CPU minutes, over the 30-minute aim, mostly because the four whole-circuit runs take half an hour each and the steps bench carries ten mismatch samples. The steps bench is the first to shorten.
+Each run is one ngspice process on one thread, and the CI run kept 8 cores busy, so a run's wall time is close to its CPU time. The calibrate bench alone at tt took 28.1 CPU minutes with a 2.7 us stop time, since cut to 2.5 us. The whole CI run (.ci/run on a clean clone with an empty HOME) took 69 minutes of wall time and 325 CPU minutes, over the 30-minute aim, mostly because the four whole-circuit runs take half an hour each and the steps bench carries ten mismatch samples. The steps bench is the first to shorten.
 
 Design notes are in doc/design_notes.rst and the review of the plan in doc/design_review.rst.
