@@ -111,8 +111,8 @@ The table gives the wall time of one run of each bench inside a CI run on this m
 | jitter (.noise of one stage) | none | 3 | under 10 s |
 | supply (trim search and three supplies, nine runs of 160 ns) | 1.4 us | 2 | 12 to 13 min |
 | temperature (trim search and three temperatures) | 1.4 us | 1 | 12.6 min |
-| planted faults | | 3 steps runs and one logic test | 11 min for both (caught: dac_bits_crossed by monotonic, reversed_code_order by tests/test_cal_cosim.py) |
+| planted faults | | 3 steps runs and one logic test | 9 to 11 min for both (caught: dac_bits_crossed by monotonic, reversed_code_order by tests/test_cal_cosim.py) |
 
-Each run is one ngspice process on one thread, and the CI run kept 8 cores busy, so a run's wall time is close to its CPU time. The calibrate bench alone at tt took 28.1 CPU minutes with a 2.7 us stop time, since cut to 2.5 us. The whole CI run (.ci/run on a clean clone with an empty HOME) took 69 minutes of wall time and 325 CPU minutes, over the 30-minute aim, mostly because the four whole-circuit runs take half an hour each and the steps bench carries ten mismatch samples. The steps bench is the first to shorten.
+Each run is one ngspice process on one thread, and the CI run kept 8 cores busy, so a run's wall time is close to its CPU time. The calibrate bench alone at tt took 28.1 CPU minutes with a 2.7 us stop time, since cut to 2.5 us. The whole CI run (.ci/run on a clean clone with an empty HOME) took 58 minutes of wall time and 267 CPU minutes (verdict SIGNOFF OPEN, exit 0), over the 30-minute aim, mostly because the four whole-circuit runs take half an hour each and the steps bench carries ten mismatch samples. The steps bench is the first to shorten.
 
 Design notes are in doc/design_notes.rst and the review of the plan in doc/design_review.rst.
