@@ -8,7 +8,7 @@ XCWCP vcp VSS cparasitic c=10f
 XCWCN vcn VSS cparasitic c=10f
 
 * EN INVERTER
-XENBN enb EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+XENBN enb EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u   ; static, minimum useful size
 XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * PMOS DIODE
@@ -29,7 +29,7 @@ XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u    ; the NMOS starver's own size, s
 * vcp sits a fifth of the way up to VDD - VSG, close to VSS, because at ss and
 * 1.08 V the diode needs all but about 0.1 V of the supply. While EN is low
 * the branch is cut and XRPB holds vcp at VSS.
-XPEN1 spb enb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPEN1 spb enb VDD VDD sg13_lv_pmos w=2u l=0.13u   ; switch, a few mV at the branch's 4 uA
 XPB1 ypb ypb spb VDD sg13_lv_pmos w=1u l=0.5u   ; about XP1's current density at code 32
 XRPT ypb vcp VSS rppd w=0.5u l=180u             ; 96 kohm
 XRPB vcp VSS VSS rppd w=0.5u l=45u              ; 24 kohm
@@ -38,7 +38,7 @@ XRPB vcp VSS VSS rppd w=0.5u l=45u              ; 24 kohm
 XRNT VDD vcn VSS rppd w=0.5u l=115u             ; 60 kohm
 XRNB vcn ynb VSS rppd w=0.5u l=115u             ; 60 kohm
 XNB2 ynb ynb snb VSS sg13_lv_nmos w=0.5u l=0.5u ; about XN1's current density at code 32
-XNEN2 snb EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNEN2 snb EN VSS VSS sg13_lv_nmos w=1u l=0.13u   ; switch, a few mV at the branch's 4 uA
 
 * FILTERS
 * About 0.9 pF each, because smaller filters let the five starvers' gate
@@ -47,7 +47,7 @@ XCFP VDD VBP cap_cmim w=25u l=25u
 XCFN VBN VSS cap_cmim w=25u l=25u
 
 * POWER-DOWN
-XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPDN VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u   ; pulls 0.9 pF up within a few ns
+XPDN VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u   ; pulls 0.9 pF down within a few ns
 
 .ends sanderling_mirror

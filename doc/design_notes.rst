@@ -128,3 +128,42 @@ Fix: IREF at 0.855, which puts f(32) at 825.2 MHz, in the middle of the band.
 The calibration then lands at 801.9 MHz, code 29 (calibrate at tt, run with
 ``signoff sim signoff/sanderling.toml calibrate --corner tt --at
 iref_scale=0.855``).
+
+Whole-circuit runs stopped by the run time-out
+----------------------------------------------
+
+In the first complete sign-off run the calibrate runs at tt and fast were
+ended after 30 minutes of wall time, the tool's default, with 8 runs sharing
+8 cores, so they left no waveform.
+
+Fix: the calibrate bench allows 90 minutes and the steps bench 60, and the
+calibrate stop time was cut from 3.2 us to 2.5 us, which still leaves 200 ns
+after DONE at every corner.
+
+Repeated time points in the waveform
+------------------------------------
+
+The slow calibrate run was refused by the waveform reader because two time
+points were equal. ngspice writes two points at a breakpoint, and eight digits
+of wrdata can make two close points equal.
+
+Fix: a repeated time keeps its last point, and time that runs backwards still
+fails (tests/test_post.py).
+
+Steps measured over too few cycles
+----------------------------------
+
+With 14 ns a code and a 7 ns window, the low codes (below about 700 MHz) held
+fewer than the five edges that the measurement asked for, so those codes had
+no frequency and the bench failed.
+
+Fix: 16 ns a code, the last 8 ns of each measured, and three edges are enough.
+
+Kit cells missing from the trim commands
+----------------------------------------
+
+The supply and temperature commands build their own decks from the tool's
+netlist, which held only the listed blocks, so the kit buffers and the
+divider flop were undefined and ngspice stopped.
+
+Fix: the two benches list sg13g2_buf_1 and sg13g2_dfrbp_1 among their cells.
