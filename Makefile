@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanderling.toml
 
-.PHONY: all sim test pytest signoff sizing dac plots clean
+.PHONY: all sim test pytest rules signoff sizing dac layout extract plots clean
 
 all: logic
 
@@ -12,11 +12,28 @@ include logic.mk
 sizing:
 	$(PYTHON) -m sizing
 
-# The DAC holds the hand first cut while the robust program is infeasible.
-DAC_UNITS ?= 32 24
-
 dac:
-	$(PYTHON) circuit/gen_dac.py --units $(DAC_UNITS)
+	$(PYTHON) circuit/gen_dac.py
+
+# LAYOUT
+# The drawn core goes to build/layout/ and is never committed.
+DRAWN := dac ring
+GDS := $(addprefix build/layout/sanderling_,$(addsuffix .gds,$(DRAWN)))
+
+layout:
+	for block in $(DRAWN); do $(PYTHON) -m layout.draw $$block || exit 1; done
+
+# The DAC's extraction with its reference and base units merged back into the
+# schematic's m-devices and its tied-off dummies dropped, so the transient
+# benches carry the drawn wiring without 100 more transistors.
+extract: layout
+	$(SIGNOFF) extract signoff/sanderling_dac.toml sanderling_dac
+	$(PYTHON) -m layout.reduce build/extracted/sanderling_dac.spice circuit/sanderling_dac.spice \
+		build/reduced/sanderling_dac.spice --cell sanderling_dac
+
+# LU.b and the wide-metal spacing rules, measured by our own script
+rules: layout
+	for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds || exit 1; done
 
 # The trim curve plot comes from the steps runs of the last signoff run.
 plots:
@@ -26,6 +43,13 @@ plots:
 sim: logic
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
 
+# Benches at the crossing corners, outside CI
+CROSSING_JOBS ?= 1
+
+.PHONY: crossings
+crossings: logic
+	$(PYTHON) -m sanderling.crossings --jobs $(CROSSING_JOBS)
+
 # CHECKS
 pytest: logic
 	$(PYTHON) -m pytest -q tests
@@ -33,11 +57,11 @@ pytest: logic
 # Every configuration in signoff/, then the open items, whatever the verdict.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest rules signoff
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 Sanderling-clock calibration from reset release to done, whole circuit
+.include ../circuit/sanderling_chain.spice
 .include ../circuit/sanderling_clock.spice
 
 * SUPPLY AND REFERENCE

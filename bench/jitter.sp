@@ -3,8 +3,11 @@ Sanderling-clock period jitter estimate from .noise of one biased stage
 * rail, so the current into the hold is the starved charging current of a
 * rising (input low) or falling (input high) edge, and its noise is what the
 * node integrates over one stage delay. A period holds five rising and five
-* falling delays, which add in power. The estimate itself is worked out by
-* the post script from the four edge figures printed below.
+* falling delays, which add in power. A second run from 1 kHz to 400 MHz
+* gives each edge's whole current noise, whose part above the white level is
+* the slow noise of the bias lines and the starvers, common to every edge of
+* a period. The estimate itself is worked out by the post script from the
+* edge figures printed below.
 
 * SUPPLY, REFERENCE AND BIAS AT CODE 32
 VDD vdd 0 {vdd}
@@ -53,6 +56,9 @@ noise v(sense) vin lin 2 799e6 801e6
 setplot previous
 let density = onoise_spectrum[0]
 set rise_density = "$&density"
+noise v(sense) vin dec 5 1k 400meg
+let total = onoise_total
+set rise_total = "$&total"
 
 * falling edge, input high
 alter vin dc = $supply
@@ -63,6 +69,9 @@ noise v(sense) vin lin 2 799e6 801e6
 setplot previous
 let density = onoise_spectrum[0]
 set fall_density = "$&density"
+noise v(sense) vin dec 5 1k 400meg
+let total = onoise_total
+set fall_total = "$&total"
 
 * edge figures for the estimate
 let rise_ua = $rise_current * 1e6
@@ -73,5 +82,9 @@ echo "rise_current_ua = $&rise_ua"
 echo "fall_current_ua = $&fall_ua"
 echo "rise_noise_pa_rthz = $&rise_pa"
 echo "fall_noise_pa_rthz = $&fall_pa"
+let rise_na = $rise_total * 1e9
+let fall_na = $fall_total * 1e9
+echo "rise_total_na = $&rise_na"
+echo "fall_total_na = $&fall_na"
 .endc
 .end

@@ -1,4 +1,5 @@
 Sanderling-clock start-up from enable at code 0, analog chain
+.include ../circuit/sanderling_chain.spice
 * IREF is present before EN, as on the chip. The code pins are held at 0
 * through kit buffers.
 
@@ -17,10 +18,7 @@ XD4 b4 0 vdd 0 sg13g2_buf_1
 XD5 b5 0 vdd 0 sg13g2_buf_1
 
 * ANALOG CHAIN
-XDAC vdd 0 en iref b5 b4 b3 b2 b1 b0 iout sanderling_dac
-XMIRROR vdd 0 en iout vbp vbn sanderling_mirror
-XRING vdd 0 en vbp vbn tap sanderling_ring
-XBUFFER vdd 0 en tap clkout clkdiv sanderling_buffer
+XCHAIN vdd 0 en iref b5 b4 b3 b2 b1 b0 clkout clkdiv sanderling_chain
 XDIVIDER div div_n clkdiv div_n vdd vdd 0 sg13g2_dfrbp_1
 CLOAD clkout 0 50f
 

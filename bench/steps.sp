@@ -1,4 +1,5 @@
 Sanderling-clock frequency at every code from 0 to 63, analog chain
+.include ../circuit/sanderling_chain.spice
 * Codes count up every 16 ns after 80 ns at code 0. Each bit is a clock of
 * its own, so code k sits between 80n + k*16n and 80n + (k+1)*16n.
 .param dwell=16n first=80n edge=100p
@@ -24,10 +25,7 @@ XD4 b4 s4 vdd 0 sg13g2_buf_1
 XD5 b5 s5 vdd 0 sg13g2_buf_1
 
 * ANALOG CHAIN
-XDAC vdd 0 en iref b5 b4 b3 b2 b1 b0 iout sanderling_dac
-XMIRROR vdd 0 en iout vbp vbn sanderling_mirror
-XRING vdd 0 en vbp vbn tap sanderling_ring
-XBUFFER vdd 0 en tap clkout clkdiv sanderling_buffer
+XCHAIN vdd 0 en iref b5 b4 b3 b2 b1 b0 clkout clkdiv sanderling_chain
 XDIVIDER div div_n clkdiv div_n vdd vdd 0 sg13g2_dfrbp_1
 CLOAD clkout 0 50f
 

@@ -9,15 +9,19 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DEFAULT_RESULT = ROOT / "sizing" / "result.txt"
 DEFAULT_OUTPUT = ROOT / "circuit" / "sanderling_dac.spice"
+MIRROR = ROOT / "circuit" / "sanderling_mirror.spice"
 
 IREF_NA = 20000.0
 UNITS_RANGE = (1, 1000)
 BITS = (5, 4, 3, 2, 1, 0)
 
-# One long NMOS a unit: 2u/2u at 0.625 uA (20 uA over 32 reference units)
-# runs near weak inversion, so it stays saturated with 0.2 V across it, and
-# its 4 um2 keep the threshold spread near 2 mV, a few percent of a unit.
-UNIT = "w=2u l=2u"
+# One long NMOS a unit. The reference diode's drain sits at its VGS, near
+# 0.3 V, while the output drains follow the mirror from 0.39 V (slow) to 0.8 V
+# (fast), so the unit's output conductance sets the DAC's gain. At 2u/2u the
+# gain ran from 1.01 to 1.36 over the corners. 0.5u/4u cuts the drain-voltage
+# slope to a third (8% from 0.4 to 0.8 V at tt) and halves the gate line's
+# charge, which 1u/8u would have doubled, slowing start-up past 100 ns.
+UNIT = "w=0.5u l=4u"
 
 SWITCH_L = "0.13u"
 SWITCH_W_PER_UNIT = 0.06  # um, keeps the drop under 20 mV at 0.6 uA a unit
@@ -82,6 +86,28 @@ def parse_result(path):
     return params
 
 
+def mirror_diode(path=MIRROR):
+    """Width and length in um of the mirror's input diode XP1, which the dump load copies."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResultError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == "XP1":
+            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            try:
+                return float(sizes["w"].removesuffix("u")), float(sizes["l"].removesuffix("u"))
+            except (KeyError, ValueError):
+                raise ResultError(f"{path}: XP1 has no plain w and l in um: {line!r}") from None
+    raise ResultError(f"{path}: no XP1 line")
+
+
+def dump_width(diode, base_units):
+    """XP1 scaled to the dumped over the output current at code 31, the state before the largest carry."""
+    width, _ = diode
+    return f"{round(width * 32 / (base_units + 31), 1):.1f}u"
+
+
 def switch_width(units):
     width = max(SWITCH_W_MIN, SWITCH_W_PER_UNIT * units)
     return f"{math.ceil(width * 100) / 100:.2f}u"
@@ -91,7 +117,11 @@ def unit_lines(prefix, count, drain, gate="IREF"):
     return [f"X{prefix}_{i} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT}" for i in range(count)]
 
 
-def build_netlist(params, source):
+def group_line(name, count, drain, gate="IREF"):
+    return f"X{name} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT} m={count}"
+
+
+def build_netlist(params, source, diode):
     ref_units = params["ref_units"]
     base_units = params["base_units"]
     unit_na = params["unit_current_na"]
@@ -103,17 +133,19 @@ def build_netlist(params, source):
         "",
         ".subckt sanderling_dac VDD VSS EN IREF B5 B4 B3 B2 B1 B0 IOUT",
         "",
-        "* WIRE LOADS",
-        "XCWG IREF VSS cparasitic c=10f",
-        "XCWO IOUT VSS cparasitic c=30f",
+        "* The array is drawn, so its wiring comes from extraction and the",
+        "* schematic carries no wire loads.",
         "",
-        f"* Every unit is one {UNIT} NMOS on its own line: near weak inversion at",
-        f"* {unit_na:g} nA, saturated above about 0.2 V, about 2 mV of threshold spread.",
+        f"* Every unit is one {UNIT} NMOS at {unit_na:g} nA, saturated above about",
+        "* 0.15 V, with about 2 mV of threshold spread. The switched",
+        "* units each have a line of their own, so each draws its own mismatch. The",
+        "* reference and base units are kit m-devices with one shared draw, which",
+        "* moves no step and takes two thirds of the DAC out of the transient.",
         "",
         f"* REFERENCE DIODE, ref_units = {ref_units}",
         "* Nothing is in series with IREF, so the gate line stays biased while EN is low.",
+        group_line("REF", ref_units, "IREF"),
     ]
-    out += unit_lines("REF", ref_units, "IREF")
 
     out += [
         "",
@@ -121,13 +153,17 @@ def build_netlist(params, source):
         "* EN opens the common output and dump nodes rather than every bit, so the",
         "* steering switches below see only their own bit.",
         f"XSEN IOUT EN out VSS sg13_lv_nmos w={ENABLE_W['out']} l={SWITCH_L}   ; all of IOUT, tens of mV at most",
-        f"XSDUMP VDD EN dump VSS sg13_lv_nmos w={ENABLE_W['dump']} l={SWITCH_L}   ; all dumped units",
-        "XCWI out VSS cparasitic c=10f",
-        "XCWD dump VSS cparasitic c=10f",
+        f"XSDUMP dl EN dump VSS sg13_lv_nmos w={ENABLE_W['dump']} l={SWITCH_L}   ; all dumped units",
+        "",
+        "* DUMP LOAD",
+        "* A PMOS diode like the mirror's input holds the dump node near the output",
+        "* node, so a unit's drain barely moves when its bit is steered and its",
+        "* wiring puts no charge into the mirror at a carry.",
+        f"XDUMP dl dl VDD VDD sg13_lv_pmos w={dump_width(diode, base_units)} l={diode[1]:g}u",
         "",
         f"* BASE UNITS, base_units = {base_units}",
+        group_line("BASE", base_units, "out"),
     ]
-    out += unit_lines("BASE", base_units, "out")
 
     for bit in BITS:
         count = 1 << bit
@@ -174,7 +210,12 @@ def main(argv=None):
             source = str(result_path.relative_to(ROOT))
         except ValueError:
             source = str(result_path)
-    pathlib.Path(args.output).write_text(build_netlist(params, source))
+    try:
+        diode = mirror_diode()
+    except ResultError as error:
+        print(f"gen_dac: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.output).write_text(build_netlist(params, source, diode))
     return 0
 
 

@@ -6,10 +6,7 @@
 .subckt sanderling_clock VDD VSS EN RST_N IREF REFCLK CLKOUT CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE
 
 * ANALOG CHAIN
-XDAC VDD VSS EN IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 iout sanderling_dac
-XMIRROR VDD VSS EN iout vbp vbn sanderling_mirror
-XRING VDD VSS EN vbp vbn tap sanderling_ring
-XBUFFER VDD VSS EN tap CLKOUT clkdiv sanderling_buffer
+XCHAIN VDD VSS EN IREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLKOUT clkdiv sanderling_chain
 
 * DIVIDER
 * Reset by EN AND NOT DONE, so the logic's only clock stops once the code is

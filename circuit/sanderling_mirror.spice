@@ -13,17 +13,17 @@ XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * PMOS DIODE
 * The gate is taken below the cascode, so the DAC sees VDD - VSG and no more.
-* XP1 is twice the starver's width, but it runs at 0.4 V less drain voltage,
-* and DIBL at 0.5 um lets each starver carry about 1.2 times IIN at tt.
-XP1 xp1 IIN VDD VDD sg13_lv_pmos w=24u l=0.5u   ; starver length, half its density
-XP2 IIN vcp xp1 VDD sg13_lv_pmos w=24u l=0.3u   ; wide, so its VSG leaves XP1 room at ss, 1.08 V
-XRBP IIN VBP VSS rppd w=0.5u l=5u               ; 2.7 kohm, with XCFP keeps ring kicks off the diode
+* XP1 and XP3 are matched at tt against starver-sized diodes, because their
+* drain voltages under the cascodes differ from a diode's.
+XP1 xp1 IIN VDD VDD sg13_lv_pmos w=11.45u l=0.47u ng=2   ; mirror_xp1_w, mirror_xp1_ng, starve_l of sizing/result.txt
+XP2 IIN vcp xp1 VDD sg13_lv_pmos w=11.45u l=0.3u ng=2    ; XP1's size from sizing/result.txt, so its VSG leaves XP1 room at ss, 1.08 V
+XRBP IIN VBP VSS rppd w=0.5u l=2u               ; 1.1 kohm, with XCFP keeps ring kicks off the diode
 
 * PMOS COPY INTO THE NMOS DIODE
-XP3 xp3 VBP VDD VDD sg13_lv_pmos w=12u l=0.5u   ; the PMOS starver's own size, so it copies the starver current
-XP4 VBN vcp xp3 VDD sg13_lv_pmos w=12u l=0.3u   ; cascode of XP3
-XN2 VBN vcn xn1 VSS sg13_lv_nmos w=4u l=0.5u    ; cascode of XN1
-XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4u l=0.5u    ; the NMOS starver's own size, so the starvers copy it 1:1
+XP3 xp3 VBP VDD VDD sg13_lv_pmos w=20.75u l=0.47u ng=3   ; mirror_xp3_w, starve_fingers, starve_l of sizing/result.txt
+XP4 VBN vcp xp3 VDD sg13_lv_pmos w=20.75u l=0.3u ng=3    ; cascode of XP3, its size from sizing/result.txt
+XN2 VBN vcn xn1 VSS sg13_lv_nmos w=7.35u l=0.47u ng=3    ; cascode of XN1, its size from sizing/result.txt
+XN1 xn1 VBN VSS VSS sg13_lv_nmos w=7.35u l=0.47u ng=3    ; mirror_xn1_w of sizing/result.txt, the NMOS starver's own size
 
 * PMOS CASCODE BIAS
 * vcp sits a fifth of the way up to VDD - VSG, close to VSS, because at ss and
@@ -41,10 +41,11 @@ XNB2 ynb ynb snb VSS sg13_lv_nmos w=0.5u l=0.5u ; about XN1's current density at
 XNEN2 snb EN VSS VSS sg13_lv_nmos w=1u l=0.13u   ; switch, a few mV at the branch's 4 uA
 
 * FILTERS
-* About 0.9 pF each, because smaller filters let the five starvers' gate
-* kicks move the bias by tens of millivolts every cycle.
-XCFP VDD VBP cap_cmim w=25u l=25u
-XCFN VBN VSS cap_cmim w=25u l=25u
+* About 0.3 pF each. Without them the starvers' gate kicks move the bias by
+* tens of millivolts every cycle, and at 0.9 pF the bias took 40 ns to settle
+* after a code step, longer than a code's dwell in the steps bench.
+XCFP VDD VBP cap_cmim w=14u l=14u
+XCFN VBN VSS cap_cmim w=14u l=14u
 
 * POWER-DOWN
 XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u   ; pulls 0.9 pF up within a few ns

@@ -1,27 +1,32 @@
 * sanderling_ring, five current-starved inverters
 
 * ONE STAGE
+* The starvers sit at the rails and the switching pair at the output. With the
+* switches at the rails the switch's drop comes off the starver's gate-source
+* voltage instead of its drain headroom, and such a ring ran at a third to a
+* half of the frequency per microampere, with f following the current only to
+* the 0.45 to 0.7 power. The starvers are split into fingers of at most 10 um,
+* because the kit's PMOS model loses current per micron on wider single fingers.
+* The ring is drawn, so the output wiring comes from extraction.
 .subckt sanderling_ring_stage VDD VSS VBP VBN IN OUT
-+ wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u
-XSP p VBP VDD VDD sg13_lv_pmos w={swp} l={sl}   ; starver
-XP OUT IN p VDD sg13_lv_pmos w={wp} l={l}       ; switching pair
++ wn=2.06u wp=4.12u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
++ swn=7.35u swp=22.05u sl=0.47u sng=3   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
+XSP p VBP VDD VDD sg13_lv_pmos w={swp} l={sl} ng={sng}   ; starver, sizing/result.txt
+XP OUT IN p VDD sg13_lv_pmos w={wp} l={l}                 ; switching pair, sizing/result.txt
 XN OUT IN s VSS sg13_lv_nmos w={wn} l={l}
-XSN s VBN VSS VSS sg13_lv_nmos w={swn} l={sl}   ; starver
-XCW OUT VSS cparasitic c=1f
+XSN s VBN VSS VSS sg13_lv_nmos w={swn} l={sl} ng={sng}   ; starver, sizing/result.txt
 .ends sanderling_ring_stage
 
 .subckt sanderling_ring VDD VSS EN VBP VBN TAP
-+ wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u
++ wn=2.06u wp=4.12u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
++ swn=7.35u swp=22.05u sl=0.47u sng=3   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
 
 * STAGES
-* Hand first cut: switching pair 0.8u/1.6u at 0.13u and starvers 4u/12u at
-* 0.5u, chosen from ring runs with ideal bias so that 800 MHz needs about
-* 41 uA at tt, 70 uA at ss, 1.08 V, -20 C and 37 uA at ff, 1.32 V, 85 C.
-XS1 VDD VSS VBP VBN TAP N1 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
-XS2 VDD VSS VBP VBN N1 N2 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
-XS3 VDD VSS VBP VBN N2 N3 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
-XS4 VDD VSS VBP VBN N3 N4 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
-XS5 VDD VSS VBP VBN N4 TAP sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}
+XS1 VDD VSS VBP VBN TAP N1 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}
+XS2 VDD VSS VBP VBN N1 N2 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}
+XS3 VDD VSS VBP VBN N2 N3 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}
+XS4 VDD VSS VBP VBN N3 N4 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}
+XS5 VDD VSS VBP VBN N4 TAP sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}
 
 * ENABLE HOLD
 * A PMOS pull-up gated by EN holds N2 high while EN is low. It needs no inverted

@@ -16,18 +16,16 @@ Fix: one long NMOS a unit (2u/2u), 119 units in all, the enable moved from
 every bit to the common output and dump nodes, and the code and done pins
 driven by the logic's own kit buffers instead of a second row of buffers.
 
-Mirror ratio doubled by DIBL
-----------------------------
+Mirror ratio doubled by wide PMOS fingers
+------------------------------------------
 
 With a 24u PMOS diode feeding 12u starvers, the starvers carried the whole DAC
-current instead of half of it. The diode sits at 0.38 V source-drain, the
-starver at 0.6 V, and at 0.5 um the PMOS threshold moves from 0.44 V to 0.37 V
-between the two (operating point at tt, code 0).
+current instead of half of it. The first reading blamed DIBL. The kit's PMOS
+model in fact loses current per micron on single fingers wider than about 12
+um (24u carries no more than 12u), which the sizing's mirror runs showed.
 
-Fix: none in the mirror for the first cut. The DAC unit current was lowered
-(32 reference units instead of 12) and the base cut to 24 units, which puts
-the starving current at 33 to 80 uA as planned. A longer channel in the mirror
-and starvers is the better cure and is left for the corner closure.
+Fix: no finger is wider than 10 um, and the mirror's widths are matched at tt
+against starver-sized diodes by the sizing (ratio 1.94 to 1.98 at tt).
 
 Ring only partly starved
 ------------------------
@@ -167,3 +165,58 @@ netlist, which held only the listed blocks, so the kit buffers and the
 divider flop were undefined and ngspice stopped.
 
 Fix: the two benches list sg13g2_buf_1 and sg13g2_dfrbp_1 among their cells.
+
+DONE raced the last code bit
+----------------------------
+
+DONE was set on the same divided-clock edge as the last decision. When that
+decision cleared B0 (every even final code), CODE0 fell a few picoseconds
+after DONE rose, so a host that latches the code on DONE could take the wrong
+code. The three CI corners happened to land on odd codes.
+
+Fix: the last decision moves the search to FINISH, and FINISH raises DONE one
+divided cycle later. tests/test_cal_codes.py runs the logic in Verilator to
+every final code from 0 to 63 and checks that the code is still for at least
+one divided cycle before DONE and that nothing moves for 500 ns after it. The
+same testbench on the old logic reports 32 failures, one for each even code.
+
+First count after a 32-unit step
+--------------------------------
+
+The settle bench sets B5 at the end of the settle wait and compares the mean
+frequency over the first counting window with the settled frequency. At tt the
+first window read 0.60 MHz low (887.05 against 887.64 MHz). The ring reaches
+878 MHz 20 to 40 ns after the step and is within 0.5 MHz only after 60 ns, so
+the error is the mirror's settling after a large current step, not a kick on
+the DAC's gate line, which stays within 20 uV.
+
+Fix: none needed for the calibration, since a low first count can only keep
+bit 5 and land on code 32 itself. The row first_trial_settling holds the
+error within 1 MHz.
+
+Carries slowed by the drawn DAC's wiring
+----------------------------------------
+
+With the extracted DAC in place of the schematic, the steps bench at tt
+read the step from code 31 to 32 as 1.73 MHz instead of 7.63 MHz, although the
+DAC's DC currents did not change. A run of that one carry showed the frequency
+dipping 13 MHz below its settled value and still 7.3 MHz low 8 to 16 ns after
+the carry, where the schematic was 3.1 MHz low. The drawn bit lines carry 30 to
+205 fF (d5 the most) where the schematic assumed none, and the dump node sat
+68 mV above the output node, so every bit switched onto the output brought its
+line's charge with it.
+
+Fix: a PMOS diode like the mirror's input now loads the dump node, so both
+sides of the steering switches sit within a few tens of millivolts. The rest
+of the lag is the mirror's own settling (see the next note).
+
+Bias filters slower than a code
+-------------------------------
+
+Even on the schematic the ring was 3.1 MHz short of its new frequency 8 to 16
+ns after a one-unit step, the window in which the steps bench measures, and
+needed about 40 ns to come within 0.05 MHz. The 0.9 pF filters on VBP and VBN
+and the 2.7 kohm feed of VBP set poles near 2.5 ns each, and in cascade they
+settle much more slowly than either alone. With 0.3 pF filters and a 1.1 kohm
+feed the same step is 0.46 MHz short in that window and the settled frequency
+moves by 0.06 MHz.

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the
 requirements and the plan, working concrete cases through it and recomputing
-its budgets. A second reading of the plan later added case S1. The table keeps
+its budgets. A second reading of the plan later added case S1, and a review of
+the first whole circuit, with runs at crossings and mode changes, added R11 to
+R16. The table keeps
 each failing case, its severity, the fix, and the test or run that now covers
 it. "Not built" means that the covering part does not exist yet and stands on
 the pending list.
@@ -101,5 +103,58 @@ the pending list.
      - misses clock where f(32) is 810 to 840 MHz
      - Every switched unit is steered between the output and a dump node
        while EN is high, so its gate charge does not move when its bit does.
-     - project rows first_trial_near_target and
-       clock_first_trial_near_target (IREF at 0.855 x 20 uA, tt)
+     - the settle bench and its project row first_trial_settling at tt,
+       which compares the first counting window at code 32 with the settled
+       frequency (the whole-circuit run with IREF at 0.855 that covered it
+       before was removed to save CI time)
+   * - R11
+     - DONE rose on the same divided-clock edge as the last code write, so at
+       every even final code CODE0 fell just after DONE.
+     - misses code_frozen wherever the code is even
+     - DONE rises one divided cycle after the last code write (FINISH state).
+     - tests/test_cal_codes.py, every final code 0 to 63 in Verilator (32
+       failures on the old logic, none now); calibrate at every corner
+   * - R12
+     - A step window of 6.25 to 12 MHz took a whole count as the phase band
+       and left the robust program no solution.
+     - robust program infeasible
+     - Window 4.5 to 12 MHz at every landing code, and at tt every step at
+       most 12 MHz.
+     - make sizing (feasible, landing steps 4.5 to 9.2 MHz);
+       tests/test_sizing.py; step_size_corners at every corner
+   * - R13
+     - The ring's switch was hardly stronger than its starver, so the
+       frequency spread 1.74 times at a fixed current and followed the
+       current to the 0.5 to 0.7 power.
+     - robust program infeasible, no trim range at slow, steps over 16 MHz at
+       fast
+     - Switches 2.6 times wider, starvers nearly twice as wide at 0.47 um,
+       three fingers each, sizes from the program's result. Exponent 0.74,
+       spread 1.27 at the code-32 current. An exponent near 1 was not reached
+       at 800 MHz (see the design notes).
+     - make sizing; tests/test_sizing.py; steps at every corner; the landing
+       codes of calibrate at every corner
+   * - R14
+     - The ellipsoid's fastest point missed the ff ring by 5% and the fit's
+       worst error was 8.4%.
+     - risk of missing clock at the fast end
+     - Local refits (4 to 6%), the worst fit error added to both edges, and a
+       bracket run of the kit's ss and ff rings.
+     - tests/test_sizing.py bracket test (no expected failure); the ring
+       configuration's row ring_code32_bracket on the extracted ring, which
+       misses at fast and stands on the pending list
+   * - R15
+     - CI took 58 minutes and 267 CPU minutes, with more runs to come.
+     - CI over its time limit
+     - Reference and base units as kit m-devices, the DAC fault moved to a DC
+       bench, the fourth whole-circuit run replaced by the settle bench, and
+       a CPU budget with each bench's cost in the README.
+     - the README's cost table; doc/simulator_settings.rst
+   * - R16
+     - A model bench that repeats the whole-circuit calibration doubles the
+       most expensive run.
+     - CI cost
+     - The calibrate bench is to compare the model with its own transistor
+       run (model_code_error, model_freq_error_pct).
+     - not built (model)
+

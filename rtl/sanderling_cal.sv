@@ -94,7 +94,6 @@ module sanderling_cal (
             edges <= '0;
             if (cycles > TARGET) code[position] <= 1'b0;
             if (position == 3'd0) begin
-              done  <= 1'b1;
               state <= FINISH;
             end else begin
               code[position - 3'd1] <= 1'b1;
@@ -106,7 +105,9 @@ module sanderling_cal (
           end
         end
 
-        FINISH: ;
+        // DONE rises one divided cycle after the last code write, so a host
+        // that latches the code on DONE never sees bit 0 still moving.
+        FINISH: done <= 1'b1;
       endcase
     end
   end

@@ -112,6 +112,23 @@ def startup(folder, vdd):
     return {"start_ns": 1e9 * start_time(wave["time"], wave["v(clkout)"], wave["v(en)"], vdd / 2)}
 
 
+def first_trial(folder, vdd, settle=20e-9, window=320e-9, tail=60e-9):
+    """Mean frequency over the first counting window after B5 rises, against the settled frequency after it."""
+    wave = read_wrdata(Path(folder) / "settle.dat", ["v(clkout)", "v(b5)"])
+    time, half = wave["time"], vdd / 2
+    sets = crossings(time, wave["v(b5)"], half, "rise")
+    if sets.size != 1:
+        raise MeasureError(f"expected one rise of B5, found {sets.size}")
+    opening = sets[0] + settle
+    closing = opening + window
+    if time[-1] < closing + tail:
+        raise MeasureError(f"the run ends {(closing + tail - time[-1]) * 1e9:.1f} ns before the settled window")
+    counted = frequency(time, wave["v(clkout)"], half, opening, closing)
+    settled = frequency(time, wave["v(clkout)"], half, time[-1] - tail, time[-1])
+    return {"window_mhz": counted / 1e6, "settled_mhz": settled / 1e6,
+            "window_error_mhz": (counted - settled) / 1e6}
+
+
 def period_jitter(rise_current, fall_current, rise_noise, fall_noise, frequency_hz=800e6, stages=5):
     """RMS period jitter from the white current noise of one stage's rising and falling edges.
 
@@ -127,6 +144,24 @@ def period_jitter(rise_current, fall_current, rise_noise, fall_noise, frequency_
     rise = rise_noise ** 2 * delay / 2 / rise_current ** 2
     fall = fall_noise ** 2 * delay / 2 / fall_current ** 2
     return float(np.sqrt(stages * (rise + fall)))
+
+
+def slow_jitter(rise_current, fall_current, rise_noise, fall_noise, rise_total, fall_total,
+                low_hz=1e3, high_hz=400e6, frequency_hz=800e6):
+    """RMS period jitter from current noise that is slow against a period.
+
+    Each edge's total noise from low_hz to high_hz, less its white density over
+    that band, moves every edge of that kind in a period together, so the
+    rising and falling halves of the period add in amplitude and the frequency
+    is taken to follow the current in proportion, which is pessimistic.
+    """
+    values = (rise_current, fall_current, rise_noise, fall_noise, rise_total, fall_total)
+    if not all(np.isfinite(values)) or min(values) <= 0 or not 0 < low_hz < high_hz:
+        raise MeasureError(f"edge currents, noise figures and band must be positive: {values}")
+    band = high_hz - low_hz
+    rise = np.sqrt(max(rise_total ** 2 - rise_noise ** 2 * band, 0.0)) / rise_current
+    fall = np.sqrt(max(fall_total ** 2 - fall_noise ** 2 * band, 0.0)) / fall_current
+    return float((rise + fall) / 2 / frequency_hz)
 
 
 def printed(path, names):
@@ -149,13 +184,18 @@ def printed(path, names):
 
 
 def jitter(folder, vdd):
-    values = printed(Path(folder) / "run.log", ["rise_current_ua", "fall_current_ua", "rise_noise_pa_rthz", "fall_noise_pa_rthz"])
-    estimate = period_jitter(values["rise_current_ua"] * 1e-6, values["fall_current_ua"] * 1e-6,
-                             values["rise_noise_pa_rthz"] * 1e-12, values["fall_noise_pa_rthz"] * 1e-12)
-    return {"period_jitter_ps": estimate * 1e12}
+    names = ["rise_current_ua", "fall_current_ua", "rise_noise_pa_rthz", "fall_noise_pa_rthz",
+             "rise_total_na", "fall_total_na"]
+    values = printed(Path(folder) / "run.log", names)
+    currents = values["rise_current_ua"] * 1e-6, values["fall_current_ua"] * 1e-6
+    densities = values["rise_noise_pa_rthz"] * 1e-12, values["fall_noise_pa_rthz"] * 1e-12
+    white = period_jitter(*currents, *densities)
+    slow = slow_jitter(*currents, *densities, values["rise_total_na"] * 1e-9, values["fall_total_na"] * 1e-9)
+    return {"white_jitter_ps": white * 1e12, "slow_jitter_ps": slow * 1e12,
+            "period_jitter_ps": float(np.hypot(white, slow)) * 1e12}
 
 
-BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup, "jitter": jitter}
+BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup, "settle": first_trial, "jitter": jitter}
 
 
 def main(argv):

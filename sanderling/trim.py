@@ -13,6 +13,8 @@ from pathlib import Path
 from .measure import MeasureError, frequency
 from .waveform import WaveformError, read_wrdata
 
+CHAIN = Path(__file__).resolve().parent.parent / "circuit" / "sanderling_chain.spice"
+
 TARGET_HZ = 800e6
 WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
 DECISION = 128.5        # middle of the count's phase band
@@ -28,6 +30,7 @@ DECK = """\
 * trim point {name}
 .include {header}
 .include {netlist}
+.include {chain}
 {temperature}
 
 VDD vdd 0 {supply}
@@ -35,10 +38,7 @@ IREF vdd iref 20u
 VEN en_src 0 pwl(0 0 2n 0 2.2n {supply})
 REN en_src en 50
 {bits}
-XDAC vdd 0 en iref b5 b4 b3 b2 b1 b0 iout sanderling_dac
-XMIRROR vdd 0 en iout vbp vbn sanderling_mirror
-XRING vdd 0 en vbp vbn tap sanderling_ring
-XBUFFER vdd 0 en tap clkout clkdiv sanderling_buffer
+XCHAIN vdd 0 en iref b5 b4 b3 b2 b1 b0 clkout clkdiv sanderling_chain
 XDIVIDER div div_n clkdiv div_n vdd vdd 0 sg13g2_dfrbp_1
 CLOAD clkout 0 50f
 
@@ -65,7 +65,7 @@ def deck(name, code, supply, header, netlist, temperature=None):
     for bit in range(6):
         level = supply if code >> bit & 1 else 0
         bits.append(f"VB{bit} s{bit} 0 {level}\nXD{bit} b{bit} s{bit} vdd 0 sg13g2_buf_1")
-    return DECK.format(name=name, header=header, netlist=netlist, supply=supply, bits="\n".join(bits),
+    return DECK.format(name=name, header=header, netlist=netlist, chain=CHAIN, supply=supply, bits="\n".join(bits),
                        temperature="" if temperature is None else f".temp {temperature}", stop=f"{RUN_S:g}")
 
 

@@ -1,25 +1,42 @@
 import itertools
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .spice import RING, corner_values, kit_sigmas, model_lines, parse_records, run_deck
 
-# FIRST CUT
-# Switching pair wn = 0.8u, wp = 1.6u, l = 0.13u, starvers swn = 4u, swp = 12u, sl = 0.5u.
-FIRST_CUT = {"weff": 2.4e-6, "l": 0.13e-6, "swn": 4.0e-6}
+# STAGE GEOMETRY
+# The switching pair sits at the output and the starvers at the rails. The switches
+# stay at minimum length, since a longer switch only slows the part of the edge that
+# the starver should set.
 P_TO_N = 2.0
 STARVE_P_TO_N = 3.0
-STARVE_L = 0.5e-6
+SWITCH_L = 0.13e-6
+GEOMETRY = ("weff", "aspect", "sl")
 
-# SWEEP GRID
-# Local to the first cut, so that one monomial per condition stays within a few percent.
-# The currents cover the starving current from code 0 to code 63 of the first cut.
-WEFF = (1.8e-6, 2.4e-6, 3.2e-6)
-LENGTH = (0.13e-6, 0.16e-6)
-CURRENT = (32e-6, 52e-6, 85e-6)
-STARVE_WN = (3.0e-6, 5.0e-6)
+# Single-finger PMOS in the kit's model loses current per micron above about 12 um
+# (at 0.13 to 0.8 um length, 24 um carries less than 12 um), so no finger is wider
+# than this. Both starvers take the same finger count.
+FINGER_MAX = 10e-6
+
+# COARSE GRID
+# Switch width weff = wn + wp, starver aspect swn/sl and starver length sl. Each
+# geometry is run at currents around its own 800 MHz estimate, so every point lies
+# in the band that codes 0 to 63 can reach.
+WEFF = (3.0e-6, 6.0e-6, 12.0e-6)
+ASPECT = (8.0, 20.0)
+STARVE_L = (0.3e-6, 0.6e-6)
+COARSE_CURRENT = (0.6, 1.0, 1.6)
+
+# LOCAL GRID
+# Geometry at two levels around the previous solution, 22% apart, and currents from
+# below code 0 to above code 63 of that solution. A variable that sat on a face of
+# the previous box gets a box that extends past that face.
+LOCAL_SPAN = 1.22
+LOCAL_CURRENTS = 4
+CURRENT_MARGIN = 1.06
 
 # SUPPLY AND TEMPERATURE
 NOMINAL = ("tt", 1.20, 27.0)
@@ -48,23 +65,65 @@ PROCESS = {
     "cj": ("cjorbot", "cjorsti", "cjorgat"),
 }
 PERTURB_SIGMAS = 3.0
-PROBE_CURRENTS = (40e-6, 80e-6)
 
 
-def grid():
-    return [
-        {"weff": weff, "l": length, "i": current, "swn": swn}
-        for weff, length, current, swn in itertools.product(WEFF, LENGTH, CURRENT, STARVE_WN)
-    ]
+def landing_estimate(weff, aspect, sl):
+    """Rough starving current for 800 MHz at tt, from ring runs over the coarse grid."""
+    return 17.6e-6 * (weff / 1e-6) ** 1.04 * aspect ** -0.28 * (sl / 1e-6) ** -0.61
 
 
+def starver_widths(point):
+    swn = point["aspect"] * point["sl"]
+    return swn, swn * STARVE_P_TO_N
+
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX - 1e-6))
+
+
+# SWEEP PLANS
+def coarse_plan():
+    points = []
+    for weff, aspect, sl in itertools.product(WEFF, ASPECT, STARVE_L):
+        centre = landing_estimate(weff, aspect, sl)
+        for factor in COARSE_CURRENT:
+            points.append({"weff": weff, "aspect": aspect, "sl": sl, "i": centre * factor})
+    centre = {name: math.exp(np.mean(np.log(values)))
+              for name, values in (("weff", WEFF), ("aspect", ASPECT), ("sl", STARVE_L))}
+    estimate = landing_estimate(**centre)
+    probes = (estimate * COARSE_CURRENT[0], estimate * COARSE_CURRENT[-1])
+    bounds = {"weff": (WEFF[0], WEFF[-1]), "aspect": (ASPECT[0], ASPECT[-1]),
+              "sl": (STARVE_L[0], STARVE_L[-1])}
+    return {"points": points, "centre": centre, "probes": probes, "bounds": bounds}
+
+
+def local_plan(sized, low_current, high_current, limits, push=None):
+    """Two levels of each geometry variable around sized, clipped to limits, and
+    LOCAL_CURRENTS currents spanning low_current to high_current with a margin."""
+    push = push or {}
+    levels = {}
+    for name in GEOMETRY:
+        low, high = limits[name]
+        centre = sized[name] * LOCAL_SPAN ** (0.5 * push.get(name, 0))
+        bottom = min(max(centre / math.sqrt(LOCAL_SPAN), low), high / LOCAL_SPAN)
+        levels[name] = (bottom, bottom * LOCAL_SPAN)
+    currents = np.geomspace(low_current / CURRENT_MARGIN, high_current * CURRENT_MARGIN, LOCAL_CURRENTS)
+    points = [{"weff": weff, "aspect": aspect, "sl": sl, "i": float(current)}
+              for weff, aspect, sl in itertools.product(levels["weff"], levels["aspect"], levels["sl"])
+              for current in currents]
+    centre = {name: math.sqrt(values[0] * values[1]) for name, values in levels.items()}
+    return {"points": points, "centre": centre, "probes": (float(currents[0]), float(currents[-1])),
+            "bounds": {name: values for name, values in levels.items()}}
+
+
+# RING BENCH
 def ring_header(corner, vdd, temp, title):
     lines = [f"* {title}"]
     lines += model_lines(corner)
     lines += [
         f".temp {temp}",
         f".param vdd={vdd}",
-        ".param wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u ibias=40u",
+        ".param wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u sng=2 ibias=40u",
         f".include {RING}",
         ".options method=gear reltol=1e-4",
         "VDDR vddr 0 {vdd}",
@@ -75,13 +134,13 @@ def ring_header(corner, vdd, temp, title):
         "* The bias lines carry 2 pF, as the mirror's filter capacitors do. Without them the",
         "* ring's gate coupling moves VBN and VBP and the starving current is lost.",
         "IBN vddb vbn {ibias}",
-        "XDN vbn vbn 0 0 sg13_lv_nmos w={swn} l={sl}",
+        "XDN vbn vbn 0 0 sg13_lv_nmos w={swn} l={sl} ng={sng}",
         "CBN vbn 0 2p",
         "IBP vbp 0 {ibias}",
-        "XDP vbp vbp vddb vddb sg13_lv_pmos w={swp} l={sl}",
+        "XDP vbp vbp vddb vddb sg13_lv_pmos w={swp} l={sl} ng={sng}",
         "CBP vbp vddb 2p",
         "",
-        "XR vddr 0 en vbp vbn tap sanderling_ring wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl}",
+        "XR vddr 0 en vbp vbn tap sanderling_ring wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}",
         "",
         "* BUFFER INPUT LOAD",
         "XBN 0 tap 0 0 sg13_lv_nmos w=0.42u l=0.13u",
@@ -91,21 +150,23 @@ def ring_header(corner, vdd, temp, title):
     return lines
 
 
-def stop_time(current):
-    """Start-up plus five and a half periods of a pessimistic ss, 1.08 V ring at this current."""
-    slowest = 380e6 * (current / 32e-6) ** 0.45
+def stop_time(point):
+    """Start-up plus five and a half periods of a ring at half its tt estimate."""
+    slowest = 400e6 * point["i"] / landing_estimate(point["weff"], point["aspect"], point["sl"])
     return 0.4e-9 + 5.5 / slowest
 
 
 def point_commands(index, point, vdd, extra=()):
     wn = point["weff"] / (1.0 + P_TO_N)
+    swn, swp = starver_widths(point)
     lines = [
         f"alterparam wn = {wn:.4e}",
         f"alterparam wp = {wn * P_TO_N:.4e}",
-        f"alterparam l = {point['l']:.4e}",
-        f"alterparam swn = {point['swn']:.4e}",
-        f"alterparam swp = {point['swn'] * STARVE_P_TO_N:.4e}",
-        f"alterparam sl = {STARVE_L:.4e}",
+        f"alterparam l = {SWITCH_L:.4e}",
+        f"alterparam swn = {swn:.4e}",
+        f"alterparam swp = {swp:.4e}",
+        f"alterparam sl = {point['sl']:.4e}",
+        f"alterparam sng = {fingers(swp)}",
         f"alterparam ibias = {point['i']:.4e}",
     ]
     lines += list(extra)
@@ -115,7 +176,7 @@ def point_commands(index, point, vdd, extra=()):
         "let ta = -1",
         "let tb = -2",
         "let iavg = 0",
-        f"tran 5p {stop_time(point['i']):.3e}",
+        f"tran 5p {stop_time(point):.3e}",
         f"meas tran ta when v(tap)={vdd / 2} rise=2",
         f"meas tran tb when v(tap)={vdd / 2} rise=5",
         "meas tran iavg avg i(vddr) from=ta to=tb",
@@ -184,10 +245,10 @@ def process_commands(settings, moved=None, sigmas=0.0):
     return lines
 
 
-def probe_plan(settings):
+def probe_plan(settings, centre, currents):
     points, extras, labels = [], [], []
-    for current in PROBE_CURRENTS:
-        point = dict(FIRST_CUT, i=current)
+    for current in currents:
+        point = dict(centre, i=current)
         points.append(point)
         extras.append(process_commands(settings))
         labels.append((current, None, 0.0))
@@ -199,10 +260,10 @@ def probe_plan(settings):
     return points, extras, labels
 
 
-def sensitivities(values, labels):
+def sensitivities(values, labels, currents):
     """d log f per sigma of each group at each probe current, from central differences."""
     result = {}
-    for current in PROBE_CURRENTS:
+    for current in currents:
         found = {(group, sign): value for (i, group, sign), value in zip(labels, values) if i == current}
         row = []
         for group in PROCESS:
@@ -214,62 +275,61 @@ def sensitivities(values, labels):
     return result
 
 
-# SWEEPS
-def sweep_job(condition):
-    name = condition_name(condition)
-    return {"condition": condition, "points": grid(),
-            "values": simulate_points(condition, grid(), f"sweep_{name}")}
-
-
-def probe_job(condition, settings):
-    name = condition_name(condition)
-    points, extras, labels = probe_plan(settings)
-    values = simulate_points(condition, points, f"probe_{name}", extras)
-    return {"condition": condition, "sensitivity": {f"{k:.3e}": v for k, v in sensitivities(values, labels).items()}}
-
-
-def run_sweeps(workers=2):
-    settings = process_settings()
-    conditions = [NOMINAL, *ENVIRONMENT]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        sweeps = [pool.submit(sweep_job, condition) for condition in conditions]
-        probes = [pool.submit(probe_job, condition, settings) for condition in conditions]
-        data = [job.result() for job in sweeps]
-        for item, job in zip(data, probes):
-            item["sensitivity"] = job.result()["sensitivity"]
-    return data
-
-
-def starver_dc(corner="tt", temp=27.0, vdd=1.2):
-    """Square-law fit of the diode-connected starvers at STARVE_L: sqrt(I) = sqrt(K W/L) (Vgs - Vt)."""
-    lines = [f"* starver dc {corner}"] + model_lines(corner) + [
+# HEADROOM
+def simulate_headroom(points, name, condition=SLOW_CORNER):
+    """VSG of the PMOS starver as a diode at each point's current. The mirror's PMOS
+    diode runs at the same density, so VDD minus this is what the DAC units get."""
+    corner, vdd, temp = condition
+    lines = [f"* pmos diode {name}"] + model_lines(corner) + [
         f".temp {temp}",
         f"VDD vdd 0 {vdd}",
-        "IN vdd dn 10u",
-        f"XN dn dn 0 0 sg13_lv_nmos w=1u l={STARVE_L}",
-        "IP dp 0 10u",
-        f"XP dp dp vdd vdd sg13_lv_pmos w=1u l={STARVE_L}",
+        ".param swp=1u sl=0.5u sng=1 ibias=10u",
+        "IP dp 0 {ibias}",
+        "XP dp dp vdd vdd sg13_lv_pmos w={swp} l={sl} ng={sng}",
         ".control",
         "set num_threads=1",
     ]
-    currents = np.geomspace(2e-6, 40e-6, 9)
-    for current in currents:
-        lines += [f"alter IN dc = {current:.4e}", f"alter IP dc = {current:.4e}", "op",
-                  f"echo DIODE {current:.4e} $&v(dn) $&v(dp)"]
+    for index, point in enumerate(points):
+        _, swp = starver_widths(point)
+        lines += [f"alterparam swp = {swp:.4e}", f"alterparam sl = {point['sl']:.4e}", f"alterparam sng = {fingers(swp)}",
+                  f"alterparam ibias = {point['i']:.4e}", "reset", "op", f"echo DIODE {index} $&v(dp)"]
     lines += [".endc", ".end", ""]
-    output = run_deck("\n".join(lines), f"starver_{corner}")
-    rows = [row for row in parse_records(output, "DIODE", 3) if row is not None]
-    if len(rows) != len(currents):
-        raise RuntimeError("starver DC run returned incomplete results")
-    data = np.array(rows)
-    fits = {}
-    for label, vgs in (("n", data[:, 1]), ("p", vdd - data[:, 2])):
-        select = data[:, 0] >= 8e-6
-        slope, intercept = np.polyfit(vgs[select], np.sqrt(data[select, 0]), 1)
-        threshold = -intercept / slope
-        gain = slope ** 2 * STARVE_L / 1e-6  # I = gain (W/L) Vov^2
-        fits[label] = {"k": gain, "vt": threshold}
-    return fits
+    result = [None] * len(points)
+    for row in parse_records(run_deck("\n".join(lines), name), "DIODE", 2):
+        if row is not None:
+            result[int(row[0])] = vdd - row[1]
+    if any(value is None for value in result):
+        raise RuntimeError(f"{name}: PMOS diode operating point missing")
+    return result
+
+
+# SWEEPS
+def sweep_job(condition, plan, tag):
+    name = condition_name(condition)
+    return {"condition": condition, "points": plan["points"],
+            "values": simulate_points(condition, plan["points"], f"{tag}_sweep_{name}")}
+
+
+def probe_job(condition, settings, plan, tag):
+    name = condition_name(condition)
+    points, extras, labels = probe_plan(settings, plan["centre"], plan["probes"])
+    values = simulate_points(condition, points, f"{tag}_probe_{name}", extras)
+    found = sensitivities(values, labels, plan["probes"])
+    return {f"{current:.4e}": row for current, row in found.items()}
+
+
+def run_sweeps(plan, settings, tag, workers=2):
+    conditions = [NOMINAL, *ENVIRONMENT]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        sweeps = [pool.submit(sweep_job, condition, plan, tag) for condition in conditions]
+        probes = [pool.submit(probe_job, condition, settings, plan, tag) for condition in conditions]
+        headroom = pool.submit(simulate_headroom, plan["points"], f"{tag}_headroom")
+        data = [job.result() for job in sweeps]
+        for item, job in zip(data, probes):
+            item["sensitivity"] = job.result()
+        vsg = headroom.result()
+    return {"bounds": plan["bounds"], "conditions": data,
+            "headroom": {"condition": SLOW_CORNER, "points": plan["points"], "vsg": vsg}}
 
 
 def save(data, path):

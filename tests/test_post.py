@@ -139,3 +139,63 @@ def test_waveform_repeated_time_keeps_last_and_backwards_fails(tmp_path):
     (tmp_path / "back.dat").write_text("time v(a)\n0 0\n2 1\n1 2\n")
     with pytest.raises(WaveformError):
         read_wrdata(tmp_path / "back.dat", ["v(a)"])
+
+
+def settle_run(path, counted_hz, settled_hz, vdd=1.2, rise=200e-9, stop=620e-9):
+    # Code 0 at 570 MHz, then B5 at 200 ns; counted_hz over the first window, settled_hz after it.
+    time = np.arange(0, stop, 5e-12)
+    speed = np.where(time < rise, 570e6, np.where(time < rise + 340e-9, counted_hz, settled_hz))
+    phase = np.cumsum(speed) * 5e-12
+    write(path / "settle.dat", {"time": time, "v(clkout)": vdd * ((phase % 1) < 0.5),
+                                "v(b5)": vdd * (time > rise)})
+
+
+def test_first_trial_reads_low_and_high(tmp_path):
+    settle_run(tmp_path, 880e6, 890e6)
+    figures = post.first_trial(tmp_path, 1.2)
+    assert figures["window_mhz"] == pytest.approx(880, abs=0.05)
+    assert figures["settled_mhz"] == pytest.approx(890, abs=0.05)
+    assert figures["window_error_mhz"] == pytest.approx(-10, abs=0.1)
+    settle_run(tmp_path, 890e6, 880e6)
+    assert post.first_trial(tmp_path, 1.2)["window_error_mhz"] == pytest.approx(10, abs=0.1)
+
+
+def test_first_trial_short_run_or_no_code_edge_fails(tmp_path):
+    settle_run(tmp_path, 880e6, 880e6, stop=590e-9)
+    with pytest.raises(MeasureError):
+        post.first_trial(tmp_path, 1.2)
+    settle_run(tmp_path, 880e6, 880e6, rise=700e-9, stop=650e-9)
+    with pytest.raises(MeasureError):
+        post.first_trial(tmp_path, 1.2)
+
+
+def test_slow_jitter_known_answer():
+    # White 1 pA/rtHz over 400 MHz less 1 kHz is 20 nA rms, so a 50 nA total
+    # leaves sqrt(2500 - 400) = 45.83 nA of slow noise on 100 uA, on both edges:
+    # 4.583e-4 of an 800 MHz period is 0.5729 ps.
+    total = 50e-9
+    found = post.slow_jitter(100e-6, 100e-6, 1e-12, 1e-12, total, total)
+    assert found == pytest.approx(np.sqrt(2500 - 400 * (1 - 1e3 / 400e6)) * 1e-9 / 100e-6 / 800e6, rel=1e-6)
+    assert found * 1e12 == pytest.approx(0.5729, abs=1e-3)
+    # only the rising edge slow: half of it
+    half = post.slow_jitter(100e-6, 100e-6, 1e-12, 1e-12, total, 20e-9)
+    assert half == pytest.approx(found / 2, rel=1e-3)
+    assert post.slow_jitter(100e-6, 100e-6, 1e-12, 1e-12, 20e-9, total) == pytest.approx(half, rel=1e-9)
+    # all white: nothing slow
+    assert post.slow_jitter(100e-6, 100e-6, 1e-12, 1e-12, 19e-9, 19e-9) == 0.0
+    with pytest.raises(MeasureError):
+        post.slow_jitter(100e-6, 100e-6, 1e-12, 1e-12, float("nan"), total)
+    with pytest.raises(MeasureError):
+        post.slow_jitter(0.0, 100e-6, 1e-12, 1e-12, total, total)
+
+
+def test_jitter_figures_from_log(tmp_path):
+    (tmp_path / "run.log").write_text(
+        "rise_current_ua = 100\nfall_current_ua = 100\nrise_noise_pa_rthz = 1\n"
+        "fall_noise_pa_rthz = 1\nrise_total_na = 50\nfall_total_na = 50\n")
+    figures = post.jitter(tmp_path, 1.2)
+    assert figures["slow_jitter_ps"] == pytest.approx(0.5729, abs=1e-3)
+    assert figures["period_jitter_ps"] == pytest.approx(np.hypot(figures["white_jitter_ps"], 0.5729), abs=1e-3)
+    (tmp_path / "run.log").write_text("rise_current_ua = 100\n")
+    with pytest.raises(MeasureError):
+        post.jitter(tmp_path, 1.2)

@@ -127,38 +127,77 @@ def test_process_commands_move_one_group():
 
 
 # STEP MODEL
-def synthetic_model(exponent):
-    points = sweep.grid()
-    values = [(800e6 * (p["i"] / 50e-6) ** exponent * (p["weff"] / 2.4e-6) ** -0.5, 1e-5 + 0.5 * p["i"])
+FIRST_POINT = {"weff": 6e-6, "aspect": 12.0, "sl": 0.45e-6}
+
+
+def synthetic_data(exponent, error=0.0):
+    """A ring whose frequency is an exact monomial, with one point off by error."""
+    points = sweep.coarse_plan()["points"]
+    values = [(800e6 * (p["i"] / 50e-6) ** exponent * (p["weff"] / 6e-6) ** -0.5, 1e-5 + 0.5 * p["i"])
               for p in points]
+    values[0] = (values[0][0] * (1 + error), values[0][1])
     zero = [0.0] * len(sweep.PROCESS)
-    return design.RingModel({"condition": sweep.NOMINAL, "points": points, "values": values,
-                             "sensitivity": {f"{c:.3e}": zero for c in sweep.PROBE_CURRENTS}})
+    return {"condition": sweep.NOMINAL, "points": points, "values": values,
+            "sensitivity": {"3.0000e-05": zero, "1.2000e-04": zero}}
+
+
+def synthetic_program(exponent, error=0.0):
+    points = sweep.coarse_plan()["points"]
+    headroom = {"points": points, "vsg": [0.5 * (p["i"] / 50e-6) ** 0.2 for p in points]}
+    model = design.RingModel(synthetic_data(exponent, error))
+    bounds = {name: (0.5 * FIRST_POINT[name], 2 * FIRST_POINT[name]) for name in sweep.GEOMETRY}
+    return model, design.Program([model], model, bounds, design.HeadroomModel(headroom))
 
 
 def test_step_follows_current_exponent():
-    model = synthetic_model(0.5)
+    model, program = synthetic_program(0.5)
     assert model.exponent == pytest.approx(0.5, abs=1e-9)
-    program = design.Program([model], model)
-    x = dict(design.FIRST_CUT, ratio=1.0, unit=1e-6, base=20.0)
+    assert model.fit_margin < 1e-9
+    x = dict(FIRST_POINT, ratio=1.0, unit=1e-6, base=20.0)
     units = program.landing_units(model, x, 0)
     assert units == pytest.approx(50.0, rel=1e-6)
     assert program.step(model, units) == pytest.approx(0.5 * 800e6 / 50, rel=1e-9)
 
 
+def test_fit_error_widens_edges():
+    model, program = synthetic_program(0.8, error=0.05)
+    assert model.freq_error["max"] > 0.01
+    x = dict(FIRST_POINT, ratio=1.0, unit=1e-6, base=20.0)
+    slow, fast = program.log_edges(model, x, 50e-6)
+    centre = model.log_freq(x, 50e-6)
+    assert fast - centre == pytest.approx(math.log1p(model.freq_error["max"]), rel=1e-9)
+    assert centre - slow == pytest.approx(fast - centre, rel=1e-9)
+
+
+@pytest.mark.parametrize("exponent, code", [(0.5, 0), (1.5, 62)])
+def test_tt_step_limit_takes_the_largest_end(exponent, code):
+    _, program = synthetic_program(exponent)
+    x = dict(FIRST_POINT, ratio=1.0, unit=1e-6, base=40.0)
+    low = program.nominal_step(x, 0)
+    high = program.nominal_step(x, 62)
+    assert (low > high) == (code == 0)
+    named = dict(program.named_constraints(x))
+    largest = program.nominal_step(x, code)
+    assert named["step_max_tt_all_codes"] == pytest.approx(math.log(largest / design.STEP_MAX), rel=1e-9)
+
+
+def test_step_window():
+    assert (design.STEP_MIN, design.STEP_MAX) == (4.5e6, 12e6)
+
+
 # STORED SWEEP
 def test_program_reproduces_result():
     data = json.loads(SWEEP_CASE.read_text())
-    models = [design.RingModel(item) for item in data]
-    nominal = next(m for m in models if m.condition == sweep.NOMINAL)
-    program = design.Program(models, nominal)
-    relaxed = program.solve() or program.solve_elastic()
+    program = design.Program.from_data(data)
+    hint = data["hint"]
+    relaxed = program.solve(hint) or program.solve_elastic(hint)
     sized, reference, base = program.discrete(relaxed[0])
     values = read_result()
     assert (reference, base) == (int(values["ref_units"]), int(values["base_units"]))
     assert sized["ratio"] == pytest.approx(float(values["mirror_ratio"]), abs=0.005)
     assert sized["weff"] / (1 + sweep.P_TO_N) == pytest.approx(microns(values["ring_wn"]), rel=1e-6)
-    assert sized["swn"] == pytest.approx(microns(values["starve_wn"]), rel=1e-6)
+    assert sized["aspect"] * sized["sl"] == pytest.approx(microns(values["starve_wn"]), rel=1e-6)
+    assert sized["sl"] == pytest.approx(microns(values["starve_l"]), rel=1e-6)
     margin = program.margin(sized)
     assert values["feasible"] == ("yes" if margin <= 0 else "no")
     assert float(values["worst_violation_percent"]) == pytest.approx(max(math.expm1(margin), 0) * 100, abs=0.06)
@@ -177,21 +216,41 @@ RING_KEYS = {"wn": "ring_wn", "wp": "ring_wp", "l": "ring_l",
              "swn": "starve_wn", "swp": "starve_wp", "sl": "starve_l"}
 
 
-# Only a failed comparison is expected, so a missing file still fails the test.
-@pytest.mark.xfail(strict=False, raises=AssertionError,
-                   reason="ring netlist holds the hand first cut until the robust program is adopted")
 def test_ring_defaults_match_result():
     values = read_result()
     defaults = ring_defaults()
     for parameter, key in RING_KEYS.items():
         assert microns(defaults[parameter]) == pytest.approx(microns(values[key]), rel=1e-9), key
+    assert int(defaults["sng"]) == int(values["starve_fingers"])
+    assert int(values["starve_fingers"]) == sweep.fingers(microns(values["starve_wp"]))
+
+
+MIRROR = PROJECT / "circuit" / "sanderling_mirror.spice"
+MIRROR_KEYS = {"XP1": "mirror_xp1_w", "XP2": "mirror_xp1_w", "XP3": "mirror_xp3_w",
+               "XP4": "mirror_xp3_w", "XN1": "mirror_xn1_w", "XN2": "mirror_xn1_w"}
+
+
+def test_mirror_sizes_match_result():
+    values = read_result()
+    devices = {}
+    for line in MIRROR.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] in MIRROR_KEYS:
+            devices[words[0]] = dict(word.split("=") for word in words[6:])
+    assert set(devices) == set(MIRROR_KEYS)
+    for name, key in MIRROR_KEYS.items():
+        assert microns(devices[name]["w"]) == pytest.approx(microns(values[key]), rel=1e-9), name
+    for name in ("XP1", "XP3", "XN1", "XN2"):
+        assert microns(devices[name]["l"]) == pytest.approx(microns(values["starve_l"]), rel=1e-9), name
+    for name, key in (("XP1", "mirror_xp1_ng"), ("XP3", "starve_fingers"), ("XN1", "starve_fingers")):
+        assert int(devices[name]["ng"]) == int(values[key]), name
 
 
 def test_result_keys_and_units():
     values = read_result()
     reference = int(values["ref_units"])
     base = int(values["base_units"])
-    assert reference + base + 63 <= design.MAX_UNITS
+    assert reference + base + 63 <= design.ARRAY_UNITS
     assert float(values["unit_current_na"]) == pytest.approx(20e3 / reference, abs=0.01)
     assert 0.25 <= float(values["mirror_ratio"]) <= 2.0
     assert values["feasible"] in ("yes", "no")
@@ -201,23 +260,17 @@ def test_result_keys_and_units():
 
 
 # CORNER BRACKET
-BRACKET_REASON = (
-    "at the code-32 current (55.9 uA) the ellipsoid spans 765.9 to 1335.4 MHz, which holds "
-    "ss/1.08 V/-20 C (806.3 MHz) but not ff/1.32 V/85 C (1405.8 MHz)"
-)
-
-
-@pytest.mark.xfail(strict=False, raises=AssertionError, reason=BRACKET_REASON)
 def test_ellipsoid_brackets_untrimmed_corners():
     values = read_result()
     current = (float(values["mirror_ratio"]) * (int(values["base_units"]) + 32)
                * float(values["unit_current_na"]) * 1e-9)
     wn = microns(values["ring_wn"])
-    point = {"weff": wn * (1 + sweep.P_TO_N), "l": microns(values["ring_l"]),
-             "i": current, "swn": microns(values["starve_wn"])}
+    sl = microns(values["starve_l"])
+    point = {"weff": wn * (1 + sweep.P_TO_N), "aspect": microns(values["starve_wn"]) / sl,
+             "sl": sl, "i": current}
     assert microns(values["ring_wp"]) == pytest.approx(wn * sweep.P_TO_N)
-    assert microns(values["starve_wp"]) == pytest.approx(point["swn"] * sweep.STARVE_P_TO_N)
-    assert microns(values["starve_l"]) == pytest.approx(sweep.STARVE_L)
+    assert microns(values["ring_l"]) == pytest.approx(sweep.SWITCH_L)
+    assert microns(values["starve_wp"]) == pytest.approx(microns(values["starve_wn"]) * sweep.STARVE_P_TO_N)
     frequencies = []
     for condition in (sweep.SLOW_CORNER, sweep.FAST_CORNER):
         (value,) = sweep.simulate_points(condition, [point], f"bracket_{condition[0]}")

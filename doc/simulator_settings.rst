@@ -1,0 +1,130 @@
+Simulator settings
+==================
+
+Every bench runs with ``method=gear reltol=1e-4`` and a 10 ps step ceiling,
+which ngspice takes from ``.tran 10p`` when no ceiling is given. A faster
+setting is kept only if the same bench, run tight, shows that it moves no
+printed figure by more than 0.05% of frequency or 0.3 MHz of step.
+
+We take as the tight run ``method=trap reltol=1e-5`` with a 4 ps ceiling. The
+same bench with ``method=gear reltol=1e-5`` and 4 ps agreed with it within
+0.03% at every code, so both have converged.
+
+First whole circuit, steps bench at tt
+--------------------------------------
+
+Schematic of the first whole circuit, with the reference and base units as
+m-devices, ``signoff sim signoff/sanderling.toml steps --corner tt --samples
+0`` with the setting changed in a copy. Wall times were taken with four to
+seven runs sharing 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - f0 (MHz)
+     - f63 (MHz)
+     - largest step
+     - smallest step
+     - wall time
+   * - trap, 1e-5, 4 ps (tight)
+     - 569.39
+     - 1088.5
+     - 12.780
+     - 5.020
+     - 13.4 min
+   * - gear, 1e-5, 4 ps
+     - 569.33
+     - 1088.2
+     - 12.777
+     - 5.128
+     - 14.2 min
+   * - gear, 1e-4, 10 ps (in use)
+     - 568.95
+     - 1086.0
+     - 12.758
+     - 5.011
+     - 7.1 min
+   * - trap, 1e-4, 10 ps
+     - 569.31
+     - 1087.8
+     - 12.776
+     - 5.014
+     - 6.3 min
+   * - gear, 1e-4, 20 ps
+     - 568.08
+     - 1083.5
+     - 12.761
+     - 5.085
+     - 6.5 min
+   * - trap, 1e-4, 20 ps
+     - 568.88
+     - 1085.5
+     - 12.762
+     - 4.987
+     - 4.8 min
+   * - trap, 1e-4, 25 ps
+     - 568.72
+     - 1085.3
+     - 12.721
+     - 4.970
+     - 4.8 min
+
+The setting in use reads f63 0.23% low against the tight run. Gear's
+numerical damping slows an oscillator, and the 10 ps ceiling is not small
+enough to hide it. Trap at 10 ps is the only faster setting within 0.1%, and
+it still misses the 0.05% bar at f63 (0.064%). Trap at 20 ps is within 0.05%
+of the setting in use but 0.28% from the tight run, so it is not kept.
+
+Drawn core, steps bench at tt
+-----------------------------
+
+The same comparison on the circuit as it stands, with the extracted ring and
+the DAC's reduced extraction, ``signoff sim signoff/sanderling.toml steps
+--corner tt --samples 0`` with the setting changed in a copy. Wall times were
+taken with eight to nine runs sharing 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - f0 (MHz)
+     - f63 (MHz)
+     - largest step
+     - smallest step
+     - worst code against tight
+     - wall time
+   * - trap, 1e-5, 4 ps (tight)
+     - 761.67
+     - 1267.0
+     - 14.067
+     - 4.510
+     -
+     - 30.7 min
+   * - gear, 1e-4, 10 ps (in use)
+     - 760.95
+     - 1263.8
+     - 13.745
+     - 4.430
+     - 0.27%
+     - 17 min
+   * - trap, 1e-4, 10 ps
+     - 761.44
+     - 1265.9
+     - 13.996
+     - 4.336
+     - 0.11%
+     - 14.8 min
+   * - trap, 1e-4, 20 ps
+     - 760.78
+     - 1263.5
+     - 13.386
+     - 4.358
+     - 0.30%
+     - 11.0 min
+
+No faster setting meets the bar, so none is kept, and the setting in use
+stays although it reads up to 0.27% low itself. The largest step moves by up
+to 0.7 MHz between settings because it is read 8 to 16 ns after a carry,
+while the bias is still settling (see the design notes), so it is the figure
+most sensitive to the integration.
