@@ -27,7 +27,7 @@ layout:
 # schematic's m-devices and its tied-off dummies dropped, so the transient
 # benches carry the drawn wiring without 100 more transistors.
 extract: layout
-	$(SIGNOFF) extract signoff/sanderling_dac.toml sanderling_dac
+	$(SIGNOFF) extract layout/dac_extract.toml sanderling_dac
 	$(PYTHON) -m layout.reduce build/extracted/sanderling_dac.spice circuit/sanderling_dac.spice \
 		build/reduced/sanderling_dac.spice --cell sanderling_dac
 
@@ -40,7 +40,7 @@ plots:
 	$(PYTHON) doc/plot_steps.py build/signoff/sanderling/spec/steps doc/frequency_vs_code.png
 
 # SIMULATION
-sim: logic
+sim: logic extract
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
 
 # Benches at the crossing corners, outside CI

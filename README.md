@@ -14,7 +14,7 @@ Sanderling-clock is an 800 MHz clock for the sampling and beamforming domain of 
               +----------------------------------------------------------------------+  DONE   +-----------+
 ```
 
-The logic counts the divided ring clock over 16 reference cycles for each bit from the most significant down, against a target of 128 counts, and clears the bit when the ring is fast. The DAC steers every switched unit between the output and a dump node while EN is high, so a bit change does not disturb the units' shared gate line.
+The logic counts the divided ring clock over 16 reference cycles for each bit from the most significant down, against a target of 128 counts, and clears the bit when the ring is fast. The DAC steers every switched unit between the output and a dump node while EN is high, so a bit change does not disturb the units' shared gate line, and a PMOS diode like the mirror's input holds the dump node near the output node's voltage.
 
 ## Results
 
@@ -51,16 +51,21 @@ The model rows and the rows of the logic's bench, reset test and flow have no be
 
 Two commands cover normal use:
 
-- `make sim` builds the Verilated logic and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code and the done time (done_us).
-- `make test` runs what CI runs: it builds the logic from source, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+- `make sim` builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code and the done time (done_us).
+- `make test` runs what CI runs: it builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
-`make sizing` reruns the robust sizing (sweeps, fits and solver) and rewrites sizing/result.txt. `make dac` types out the DAC's unit array.
+Other targets:
+
+- `make sizing` reruns the robust sizing (sweeps, fits and solver) and rewrites sizing/result.txt (about 18 minutes).
+- `make dac` types out the DAC's netlist from sizing/result.txt.
+- `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds the DAC's reduced extraction (below).
+- `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 
 The project needs these tools:
 
 - `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in signoff/pending.
-- ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, and the IHP SG13G2 PDK under PDK_ROOT.
-- Python 3 with numpy, scipy, matplotlib and pytest, which .ci/run installs.
+- ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under PDK_ROOT.
+- Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, which .ci/run installs.
 
 ## Pins
 
@@ -77,16 +82,25 @@ The project needs these tools:
 
 ## Design
 
-| Block | File | First cut |
+| Block | File | Sizes |
 |---|---|---|
-| DAC | circuit/sanderling_dac.spice, typed out by circuit/gen_dac.py | 32 reference units, 24 base units and 63 switched units of one 2u/2u NMOS each (0.625 uA), steering switches, enable on the common output and dump nodes |
-| mirror | circuit/sanderling_mirror.spice | wide-swing cascoded PMOS diode (24u/0.5u), cascoded PMOS copy into a cascoded NMOS diode, rppd cascode bias, 0.9 pF cap_cmim filters |
-| ring | circuit/sanderling_ring.spice | five stages of a 0.8u/1.6u switching pair between 4u/12u starvers at 0.5u, PMOS hold on EN, buffer-input dummies on every node |
+| DAC | circuit/sanderling_dac.spice, typed out by circuit/gen_dac.py | 35 reference and 61 base units as kit m-devices, 63 switched units of one 0.5u/4u NMOS each (0.571 uA), steering switches, enable on the common output and dump nodes, a 4.0u/0.47u PMOS dump load |
+| mirror | circuit/sanderling_mirror.spice | wide-swing cascoded PMOS diode (11.45u/0.47u, two fingers), cascoded PMOS copy (20.75u) into a cascoded NMOS diode (7.35u), rppd cascode bias, 0.3 pF cap_cmim filters, ratio 1.96 |
+| ring | circuit/sanderling_ring.spice | five stages of a 2.06u/4.12u switching pair at 0.13u between 7.35u/22.05u starvers at 0.47u (three fingers), PMOS hold on EN, buffer-input dummies on every node |
 | buffer | circuit/sanderling_buffer.spice | input inverter, NOR with EN, pin driver (4u/8u) and divider driver |
-| logic | rtl/sanderling_cal.sv, rtl/sanderling_cal_cosim.sv, circuit/sanderling_cal.spice | binary search in the divided-clock domain, d_cosim with kit buffers at every crossing |
-| top level | circuit/sanderling_clock.spice | the blocks, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE |
+| analog chain | circuit/sanderling_chain.spice | DAC, mirror, ring and buffer, the one instance that every bench and the top level use |
+| logic | rtl/sanderling_cal.sv, rtl/sanderling_cal_cosim.sv, circuit/sanderling_cal.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write, d_cosim with kit buffers at every crossing |
+| top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic |
 
-The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, and solves the robust program in log space with scipy. The program is infeasible for this ring (see below), so the circuits hold a hand first cut, chosen from ring runs with ideal bias, and the netlists say so beside each size.
+The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. `make sizing` reports it feasible: code 0 at most 787.5 MHz at the fastest point, code 63 at least 810.9 MHz at the slowest, landing steps 4.5 to 9.2 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.74 power at tt and spreads 1.27 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
+
+### Drawn core
+
+The ring and the DAC's unit array are drawn by layout/draw.py with the kit's PCells and are never committed. The DAC's units sit in one common-centroid array with the reference units at its centre and a ring of dummy units, and the five ring stages are one cell, interleaved so that every node has the same wiring. Each block has a configuration of kind analog (signoff/sanderling_dac.toml, signoff/sanderling_ring.toml) with zero DRC errors in the kit's deck, an LVS match and one row, and the models configuration simulates both extracted netlists in every bench.
+
+The DAC's extraction is reduced before simulation by layout/reduce.py: the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, with every wiring capacitor kept. That keeps about 100 transistors out of every transient. The tool matches the reduced netlist against the schematic.
+
+![DAC layout](doc/layout_dac.png) ![Ring layout](doc/layout_ring.png)
 
 ## Open items
 
