@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -98,7 +99,14 @@ def read_subcircuit(path, name):
 class Kit:
     def __init__(self, layout):
         sys.path += [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
-        import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+        # The kit's library writes and deletes preprocessed modules under fixed
+        # names in the temporary folder, so two drawings at once must not share it.
+        with tempfile.TemporaryDirectory(prefix="pcells_") as private:
+            shared, tempfile.tempdir = tempfile.tempdir, private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+            finally:
+                tempfile.tempdir = shared
         self.layout = layout
         self.library = db.Library.library_by_name("SG13_dev")
         if self.library is None:
