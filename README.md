@@ -18,34 +18,32 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice by `signoff run signoff/sanderling.toml` (typical corner tt: 1.20 V, 27 C; slow: ss, 1.08 V, -20 C, resistors and capacitors worst; fast: ff, 1.32 V, 85 C, best). No layout exists yet, so no figure comes from an extracted core, and no model exists yet.
+Every figure below comes from the CI run of `.ci/run` on a clean clone (`signoff run` on each configuration in signoff/), with the ring and the DAC simulated from their extracted layouts (the DAC's reduced extraction) and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). No figure comes from a model yet.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Calibrated frequency (clock_tt, clock) | 776 to 824 MHz | 795.0 (code 21) | 797.5 (code 63) | 795.3 (code 15) | calibrate, whole circuit |
-| Done after reset release (calibration_time) | at most 3 us | 2.23 | 2.25 | 2.21 | calibrate, whole circuit |
-| Rising edges of DONE (done_once) | exactly 1 | 1 | 1 | 1 | calibrate, whole circuit |
-| Code changes after DONE, reference stopped (code_frozen) | 0 | 0 | 0 | 0 | calibrate, whole circuit |
-| Output duty cycle into 50 fF (duty_cycle) | 45 to 55% | 52.7 | 49.6 | 53.5 | calibrate, whole circuit |
-| Supply power after calibration (power) | at most 0.8 mW | 0.42 | (0.36) | (0.53) | calibrate, whole circuit; judged at tt only |
-| Frequency at code 32 before trim (untrimmed_frequency) | reported | 887.6 | 681.7 | 1020.1 | calibrate, whole circuit |
-| Largest step between codes, 10 mismatch samples (step_size) | at most 16 MHz | 12.2 to 13.5 | | | steps, DAC to buffer |
-| Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 4.68 to 5.16 | | | steps, DAC to buffer |
-| Smallest step between codes (monotonic) | at least 0 | 5.01 | 2.80 | 7.79 | steps, DAC to buffer |
-| Supply span 1.14 to 1.26 V, code held (supply_span) | at most 15% | | 10.8 (code 35) | 0.8 (code 14) | supply, trim search on DAC to buffer |
-| Temperature drift -20 to 85 C, code frozen at 27 C (temperature_drift) | at most 10% | 0.76 (code 21) | | | temperature, trim search on DAC to buffer |
-| Start-up at code 0 after EN (startup) | at most 200 ns | 59.4 | 75.6 | 45.8 | startup, DAC to buffer |
-| Period jitter, estimate from .noise of one stage (period_jitter) | at most 3 ps, stretch | 1.45 | 1.42 | 1.48 | jitter, one stage biased by the DAC and mirror at code 32 |
-| Frequency at code 32 with IREF at 0.855 x 20 uA (first_trial_near_target) | 810 to 840 MHz | 825.2 | | | calibrate, whole circuit, project row |
-| Calibrated frequency with that first trial (clock_first_trial_near_target) | 776 to 824 MHz | 801.9 (code 29) | | | calibrate, whole circuit, project row |
+| Calibrated frequency (clock_tt, clock) | 776 to 824 MHz | 799.3 (code 4) | 803.8 (code 29) | 799.5 (code 3) | calibrate, whole circuit |
+| Done after reset release (calibration_time) | at most 3 us | 2.193 | 2.193 | 2.195 | calibrate |
+| Rising edges of DONE (done_once) | exactly 1 | 1 | 1 | 1 | calibrate |
+| Code changes after DONE (code_frozen) | 0 | 0 | 0 | 0 | calibrate (tt lands on an even code) |
+| Output duty cycle (duty_cycle) | 45 to 55% | 53.0 | 49.8 | 53.2 | calibrate |
+| Supply power after calibration (power) | at most 0.8 mW | 0.53 | | | calibrate |
+| Frequency at code 32 before trim (untrimmed_frequency) | reported | 1044.2 | 820.5 | 1151.1 | calibrate |
+| Largest step, 10 mismatch samples (step_size) | at most 16 MHz | 12.76 to 15.29 | | | steps, DAC to buffer |
+| Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 1.98 to 4.79 | | | steps |
+| Smallest step (monotonic) | at least 0 | 4.48 | 2.63 | 5.01 | steps |
+| Largest step, no mismatch (step_size_corners, project row) | at most 16 MHz | 13.75 | 9.55 | 20.70, missed | steps |
+| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 6.86 (code 17) | 5.55 (code 0) | supply, trim search |
+| Temperature drift (temperature_drift) | at most 10% | 3.17 (code 4) | | | temperature, trim search |
+| Start-up at code 0 (startup) | at most 200 ns | 37.2 | 31.5 | 47.5 | startup |
+| First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.04 | | | settle |
+| Period jitter estimate (period_jitter, stretch) | at most 3 ps | not measured | | | jitter: the deck's lone stage is not in the extracted ring |
+| DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.32 to 0.57 | met | met | dac, DAC configuration |
+| Ring at the code-32 current (ring_code32_bracket) | 671.5 to 1056.4 MHz | 1016.5 | 798.1 | 1092.0, missed | ring, ring configuration |
+| Ring area (ring_area) | reported | 403 um2 | | | LVS of the drawn ring |
+| DAC area (dac_area) | reported | 7123 um2 | | | LVS of the drawn DAC |
 
-![Trim curve](doc/frequency_vs_code.png)
-
-The plot is generated by `make plots` (doc/plot_steps.py) from the steps runs of the sign-off run, schematic at each corner without mismatch.
-
-The step at the fast corner reaches 18.6 MHz at low codes (steps, fast, no mismatch). The step_size row is judged on the mismatch samples at tt, where it is met, but the fast corner is the one to watch when the corners are closed. The slow corner lands on code 63, the top of the range, with 797.5 MHz, so it has no trim range left above it.
-
-The model rows and the rows of the logic's bench, reset test and flow have no bench yet and stand on the pending list. The area rows of the drawn core are stretch rows and are not measured until the core is drawn. Figures in parentheses are printed by the bench but not judged at that corner.
+The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 3.1 um in the ring). Before the core was drawn, the schematic jitter estimate at tt was 1.46 ps, 0.96 ps of white noise and 1.11 ps of slow bias noise (`signoff sim signoff/sanderling.toml jitter --corner tt`).
 
 ## Use
 
@@ -106,27 +104,27 @@ The DAC's extraction is reduced before simulation by layout/reduce.py: the drawn
 
 signoff/pending lists every row that is not met, with its best figure, and every part not built yet. In short:
 
-- The Python model and its two rows (model_code, model_frequency), the logic's self-checking bench, its Icarus reset test and its OpenROAD flow with their five rows. These rows have no bench yet.
-- The drawn and extracted ring and DAC core, the project's own LU.b and wide-metal spacing script, the layout fault, the second circuit fault (which must move a model figure) and the datasheet.
-- The crossing runs of each block (ss at 1.32 V and 85 C, ff at 1.08 V at both temperatures, passives against transistors).
-- The robust program, which is infeasible by 21.0%. The step window of 6.25 to 12 MHz cannot hold over the corner spread with a ring whose frequency follows the starving current only to the 0.5 to 0.7 power. The ellipsoid's fastest point also misses the ff ring by 5%.
-
-Every locked row that has a bench is met at every corner it names, on the schematic. The slow corner lands on code 63 and the fast corner's largest step is 18.6 MHz without mismatch, so the corners are met but not closed with margin.
+- The Python model and its two rows (model_code, model_frequency), the logic's self-checking bench, its Icarus reset test and its OpenROAD flow with their five rows. These rows have no bench yet, and the second circuit fault comes with the model.
+- step_size_corners misses at fast (20.7 MHz against 16). The steps bench reads each code 8 to 16 ns after it is set, and after a carry into bit 3 the drawn bit lines hold the frequency above its settled value, so the step into code 8 reads 20.7 MHz and the next one 5.0 MHz. Both settle near 13 MHz. The dump load was the first attempt.
+- ring_code32_bracket misses at fast on the extracted ring (1092.0 MHz against 1056.4, schematic 999.5). The drawn ring runs 4.7 to 9% faster than the schematic on which the robust program sized it, because the extraction drops the kit's pre-layout junction estimate. The same shift puts tt and fast near the bottom of the trim range (codes 4 and 3), and the supply bench at fast finds 823.6 MHz at code 0 with 1.20 V. The sizing's ring runs must take the drawn ring's parasitics, and the ellipsoid must then bracket the extracted ring.
+- The first trial at fast runs at 1151 MHz, just above the 1.15 GHz that the logic is to be timed for.
+- The crossing runs (make crossings) are not made on this circuit.
+- CI costs more than the plan's 150 CPU minutes (table below).
 
 ## Cost
 
-The table gives the wall time of one run of each bench inside a CI run on this machine (8 cores), and the whole run's time below it:
+CPU time of each bench in the CI run (wall time of each run folder, with at most 8 runs on 8 cores):
 
-| Bench | Simulated | Runs in CI | Wall time of one run in CI |
+| Bench | Simulated | Runs | CPU minutes |
 |---|---|---|---|
-| calibrate (whole circuit) | 2.5 us | 4 (three corners, IREF at 0.855) | 26 to 30 min |
-| steps (DAC to buffer) | 1.1 us | 13 (three corners, ten mismatch samples) | 8 to 13 min |
-| startup (DAC to buffer) | 0.32 us | 3 | 2.3 to 3.0 min |
-| jitter (.noise of one stage) | none | 3 | under 10 s |
-| supply (trim search and three supplies, nine runs of 160 ns) | 1.4 us | 2 | 12 to 13 min |
-| temperature (trim search and three temperatures) | 1.4 us | 1 | 12.6 min |
-| planted faults | | 3 steps runs and one logic test | 9 to 11 min for both (caught: dac_bits_crossed by monotonic, reversed_code_order by tests/test_cal_cosim.py) |
+| calibrate (whole circuit) | 2.5 us | 3 | 73 (22 to 27 a run) |
+| steps (DAC to buffer) | 1.1 us | 13 (three corners, ten mismatch samples) | 129 (8.5 to 11 a run) |
+| startup | 0.32 us | 3 | 7.7 |
+| settle | 0.62 us | 1 | 5.1 |
+| supply and temperature (trim searches) | 1.4 us each | 3 | about 35 |
+| dac and ring (DC and ring benches, faults) | | 47 | 3.5 |
+| Python tests, logic, layout, extraction, DRC and LVS | | | about 5 |
 
-Each run is one ngspice process on one thread, and the CI run kept 8 cores busy, so a run's wall time is close to its CPU time. The calibrate bench alone at tt took 28.1 CPU minutes with a 2.7 us stop time, since cut to 2.5 us. The whole CI run (.ci/run on a clean clone with an empty HOME) took 58 minutes of wall time and 267 CPU minutes (verdict SIGNOFF OPEN, exit 0), over the 30-minute aim, mostly because the four whole-circuit runs take half an hour each and the steps bench carries ten mismatch samples. The steps bench is the first to shorten.
+The whole `.ci/run` took 36.7 minutes of wall time and 257 CPU minutes (exit 0; SIGNOFF OPEN for the clock and the ring, SIGNOFF PASS for the DAC). That is over the plan's 150 CPU minutes. The steps rows alone need 13 runs, and no faster simulator setting met the accuracy bar (doc/simulator_settings.rst). A CI machine with two cores would take more than 120 minutes.
 
-Design notes are in doc/design_notes.rst and the review of the plan in doc/design_review.rst.
+Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.
