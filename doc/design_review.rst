@@ -113,7 +113,8 @@ the pending list.
      - misses code_frozen wherever the code is even
      - DONE rises one divided cycle after the last code write (FINISH state).
      - tests/test_cal_codes.py, every final code 0 to 63 in Verilator (32
-       failures on the old logic, none now); calibrate at every corner
+       failures on the old logic, none now); calibrate at every corner, where
+       tt lands on code 4, an even code, with no code change after DONE
    * - R12
      - A step window of 6.25 to 12 MHz took a whole count as the phase band
        and left the robust program no solution.
