@@ -220,3 +220,50 @@ and the 2.7 kohm feed of VBP set poles near 2.5 ns each, and in cascade they
 settle much more slowly than either alone. With 0.3 pF filters and a 1.1 kohm
 feed the same step is 0.46 MHz short in that window and the settled frequency
 moves by 0.06 MHz.
+
+Layout rule misses in the first drawings
+----------------------------------------
+
+The first drawings failed the kit's DRC deck on Metal2 minimum area (a single
+IOUT track and a short dl jog), Metal1 minimum area and notches at the ring's
+via landings, Metal1 space at the hold's gate contact, and an NWell notch that
+the kit also reports as a buried-layer notch.
+
+Fix: tracks at least 0.8 um past their first via, landings sized from the
+room between strips, the hold's landing placed from the strip edge, and the
+ring's NWell carried to the tie's NWell edge. Both blocks now have zero DRC
+errors.
+
+Ring nodes loaded by their neighbours
+-------------------------------------
+
+The first ring drawing put the node tracks 0.42 um apart, so consecutive nodes
+coupled 2.1 to 2.5 fF and each node carried 5.7 to 6.4 fF. The ring bench
+gave 695.4 MHz at slow, only 3.6% above the bracket's floor.
+
+Fix: a wider track pitch, the input riser moved away from the output strip,
+and the tracks ordered so that neighbours carry nodes two stages apart. The
+nodes now carry 3.4 to 4.8 fF.
+
+Parallel fault builds raced in the kit's PCell library
+------------------------------------------------------
+
+The first CI run on the drawn core failed both DAC faults in their builds.
+The kit's PCell library writes preprocessed modules under fixed names in the
+temporary folder and deletes them, so two layout builds at once removed each
+other's files.
+
+Fix: layout/draw.py loads the library with a private temporary folder. The
+layout fault is built by make layout, because the extraction refuses a layout
+that does not match its schematic, which would stop the build before LVS could
+catch the fault.
+
+Extraction needed its own output
+--------------------------------
+
+With the DAC's configuration pointing at the reduced netlist, ``signoff
+extract`` on that configuration refused to run, because the reduced netlist
+did not exist yet.
+
+Fix: layout/dac_extract.toml, a configuration that only names the drawn DAC,
+is the one that make extract uses.

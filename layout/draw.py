@@ -473,11 +473,15 @@ def stack(kit, canvas, rows):
     return tracks, right
 
 
-def draw_dac(netlist, output, show_map=False):
+def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    kit = Kit(layout)
+    return layout, Kit(layout)
+
+
+def draw_dac(netlist, output, show_map=False):
+    layout, kit = new_layout()
     top = layout.create_cell("sanderling_dac")
     canvas = Canvas(layout, top)
 
@@ -917,10 +921,7 @@ class RingPlan:
 
 
 def draw_ring(netlist, output, show_map=False):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    kit = Kit(layout)
+    layout, kit = new_layout()
     ring = ring_netlist(netlist)
     plan = RingPlan(kit, ring)
 
