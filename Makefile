@@ -25,11 +25,16 @@ layout:
 
 # The DAC's extraction with its reference and base units merged back into the
 # schematic's m-devices and its tied-off dummies dropped, so the transient
-# benches carry the drawn wiring without 100 more transistors.
+# benches carry the drawn wiring without 100 more transistors. The ring's
+# starver fingers are merged back into one device each, which moves no
+# frequency and takes 20 transistors out.
 extract: layout
 	$(SIGNOFF) extract layout/dac_extract.toml sanderling_dac
 	$(PYTHON) -m layout.reduce build/extracted/sanderling_dac.spice circuit/sanderling_dac.spice \
 		build/reduced/sanderling_dac.spice --cell sanderling_dac
+	$(SIGNOFF) extract signoff/sanderling_ring.toml sanderling_ring
+	$(PYTHON) -m layout.reduce build/extracted/sanderling_ring.spice circuit/sanderling_ring.spice \
+		build/reduced/sanderling_ring.spice --cell sanderling_ring --parallel
 
 # LU.b and the wide-metal spacing rules, measured by our own script
 rules: layout

@@ -3,7 +3,7 @@ Sanderling-clock ring alone at the code-32 starving current
 * Diodes of the starvers' size carry the code-32 current (starve_current_code32_ua
 * of sizing/result.txt), and 2 pF on each line stands in for the mirror's filters.
 * The diode sizes must follow starve_wn, starve_wp, starve_l and starve_fingers there.
-.param swn=7.35u swp=22.05u sl=0.47u sng=3 ibias=104.16u
+.param swn=4.05u swp=12.15u sl=0.30u sng=2 ibias=113.23u
 
 * SUPPLIES
 * The bias has a supply of its own, so the ring's current is read alone.

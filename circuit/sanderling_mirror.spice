@@ -15,15 +15,15 @@ XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 * The gate is taken below the cascode, so the DAC sees VDD - VSG and no more.
 * XP1 and XP3 are matched at tt against starver-sized diodes, because their
 * drain voltages under the cascodes differ from a diode's.
-XP1 xp1 IIN VDD VDD sg13_lv_pmos w=11.45u l=0.47u ng=2   ; mirror_xp1_w, mirror_xp1_ng, starve_l of sizing/result.txt
-XP2 IIN vcp xp1 VDD sg13_lv_pmos w=11.45u l=0.3u ng=2    ; XP1's size from sizing/result.txt, so its VSG leaves XP1 room at ss, 1.08 V
+XP1 xp1 IIN VDD VDD sg13_lv_pmos w=6.70u l=0.30u ng=1   ; mirror_xp1_w, mirror_xp1_ng, starve_l of sizing/result.txt
+XP2 IIN vcp xp1 VDD sg13_lv_pmos w=6.70u l=0.3u ng=1    ; XP1's size from sizing/result.txt, so its VSG leaves XP1 room at ss, 1.08 V
 XRBP IIN VBP VSS rppd w=0.5u l=2u               ; 1.1 kohm, with XCFP keeps ring kicks off the diode
 
 * PMOS COPY INTO THE NMOS DIODE
-XP3 xp3 VBP VDD VDD sg13_lv_pmos w=20.75u l=0.47u ng=3   ; mirror_xp3_w, starve_fingers, starve_l of sizing/result.txt
-XP4 VBN vcp xp3 VDD sg13_lv_pmos w=20.75u l=0.3u ng=3    ; cascode of XP3, its size from sizing/result.txt
-XN2 VBN vcn xn1 VSS sg13_lv_nmos w=7.35u l=0.47u ng=3    ; cascode of XN1, its size from sizing/result.txt
-XN1 xn1 VBN VSS VSS sg13_lv_nmos w=7.35u l=0.47u ng=3    ; mirror_xn1_w of sizing/result.txt, the NMOS starver's own size
+XP3 xp3 VBP VDD VDD sg13_lv_pmos w=11.05u l=0.30u ng=2   ; mirror_xp3_w, starve_fingers, starve_l of sizing/result.txt
+XP4 VBN vcp xp3 VDD sg13_lv_pmos w=11.05u l=0.3u ng=2    ; cascode of XP3, its size from sizing/result.txt
+XN2 VBN vcn xn1 VSS sg13_lv_nmos w=4.05u l=0.30u ng=2    ; cascode of XN1, its size from sizing/result.txt
+XN1 xn1 VBN VSS VSS sg13_lv_nmos w=4.05u l=0.30u ng=2    ; mirror_xn1_w of sizing/result.txt, the NMOS starver's own size
 
 * PMOS CASCODE BIAS
 * vcp sits a fifth of the way up to VDD - VSG, close to VSS, because at ss and

@@ -9,8 +9,8 @@
 * because the kit's PMOS model loses current per micron on wider single fingers.
 * The ring is drawn, so the output wiring comes from extraction.
 .subckt sanderling_ring_stage VDD VSS VBP VBN IN OUT
-+ wn=2.06u wp=4.12u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
-+ swn=7.35u swp=22.05u sl=0.47u sng=3   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
++ wn=2.01u wp=4.02u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
++ swn=4.05u swp=12.15u sl=0.30u sng=2   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
 XSP p VBP VDD VDD sg13_lv_pmos w={swp} l={sl} ng={sng}   ; starver, sizing/result.txt
 XP OUT IN p VDD sg13_lv_pmos w={wp} l={l}                 ; switching pair, sizing/result.txt
 XN OUT IN s VSS sg13_lv_nmos w={wn} l={l}
@@ -18,8 +18,8 @@ XSN s VBN VSS VSS sg13_lv_nmos w={swn} l={sl} ng={sng}   ; starver, sizing/resul
 .ends sanderling_ring_stage
 
 .subckt sanderling_ring VDD VSS EN VBP VBN TAP
-+ wn=2.06u wp=4.12u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
-+ swn=7.35u swp=22.05u sl=0.47u sng=3   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
++ wn=2.01u wp=4.02u l=0.13u             ; ring_wn, ring_wp, ring_l of sizing/result.txt
++ swn=4.05u swp=12.15u sl=0.30u sng=2   ; starve_wn, starve_wp, starve_l, starve_fingers of sizing/result.txt
 
 * STAGES
 XS1 VDD VSS VBP VBN TAP N1 sanderling_ring_stage wn={wn} wp={wp} l={l} swn={swn} swp={swp} sl={sl} sng={sng}

@@ -267,3 +267,47 @@ did not exist yet.
 
 Fix: layout/dac_extract.toml, a configuration that only names the drawn DAC,
 is the one that make extract uses.
+
+Drawn ring faster than its schematic
+------------------------------------
+
+The first drawn ring ran 1016.5, 798.1 and 1092.0 MHz on the ring bench at
+tt, slow and fast, where the sizing had simulated 911.4 MHz at tt for the same
+current. The fast corner missed the bracket's 1056.4 MHz, and the whole
+circuit landed on codes 3 and 4 at tt and fast. Three things differ once the
+ring is drawn. Extraction writes every device with ``pre_layout=0``, which
+drops the kit's overlap and fringe estimate. The extractor splits a starver of
+ng fingers into one-finger devices, and the kit's model gives those fingers
+more current than one device of ng fingers (the ring ran 4% faster for that
+alone). Finally the wiring loads each node with 1 to 4.8 fF. Without that
+wiring the extracted ring ran at 1408 MHz.
+
+Fix: the sizing simulates the ring as drawn (sizing/drawn.py). It writes every
+device with ``pre_layout=0``, splits the starvers into fingers with the kit's
+shared diffusions, and loads the nodes with the wiring that the first drawing
+extracted. The ring that it chose (shorter, narrower starvers) runs 923.7,
+754.9 and 971.8 MHz on the ring bench after extraction, inside the bracket of
+680.3 to 1061.1 MHz.
+
+Starver gate landing at 0.3 um length
+-------------------------------------
+
+With the new starver length of 0.3 um the layout script stopped, because the
+room between two strips left only 160 nm for the via landing on the gate bar.
+
+Fix: only the rail strips reach the gate bar, so a landing that does not fit on
+its gate keeps its space to the rail strip beside it and reaches over the end
+of the node strip. DRC and LVS of the ring pass.
+
+Steps read before the bias settled
+----------------------------------
+
+The steps bench stepped the code every 16 ns in one run. After a carry the
+mirror took about 40 ns to settle within 0.05 MHz, so the bench read the step
+into code 8 as 20.7 MHz at fast and the next one as 5.0 MHz, where both settle
+near 13 MHz. A longer dwell would have doubled the bench's cost.
+
+Fix: every code is a run of its own that starts from the chain's operating
+point at that code, and the frequency is read 3 to 9 ns after the start. The
+ring's start reads about 0.1% low, alike at neighbouring codes, so it drops out
+of the steps (doc/simulator_settings.rst).

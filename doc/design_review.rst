@@ -46,8 +46,8 @@ the pending list.
      - The sizing bounds the step at every landing code (6.25 to 12 MHz),
        with the ring's fitted current exponent. The model is to decide at
        128.5 counts.
-     - the robust program's constraint check (infeasible, see the pending
-       list); steps bench. The model is not built.
+     - the robust program's constraint check (make sizing, feasible); steps
+       bench. The model is not built.
    * - R4
      - Adding bit steps in frequency misses the bend of f(I) by up to 1.4%.
      - likely misses the model rows
@@ -83,7 +83,8 @@ the pending list.
        and width, with oxide and junction capacitance as coefficient
        perturbations. For this ring the length and threshold groups
        dominate, not oxide and junction capacitance.
-     - tests/test_sizing.py bracket run (fast side misses, listed)
+     - tests/test_sizing.py bracket run; the ring configuration's row
+       ring_code32_bracket on the extracted ring
    * - R9
      - The accuracy budget counted one step and one count twice.
      - budget error
@@ -114,7 +115,7 @@ the pending list.
      - DONE rises one divided cycle after the last code write (FINISH state).
      - tests/test_cal_codes.py, every final code 0 to 63 in Verilator (32
        failures on the old logic, none now); calibrate at every corner, where
-       tt lands on code 4, an even code, with no code change after DONE
+       tt lands on code 14, an even code, with no code change after DONE
    * - R12
      - A step window of 6.25 to 12 MHz took a whole count as the phase band
        and left the robust program no solution.
@@ -129,10 +130,10 @@ the pending list.
        current to the 0.5 to 0.7 power.
      - robust program infeasible, no trim range at slow, steps over 16 MHz at
        fast
-     - Switches 2.6 times wider, starvers nearly twice as wide at 0.47 um,
-       three fingers each, sizes from the program's result. Exponent 0.74,
-       spread 1.27 at the code-32 current. An exponent near 1 was not reached
-       at 800 MHz (see the design notes).
+     - Switches 2.6 times wider than before, and starvers of 0.3 um in two
+       fingers, sizes from the program's result. Exponent 0.72, spread 1.28 at
+       the code-32 current. An exponent near 1 was not reached at 800 MHz
+       (see the design notes).
      - make sizing; tests/test_sizing.py; steps at every corner; the landing
        codes of calibrate at every corner
    * - R14
@@ -140,17 +141,24 @@ the pending list.
        worst error was 8.4%.
      - risk of missing clock at the fast end
      - Local refits (4 to 6%), the worst fit error added to both edges, and a
-       bracket run of the kit's ss and ff rings.
+       bracket run of the kit's ss and ff rings. The sizing simulates the ring
+       as drawn (no pre-layout estimate, split starver fingers, extracted
+       wiring), since the first drawn ring ran 5 to 9% faster than the
+       schematic it was sized on and missed the bracket at fast.
      - tests/test_sizing.py bracket test (no expected failure); the ring
-       configuration's row ring_code32_bracket on the extracted ring, which
-       misses at fast and stands on the pending list
+       configuration's row ring_code32_bracket on the extracted ring at tt,
+       slow and fast
    * - R15
      - CI took 58 minutes and 267 CPU minutes, with more runs to come.
      - CI over its time limit
-     - Reference and base units as kit m-devices, the DAC fault moved to a DC
-       bench, the fourth whole-circuit run replaced by the settle bench, and
-       a CPU budget with each bench's cost in the README.
-     - the README's cost table; doc/simulator_settings.rst
+     - Reference and base units as kit m-devices, the ring's starver fingers
+       merged back after extraction, the DAC fault moved to a DC bench, the
+       fourth whole-circuit run replaced by the settle bench, every code of
+       the steps bench and every trim point run from its own operating point
+       for 9 and 12 ns, shorter calibrate and startup runs, and a CPU budget
+       with each bench's cost in the README.
+     - the README's cost table from the CI run; doc/simulator_settings.rst
+       (the steps bench's reading against a settled run)
    * - R16
      - A model bench that repeats the whole-circuit calibration doubles the
        most expensive run.

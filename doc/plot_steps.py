@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sanderling import post  # noqa: E402
-from sanderling.waveform import read_wrdata  # noqa: E402
 
 CORNERS = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
 
@@ -18,14 +17,13 @@ CORNERS = {"tt": 1.2, "slow": 1.08, "fast": 1.32}
 def main(runs, output):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, vdd in CORNERS.items():
-        wave = read_wrdata(Path(runs) / corner / "steps.dat", ["v(clkout)", *post.BIT_NODES])
-        found = post.code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in post.BIT_NODES], vdd / 2, 8e-9)
+        found = post.code_frequencies(Path(runs) / corner, vdd / 2)
         codes = sorted(found)
         axes.plot(codes, [found[code] / 1e6 for code in codes], marker=".", label=corner)
     axes.axhspan(776, 824, color="grey", alpha=0.2, label="776 to 824 MHz")
     axes.set_xlabel("code")
     axes.set_ylabel("CLKOUT frequency (MHz)")
-    axes.set_title("Trim curve, schematic, steps bench")
+    axes.set_title("Trim curve, extracted ring and DAC, steps bench (about 0.15% low)")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -128,3 +128,45 @@ stays although it reads up to 0.27% low itself. The largest step moves by up
 to 0.7 MHz between settings because it is read 8 to 16 ns after a carry,
 while the bias is still settling (see the design notes), so it is the figure
 most sensitive to the integration.
+
+One run per code
+----------------
+
+The steps bench now runs every code on its own from the chain's operating
+point at that code and reads the frequency 3 to 9 ns after the start (see the
+design notes, Steps read before the bias settled). We checked that reading
+against the same runs held for 40 ns and read from 20 to 40 ns, by which time
+the frequency moves by less than 0.01 MHz. Both were made on the drawn core
+before its last resizing, at tt with no mismatch, with the setting in use
+(``signoff sim signoff/sanderling.toml steps --corner tt --samples 0``, and
+the same deck with ``span=40n`` run by ngspice in a copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - f0 (MHz)
+     - f63 (MHz)
+     - largest step
+     - smallest step
+     - worst step against settled
+     - CPU time
+   * - 20 to 40 ns (settled)
+     - 760.04
+     - 1266.25
+     - 9.981
+     - 6.488
+     -
+     - 20.4 min
+   * - 3 to 9 ns (in use)
+     - 759.26
+     - 1264.25
+     - 9.920
+     - 6.464
+     - 0.173 MHz (code 39 to 40)
+     - 4.9 min
+
+Every step stays within the 0.3 MHz bar. The frequencies read 0.10 to 0.17%
+low, outside the 0.05% bar, so the steps bench prints only its steps, and no
+row reads a frequency from it. The frequencies against code in
+doc/frequency_vs_code.png carry that offset.

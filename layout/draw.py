@@ -72,26 +72,17 @@ def size_nm(text):
 
 def read_subcircuit(path, name):
     """Ports and MOS devices of one subcircuit, with each m= copy as a device of its own."""
-    lines, ports, devices, inside = [], None, [], False
-    for raw in Path(path).read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            inside, ports = True, words[2:]
-        elif words[0].lower() == ".ends" and inside:
-            break
-        elif inside and words[0][0] in "Xx" and len(words) >= 6 and words[5].startswith("sg13_lv_"):
-            params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-            for copy in range(int(params.get("m", "1"))):
-                devices.append(Device(words[0] if copy == 0 else f"{words[0]}_m{copy}", *words[1:6],
-                                      size_nm(params["w"]), size_nm(params["l"])))
-    if ports is None:
+    circuits = read_circuits(path)
+    if name not in circuits:
         raise ValueError(f"{path} has no subcircuit {name}")
+    ports, _, elements = circuits[name]
+    devices = []
+    for element in elements:
+        if not element.model.startswith("sg13_lv_") or len(element.nodes) != 4:
+            continue
+        for copy in range(int(element.params.get("m", "1"))):
+            devices.append(Device(element.name if copy == 0 else f"{element.name}_m{copy}", *element.nodes,
+                                  element.model, size_nm(element.params["w"]), size_nm(element.params["l"])))
     return ports, devices
 
 
@@ -774,16 +765,31 @@ class RingPlan:
             "output strip to the dummy strip": self.load_x + self.dummy_n.strips[0].left - (self.switch_x + self.switch_n.strips[-1].right),
             "dummy strip to the next starver": self.pitch + self.starve_n.strips[0].left - (self.load_x + self.dummy_n.strips[-1].right),
         }
-        # A landing on a starver's gate bar takes the room between two strips, for the area rule
+        # A landing on a starver's gate bar sits between the rail strips, which alone reach the bar.
+        # Where two strips leave it less than a via's width, it keeps its space to the rail strip
+        # and reaches over the node strip's end instead.
         room = min(right.left - left.right for footprint in (self.starve_n, self.starve_p)
                    for left, right in zip(footprint.strips, footprint.strips[1:]))
-        width = (room - 2 * METAL1_SPACE) // (2 * GRID) * 2 * GRID
-        if width < NARROW[0]:
-            raise ValueError(f"a starver's gate landing has {width} nm between its strips")
+        width = max((room - 2 * METAL1_SPACE) // (2 * GRID) * 2 * GRID, NARROW[0])
+        for footprint in (self.starve_n, self.starve_p):
+            rails = footprint.outer()
+            if len(footprint.gates) > 1 and any(
+                    right.left - left.right < 2 * width + 3 * METAL1_SPACE for left, right in zip(rails, rails[1:])):
+                raise ValueError("two gate landings between one pair of rail strips would not keep their space")
         self.bias_landing = (width, max(NARROW[1], up(-(-SMALLEST // width))))
         for what, space in checks.items():
             if space < METAL1_SPACE:
                 raise ValueError(f"{what} is {space} nm, under {METAL1_SPACE} nm")
+
+    def landing_x(self, footprint, gate):
+        """Centre of a gate's landing: on the gate, or as near it as the rail strip beside it allows."""
+        x, half = gate.center().x, self.bias_landing[0] // 2
+        for rail in footprint.outer():
+            if rail.right <= gate.left and x - half < rail.right + METAL1_SPACE:
+                x = rail.right + METAL1_SPACE + half
+            elif rail.left >= gate.right and x + half > rail.left - METAL1_SPACE:
+                x = rail.left - METAL1_SPACE - half
+        return x
 
     def levels(self, tracks):
         """Heights of the channel, rails, ties and hold device, once the number of node tracks is known."""
@@ -860,8 +866,9 @@ class RingPlan:
             for gate in gates:
                 x = gate.center().x
                 canvas.centred("Cont", x, centre, CONTACT, CONTACT)
-                canvas.centred("Metal1", x, centre, *self.bias_landing)
-                canvas.centred("Via1", x, centre, CUT, CUT)
+                landing = self.landing_x(footprint, gate)
+                canvas.centred("Metal1", landing, centre, *self.bias_landing)
+                canvas.centred("Via1", landing, centre, CUT, CUT)
 
         # SWITCHING PAIR
         canvas.place(self.switch_n.cell, self.switch_x, -self.switch_n.height)

@@ -1,4 +1,4 @@
-"""Extracted netlist with the schematic's m-devices merged back and tied-off dummies dropped."""
+"""Extracted netlist with the schematic's m-devices or a device's fingers merged back and tied-off dummies dropped."""
 
 import argparse
 import re
@@ -61,22 +61,54 @@ def grouped(schematic, cell):
     start, end = subckt_body(lines, cell)
     groups = {}
     for line in lines[start + 1:end]:
-        found = device(line.split(";")[0])
+        try:
+            found = device(line.split(";")[0])
+        except ReduceError:
+            continue    # a subcircuit instance, whose devices are not in this cell's own lines
         if found and "m" in found[3] and int(found[3]["m"]) > 1:
             groups[(found[1], found[2])] = int(found[3]["m"])
     return groups
 
 
-def reduce(extracted, schematic, cell):
+def oriented(found):
+    """A MOS device with drain and source in name order, its diffusions swapped to follow."""
+    name, (drain, gate, source, bulk), model, params = found
+    if drain <= source:
+        return found
+    params = OrderedDict(params)
+    for first, second in (("ad", "as"), ("pd", "ps")):
+        params[first], params[second] = params.get(second), params.get(first)
+    return name, (source, gate, drain, bulk), model, OrderedDict((k, v) for k, v in params.items() if v is not None)
+
+
+def parallel_groups(lines, start, end):
+    """Terminals and model of every set of two or more extracted devices in parallel."""
+    count = {}
+    for line in lines[start + 1:end]:
+        found = device(line)
+        if found and len(set(found[1])) > 1:
+            key = oriented(found)[1:3]
+            count[key] = count.get(key, 0) + 1
+    return {key: number for key, number in count.items() if number > 1}
+
+
+def reduce(extracted, schematic, cell, parallel=False):
+    """Merge the schematic's m-devices back, or with parallel every set of parallel devices."""
     groups = grouped(schematic, cell)
     lines = logical_lines(extracted)
     start, end = subckt_body(lines, cell)
+    if parallel:
+        if groups:
+            raise ReduceError(f"{cell} has m-devices in its schematic, merge them by the schematic instead")
+        groups = parallel_groups(lines, start, end)
     kept, merged, dropped = [], OrderedDict(), 0
     for line in lines[start + 1:end]:
         found = device(line)
         if found is None:
             kept.append(line)
             continue
+        if parallel and len(set(found[1])) > 1:
+            found = oriented(found)
         name, terminals, model, params = found
         if len(set(terminals)) == 1:
             dropped += 1
@@ -115,15 +147,17 @@ def main(argv=None):
     parser.add_argument("schematic")
     parser.add_argument("output")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--parallel", action="store_true", help="merge every set of parallel devices, such as the fingers of one device")
     args = parser.parse_args(argv)
     try:
-        text, dropped, merged = reduce(Path(args.extracted).read_text(), Path(args.schematic).read_text(), args.cell)
+        text, dropped, merged = reduce(Path(args.extracted).read_text(), Path(args.schematic).read_text(), args.cell,
+                                       args.parallel)
     except (OSError, ReduceError, ValueError) as error:
         print(f"reduce: {error}", file=sys.stderr)
         return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
-    print(f"{args.cell}: {merged} drawn devices merged into the schematic's m-devices, {dropped} tied-off dummies dropped")
+    print(f"{args.cell}: {merged} drawn devices merged into m-devices, {dropped} tied-off dummies dropped")
     return 0
 
 

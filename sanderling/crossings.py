@@ -12,7 +12,7 @@ CONFIG = "bench/crossings.toml"
 BENCHES = ["calibrate", "startup", "steps"]
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
-MOST_JOBS = 2
+MOST_JOBS = 5           # one crossing a core
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
@@ -135,7 +135,7 @@ def document(root, corners, benches):
         "Every run is one nominal sample (rows with mismatch samples are left out) on one core.",
         f"The crossing corners are kept in ``{CONFIG}``, which includes the sign-off configuration",
         "and adds its corners. It lies outside signoff/, so CI never runs it. ``make crossings`` runs",
-        "every bench at every crossing, one run at a time (``CROSSING_JOBS=2`` allows two), and one",
+        "every bench at every crossing, one run at a time (``CROSSING_JOBS=5`` allows five), and one",
         "bench at one crossing is run by::",
         "",
         f"    python3 -m sanderling.crossings --bench startup --corner {names[0]}",

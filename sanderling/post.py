@@ -14,7 +14,6 @@ from .measure import MeasureError, average, code_at, crossings, duty_cycle, freq
 from .waveform import WaveformError, read_wrdata
 
 CODE_PINS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-BIT_NODES = ["v(b5)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
 
 def calibrate(folder, vdd):
@@ -50,38 +49,25 @@ def calibrate(folder, vdd):
     return figures
 
 
-def code_frequencies(time, clock, bits, level, window, least_cycles=2):
-    """Frequency at each code that the bit waveforms hold, over the last window of each code.
+def code_frequencies(folder, level, opening=3e-9, least_cycles=2):
+    """Frequency at every code from its own run (steps_0 to steps_63), from opening to the run's end.
 
-    Returns a dict from code to frequency. A code held for less than the
-    window, or with fewer than least_cycles whole cycles in it, is dropped,
-    as are the short codes that bits switching a few picoseconds apart pass
-    through.
+    Read from 3 ns, each frequency is about 0.15% below its settled value, but
+    the lag is alike at neighbouring codes and drops out of the steps, so only
+    steps are printed from these runs.
     """
-    changes = np.unique(np.concatenate([crossings(time, bit, level, "both") for bit in bits]))
-    bounds = np.concatenate(([time[0]], changes, [time[-1]]))
     found = {}
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        if stop - start < window:
-            continue
-        code = code_at(time, bits, (start + stop) / 2, level)
-        try:
-            found[code] = frequency(time, clock, level, stop - window, stop, least_cycles)
-        except MeasureError:
-            continue
+    for code in range(64):
+        wave = read_wrdata(Path(folder) / f"steps_{code}", ["v(clkout)"])
+        found[code] = frequency(wave["time"], wave["v(clkout)"], level, opening, wave["time"][-1], least_cycles)
     return found
 
 
-def sweep(folder, vdd, window=8e-9):
-    """Largest and smallest step of a code sweep from 0 to 63."""
-    wave = read_wrdata(Path(folder) / "steps.dat", ["v(clkout)", *BIT_NODES])
-    found = code_frequencies(wave["time"], wave["v(clkout)"], [wave[node] for node in BIT_NODES], vdd / 2, window)
-    missing = [code for code in range(64) if code not in found]
-    if missing:
-        raise MeasureError(f"no frequency at codes {missing}")
+def sweep(folder, vdd):
+    """Largest and smallest step over codes 0 to 63."""
+    found = code_frequencies(folder, vdd / 2)
     largest, smallest = steps([found[code] for code in range(64)])
-    return {"max_step_mhz": largest / 1e6, "min_step_mhz": smallest / 1e6,
-            "f0_mhz": found[0] / 1e6, "f63_mhz": found[63] / 1e6}
+    return {"max_step_mhz": largest / 1e6, "min_step_mhz": smallest / 1e6}
 
 
 def start_time(time, clock, enable, level, swing=0.1, tolerance=0.05, final_cycles=10):

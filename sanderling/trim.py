@@ -18,8 +18,8 @@ CHAIN = Path(__file__).resolve().parent.parent / "circuit" / "sanderling_chain.s
 TARGET_HZ = 800e6
 WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
 DECISION = 128.5        # middle of the count's phase band
-RUN_S = 160e-9          # start-up, settling and measurement
-MEASURE_S = 50e-9
+RUN_S = 12e-9           # from the operating point at the code
+OPENING_S = 4e-9        # the ring's start, about 0.1% low until then
 
 
 class SimulationError(RuntimeError):
@@ -35,12 +35,12 @@ DECK = """\
 
 VDD vdd 0 {supply}
 IREF vdd iref 20u
-VEN en_src 0 pwl(0 0 2n 0 2.2n {supply})
-REN en_src en 50
+VEN en 0 {supply}
 {bits}
 XCHAIN vdd 0 en iref b5 b4 b3 b2 b1 b0 clkout clkdiv sanderling_chain
 XDIVIDER div div_n clkdiv div_n vdd vdd 0 sg13g2_dfrbp_1
 CLOAD clkout 0 50f
+.ic v(xchain.xring.n2)=0
 
 .tran 10p {stop}
 
@@ -64,7 +64,7 @@ def deck(name, code, supply, header, netlist, temperature=None):
     bits = []
     for bit in range(6):
         level = supply if code >> bit & 1 else 0
-        bits.append(f"VB{bit} s{bit} 0 {level}\nXD{bit} b{bit} s{bit} vdd 0 sg13g2_buf_1")
+        bits.append(f"VB{bit} b{bit} 0 {level}")
     return DECK.format(name=name, header=header, netlist=netlist, chain=CHAIN, supply=supply, bits="\n".join(bits),
                        temperature="" if temperature is None else f".temp {temperature}", stop=f"{RUN_S:g}")
 
@@ -88,8 +88,7 @@ class Chain:
         if result.returncode != 0:
             raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
         wave = read_wrdata(self.folder / f"{name}.dat", ["v(clkout)"])
-        stop = wave["time"][-1]
-        return frequency(wave["time"], wave["v(clkout)"], supply / 2, stop - MEASURE_S, stop)
+        return frequency(wave["time"], wave["v(clkout)"], supply / 2, OPENING_S, wave["time"][-1])
 
 
 def search(measure):

@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .spice import RING, corner_values, kit_sigmas, model_lines, parse_records, run_deck
+from .drawn import write_drawn_ring
+from .spice import RUN_DIR, corner_values, kit_sigmas, model_lines, parse_records, run_deck
 
 # STAGE GEOMETRY
 # The switching pair sits at the output and the starvers at the rails. The switches
@@ -117,6 +118,16 @@ def local_plan(sized, low_current, high_current, limits, push=None):
 
 
 # RING BENCH
+# The ring runs simulate the ring as drawn (sizing/drawn.py), written once a run.
+_DRAWN = []
+
+
+def drawn_ring_file():
+    if not _DRAWN:
+        _DRAWN.append(write_drawn_ring(RUN_DIR))
+    return _DRAWN[0]
+
+
 def ring_header(corner, vdd, temp, title):
     lines = [f"* {title}"]
     lines += model_lines(corner)
@@ -124,7 +135,7 @@ def ring_header(corner, vdd, temp, title):
         f".temp {temp}",
         f".param vdd={vdd}",
         ".param wn=0.8u wp=1.6u l=0.13u swn=4u swp=12u sl=0.5u sng=2 ibias=40u",
-        f".include {RING}",
+        f".include {drawn_ring_file()}",
         ".options method=gear reltol=1e-4",
         "VDDR vddr 0 {vdd}",
         "VDDB vddb 0 {vdd}",

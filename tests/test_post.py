@@ -56,17 +56,23 @@ def test_calibrate_without_done_gives_no_frequency(tmp_path):
     assert "freq_mhz" not in figures and "done_us" not in figures
 
 
-def test_code_frequencies_follow_bits():
+def test_code_frequencies_read_every_code(tmp_path):
     vdd = 1.2
-    time = np.arange(0, 400e-9, 5e-12)
-    code = (time // 100e-9).astype(int)
-    speed = 700e6 + 10e6 * code
-    phase = np.cumsum(speed) * 5e-12
-    bits = [vdd * ((code >> bit) & 1) for bit in range(5, -1, -1)]
-    found = post.code_frequencies(time, vdd * ((phase % 1) < 0.5), bits, vdd / 2, 50e-9)
-    assert sorted(found) == [0, 1, 2, 3]
+    time = np.arange(0, 9e-9, 5e-12)
+    for code in range(64):
+        phase = (700e6 + 10e6 * code) * time
+        clock = vdd * ((phase % 1) < 0.5)
+        rows = "\n".join(f"{t:.6e} {v:.6e}" for t, v in zip(time, clock))
+        (tmp_path / f"steps_{code}").write_text(" time v(clkout)\n" + rows + "\n")
+    found = post.code_frequencies(tmp_path, vdd / 2)
+    assert sorted(found) == list(range(64))
     for code, value in found.items():
         assert value == pytest.approx(700e6 + 10e6 * code, rel=2e-3)
+
+
+def test_code_frequencies_missing_code_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        post.code_frequencies(tmp_path, 0.6)
 
 
 def test_start_time_known_answer():

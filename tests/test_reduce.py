@@ -52,3 +52,34 @@ def test_garbled_or_missing_input_fails():
         reduce(EXTRACTED, SCHEMATIC, "other")
     with pytest.raises(ReduceError):
         reduce(EXTRACTED.replace(".ends cell", ""), SCHEMATIC, "cell")
+
+
+RING_SCHEMATIC = """\
+.subckt ring VDD VSS B Y
+XS VDD VSS B Y stage
+.ends ring
+"""
+
+RING_EXTRACTED = """\
+.subckt ring VDD VSS B Y
+X0 VDD B p VDD sg13_lv_pmos ad=2.5p pd=15u as=1.4p ps=7.7u w=7.35u l=0.47u pre_layout=0
+X1 p B VDD VDD sg13_lv_pmos ad=1.4p pd=7.7u as=2.5p ps=15u w=7.35u l=0.47u pre_layout=0
+X2 VDD B p VDD sg13_lv_pmos ad=1.4p pd=7.7u as=1.4p ps=7.7u w=7.35u l=0.47u pre_layout=0
+X3 Y B p VDD sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=4u l=0.13u pre_layout=0
+.ends ring
+"""
+
+
+def test_parallel_merges_fingers_of_either_orientation():
+    text, dropped, merged = reduce(RING_EXTRACTED, RING_SCHEMATIC, "ring", parallel=True)
+    assert (dropped, merged) == (0, 3)
+    group = [line for line in text.splitlines() if line.startswith("XM_")]
+    assert len(group) == 1 and group[0].startswith("XM_VDD_B_p_VDD VDD B p VDD sg13_lv_pmos ")
+    # drain VDD: 2.5p, 2.5p and 1.4p over three fingers; source p: 1.4p each
+    assert "m=3" in group[0] and "ad=2.13333e-12" in group[0] and "as=1.4e-12" in group[0]
+    assert any(line.startswith("X3 Y B p VDD") for line in text.splitlines())
+
+
+def test_parallel_refuses_schematic_groups():
+    with pytest.raises(ReduceError):
+        reduce(EXTRACTED, SCHEMATIC, "cell", parallel=True)

@@ -32,8 +32,8 @@ def test_span_and_drift():
 def test_deck_sets_code_bits():
     text = trim.deck("p", 37, 1.2, "h.spice", "n.spice")
     # 37 = 100101
-    assert "VB0 s0 0 1.2" in text and "VB1 s1 0 0" in text and "VB2 s2 0 1.2" in text
-    assert "VB5 s5 0 1.2" in text and "VB4 s4 0 0" in text
+    assert "VB0 b0 0 1.2" in text and "VB1 b1 0 0" in text and "VB2 b2 0 1.2" in text
+    assert "VB5 b5 0 1.2" in text and "VB4 b4 0 0" in text
     with pytest.raises(ValueError):
         trim.deck("p", 64, 1.2, "h.spice", "n.spice")
 

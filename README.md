@@ -54,9 +54,9 @@ Two commands cover normal use:
 
 Other targets:
 
-- `make sizing` reruns the robust sizing (sweeps, fits and solver) and rewrites sizing/result.txt (about 18 minutes).
+- `make sizing` reruns the robust sizing (sweeps, fits and solver) and rewrites sizing/result.txt (about 23 minutes on two cores).
 - `make dac` types out the DAC's netlist from sizing/result.txt.
-- `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds the DAC's reduced extraction (below).
+- `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 
 The project needs these tools:
@@ -82,21 +82,21 @@ The project needs these tools:
 
 | Block | File | Sizes |
 |---|---|---|
-| DAC | circuit/sanderling_dac.spice, typed out by circuit/gen_dac.py | 35 reference and 61 base units as kit m-devices, 63 switched units of one 0.5u/4u NMOS each (0.571 uA), steering switches, enable on the common output and dump nodes, a 4.0u/0.47u PMOS dump load |
-| mirror | circuit/sanderling_mirror.spice | wide-swing cascoded PMOS diode (11.45u/0.47u, two fingers), cascoded PMOS copy (20.75u) into a cascoded NMOS diode (7.35u), rppd cascode bias, 0.3 pF cap_cmim filters, ratio 1.96 |
-| ring | circuit/sanderling_ring.spice | five stages of a 2.06u/4.12u switching pair at 0.13u between 7.35u/22.05u starvers at 0.47u (three fingers), PMOS hold on EN, buffer-input dummies on every node |
+| DAC | circuit/sanderling_dac.spice, typed out by circuit/gen_dac.py | 30 reference and 56 base units as kit m-devices, 63 switched units of one 0.5u/4u NMOS each (0.667 uA), steering switches, enable on the common output and dump nodes, a 2.5u/0.3u PMOS dump load |
+| mirror | circuit/sanderling_mirror.spice | wide-swing cascoded PMOS diode (6.70u/0.3u), cascoded PMOS copy (11.05u, two fingers) into a cascoded NMOS diode (4.05u), rppd cascode bias, 0.3 pF cap_cmim filters, ratio 1.93 |
+| ring | circuit/sanderling_ring.spice | five stages of a 2.01u/4.02u switching pair at 0.13u between 4.05u/12.15u starvers at 0.3u (two fingers), PMOS hold on EN, buffer-input dummies on every node |
 | buffer | circuit/sanderling_buffer.spice | input inverter, NOR with EN, pin driver (4u/8u) and divider driver |
 | analog chain | circuit/sanderling_chain.spice | DAC, mirror, ring and buffer, the one instance that every bench and the top level use |
 | logic | rtl/sanderling_cal.sv, rtl/sanderling_cal_cosim.sv, circuit/sanderling_cal.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write, d_cosim with kit buffers at every crossing |
 | top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic |
 
-The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. `make sizing` reports it feasible: code 0 at most 787.5 MHz at the fastest point, code 63 at least 810.9 MHz at the slowest, landing steps 4.5 to 9.2 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.74 power at tt and spreads 1.27 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
+The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. Its ring runs simulate the ring as drawn (sizing/drawn.py): every device without the kit's pre-layout estimate, the starvers split into the fingers that the extractor writes, and each node loaded with the wiring of the drawn ring. `make sizing` reports it feasible: code 0 at most 788.6 MHz at the fastest point, code 63 at least 826.6 MHz at the slowest, landing steps 4.6 to 9.4 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.72 power at tt and spreads 1.28 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
 
 ### Drawn core
 
 The ring and the DAC's unit array are drawn by layout/draw.py with the kit's PCells and are never committed. The DAC's units sit in one common-centroid array with the reference units at its centre and a ring of dummy units, and the five ring stages are one cell, interleaved so that every node has the same wiring. Each block has a configuration of kind analog (signoff/sanderling_dac.toml, signoff/sanderling_ring.toml) with zero DRC errors in the kit's deck, an LVS match and one row, and the models configuration simulates both extracted netlists in every bench.
 
-The DAC's extraction is reduced before simulation by layout/reduce.py: the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, with every wiring capacitor kept. That keeps about 100 transistors out of every transient. The tool matches the reduced netlist against the schematic.
+Both extractions are reduced before simulation by layout/reduce.py, with every wiring capacitor kept. In the DAC the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, which keeps about 100 transistors out of every transient. In the ring the fingers of each starver are merged back into one device, which keeps 20 transistors out and moves no frequency (ring bench at tt and fast, the same to six digits). The tool matches both reduced netlists against their schematics.
 
 ![DAC layout](doc/layout_dac.png) ![Ring layout](doc/layout_ring.png)
 
