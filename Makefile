@@ -60,10 +60,13 @@ pytest: logic
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, then the open items, whatever the verdict.
+# Four runs at a time, so that the runs slow each other less on a shared
+# machine. The whole run still ends well inside CI's time limit.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= 4
 
 signoff: logic extract
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest rules signoff

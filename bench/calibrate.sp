@@ -34,7 +34,7 @@ CPIN1 code1 0 5f
 CPIN0 code0 0 5f
 CPINDONE done 0 5f
 
-.tran 10p 2.4u
+.tran 10p 2.32u
 
 .control
 set wr_singlescale

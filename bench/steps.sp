@@ -5,7 +5,7 @@ Sanderling-clock frequency at every code from 0 to 63, analog chain
 * the ring starts at once with its bias lines already settled. Stepping the
 * code in one long run would read each code while the mirror still settles
 * from the last one, which took about 40 ns to come within 0.05 MHz.
-.param span=9n
+.param span=8n
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}

@@ -5,7 +5,7 @@ The sign-off corners are tt, slow (ss, 1.08 V, -20 C, passives worst) and fast (
 passives best). The supply and temperature ranges also allow slow transistors at high supply and
 temperature and fast ones at low supply, and the passives need not follow the transistors. We run
 the calibrate bench and the shortest bench of each block (startup, steps) at these crossings
-outside CI, since the calibrate bench alone costs about 28 CPU minutes a run.
+outside CI, since the calibrate bench alone costs about 20 CPU minutes a run.
 
 =================  ===  =======  ===============  =====================
 Crossing           MOS  VDD (V)  Temperature (C)  Resistors, capacitors
@@ -20,7 +20,7 @@ ff_worst_passives  ff   1.32     85               wcs
 Every run is one nominal sample (rows with mismatch samples are left out) on one core.
 The crossing corners are kept in ``bench/crossings.toml``, which includes the sign-off configuration
 and adds its corners. It lies outside signoff/, so CI never runs it. ``make crossings`` runs
-every bench at every crossing, one run at a time (``CROSSING_JOBS=2`` allows two), and one
+every bench at every crossing, one run at a time (``CROSSING_JOBS=5`` allows five), and one
 bench at one crossing is run by::
 
     python3 -m sanderling.crossings --bench startup --corner ss_high_hot
@@ -40,7 +40,34 @@ Results
 calibrate
 ^^^^^^^^^
 
-The calibrate bench has not been run at any crossing.
+=============  ===========  ===========  ==========  ================  =================
+Figure         ss_high_hot  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
+=============  ===========  ===========  ==========  ================  =================
+untrimmed_mhz  903.04       984.32       1031.8      780.18            996.02
+done_rises     1            1            1           1                 1
+done_us        2.1932       2.1931       2.194       2.1934            2.1928
+code_changes   0            0            0           0                 0
+code           19           11           7           35                13
+freq_mhz       799.88       804.97       801.2       797.82            799.08
+duty_pct       51.411       50.848       51.266      49.318            51.915
+power_mw       0.65146      0.46382      0.46754     0.46853           0.69639
+exit status    1            1            1           1                 1
+=============  ===========  ===========  ==========  ================  =================
+
+===================================================================================  ==========================================  ==========================================  ==========================================  ==========================================  ==========================================
+Row                                                                                  ss_high_hot                                 ff_low_cold                                 ff_low_hot                                  ss_best_passives                            ff_worst_passives
+===================================================================================  ==========================================  ==========================================  ==========================================  ==========================================  ==========================================
+Calibrated frequency, whole circuit, typical corner (at least 776, at most 824 MHz)  799.88 met on the schematic                 804.97 met on the schematic                 801.2 met on the schematic                  797.82 met on the schematic                 799.08 met on the schematic
+Calibrated frequency, whole circuit, every corner (at least 776, at most 824 MHz)    799.88 met on the schematic                 804.97 met on the schematic                 801.2 met on the schematic                  797.82 met on the schematic                 799.08 met on the schematic
+Done after reset release (at most 3 us)                                              2.1932 met on the schematic                 2.1931 met on the schematic                 2.194 met on the schematic                  2.1934 met on the schematic                 2.1928 met on the schematic
+Rising edges of done after reset release (at least 1, at most 1 )                    1 met on the schematic                      1 met on the schematic                      1 met on the schematic                      1 met on the schematic                      1 met on the schematic
+Code changes after done, reference stopped (at most 0 )                              0 met on the schematic                      0 met on the schematic                      0 met on the schematic                      0 met on the schematic                      0 met on the schematic
+Output duty cycle into 50 fF (at least 45, at most 55 %)                             51.411 met on the schematic                 50.848 met on the schematic                 51.266 met on the schematic                 49.318 met on the schematic                 51.915 met on the schematic
+Supply power after calibration (at most 0.8 mW)                                      0.65146 met on the schematic                0.46382 met on the schematic                0.46754 met on the schematic                0.46853 met on the schematic                0.69639 met on the schematic
+Frequency at code 32, the first trial, before trim (no limit MHz)                    903.04 measured on the schematic (stretch)  984.32 measured on the schematic (stretch)  1031.8 measured on the schematic (stretch)  780.18 measured on the schematic (stretch)  996.02 measured on the schematic (stretch)
+Model's final code against the transistor run's (at most 1 codes)                     not measured                                not measured                                not measured                                not measured                                not measured
+Model's frequency at the transistor run's code (at most 1 %)                          not measured                                not measured                                not measured                                not measured                                not measured
+===================================================================================  ==========================================  ==========================================  ==========================================  ==========================================  ==========================================
 
 startup
 ^^^^^^^
@@ -48,46 +75,70 @@ startup
 ===========  ===========  ===========  ==========  ================  =================
 Figure       ss_high_hot  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
 ===========  ===========  ===========  ==========  ================  =================
-start_ns     67.711       not run      not run     not run           not run
-exit status  0            not run      not run     not run           not run
+start_ns     40.878       30.262       40.261      29.17             44.645
+exit status  0            0            0           0                 0
 ===========  ===========  ===========  ==========  ================  =================
 
-====================================================================  ===========================  ===========  ==========  ================  =================
-Row                                                                   ss_high_hot                  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
-====================================================================  ===========================  ===========  ==========  ================  =================
-Oscillation at full swing after enable, lowest code (at most 200 ns)  67.711 met on the schematic  not run      not run     not run           not run
-====================================================================  ===========================  ===========  ==========  ================  =================
+====================================================================  ===========================  ===========================  ===========================  ==========================  ===========================
+Row                                                                   ss_high_hot                  ff_low_cold                  ff_low_hot                   ss_best_passives            ff_worst_passives
+====================================================================  ===========================  ===========================  ===========================  ==========================  ===========================
+Oscillation at full swing after enable, lowest code (at most 200 ns)  40.878 met on the schematic  30.262 met on the schematic  40.261 met on the schematic  29.17 met on the schematic  44.645 met on the schematic
+====================================================================  ===========================  ===========================  ===========================  ==========================  ===========================
 
 steps
 ^^^^^
 
-The steps bench has not been run at any crossing.
+============  ===========  ===========  ==========  ================  =================
+Figure        ss_high_hot  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
+============  ===========  ===========  ==========  ================  =================
+max_step_mhz  9.3193       10.081       10.596      7.6724            11.413
+min_step_mhz  6.5761       6.8059       7.1336      4.6919            8.7264
+exit status   0            0            0           0                 0
+============  ===========  ===========  ==========  ================  =================
+
+===============================================================================  ===========================  ===========================  ===========================  ===========================  ===========================
+Row                                                                              ss_high_hot                  ff_low_cold                  ff_low_hot                   ss_best_passives             ff_worst_passives
+===============================================================================  ===========================  ===========================  ===========================  ===========================  ===========================
+Smallest step between adjacent codes, every corner (at least 0 MHz)              6.5761 met on the schematic  6.8059 met on the schematic  7.1336 met on the schematic  4.6919 met on the schematic  8.7264 met on the schematic
+Largest step between adjacent codes, every corner, no mismatch (at most 16 MHz)  9.3193 met on the schematic  10.081 met on the schematic  10.596 met on the schematic  7.6724 met on the schematic  11.413 met on the schematic
+===============================================================================  ===========================  ===========================  ===========================  ===========================  ===========================
 
 Failures
 --------
 
-No row was missed and no run failed in the runs that were made.
+- calibrate at ss_high_hot: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
+- calibrate at ff_low_cold: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
+- calibrate at ff_low_hot: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
+- calibrate at ss_best_passives: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
+- calibrate at ff_worst_passives: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
+- calibrate at ss_high_hot: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
+- calibrate at ff_low_cold: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
+- calibrate at ff_low_hot: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
+- calibrate at ss_best_passives: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
+- calibrate at ff_worst_passives: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
+- calibrate at ss_high_hot: the run exited with status 1.
+- calibrate at ff_low_cold: the run exited with status 1.
+- calibrate at ff_low_hot: the run exited with status 1.
+- calibrate at ss_best_passives: the run exited with status 1.
+- calibrate at ff_worst_passives: the run exited with status 1.
 
 Runs
 ----
 
 These runs were made::
 
+    signoff sim bench/crossings.toml calibrate --corner ss_high_hot --samples 0 -j 1 --out build/crossings/calibrate.ss_high_hot
+    signoff sim bench/crossings.toml calibrate --corner ff_low_cold --samples 0 -j 1 --out build/crossings/calibrate.ff_low_cold
+    signoff sim bench/crossings.toml calibrate --corner ff_low_hot --samples 0 -j 1 --out build/crossings/calibrate.ff_low_hot
+    signoff sim bench/crossings.toml calibrate --corner ss_best_passives --samples 0 -j 1 --out build/crossings/calibrate.ss_best_passives
+    signoff sim bench/crossings.toml calibrate --corner ff_worst_passives --samples 0 -j 1 --out build/crossings/calibrate.ff_worst_passives
     signoff sim bench/crossings.toml startup --corner ss_high_hot --samples 0 -j 1 --out build/crossings/startup.ss_high_hot
-
-These runs were not made, and their cells above read 'not run':
-
-- calibrate at ss_high_hot
-- calibrate at ff_low_cold
-- calibrate at ff_low_hot
-- calibrate at ss_best_passives
-- calibrate at ff_worst_passives
-- startup at ff_low_cold
-- startup at ff_low_hot
-- startup at ss_best_passives
-- startup at ff_worst_passives
-- steps at ss_high_hot
-- steps at ff_low_cold
-- steps at ff_low_hot
-- steps at ss_best_passives
-- steps at ff_worst_passives
+    signoff sim bench/crossings.toml startup --corner ff_low_cold --samples 0 -j 1 --out build/crossings/startup.ff_low_cold
+    signoff sim bench/crossings.toml startup --corner ff_low_hot --samples 0 -j 1 --out build/crossings/startup.ff_low_hot
+    signoff sim bench/crossings.toml startup --corner ss_best_passives --samples 0 -j 1 --out build/crossings/startup.ss_best_passives
+    signoff sim bench/crossings.toml startup --corner ff_worst_passives --samples 0 -j 1 --out build/crossings/startup.ff_worst_passives
+    signoff sim bench/crossings.toml steps --corner ss_high_hot --samples 0 -j 1 --out build/crossings/steps.ss_high_hot
+    signoff sim bench/crossings.toml steps --corner ff_low_cold --samples 0 -j 1 --out build/crossings/steps.ff_low_cold
+    signoff sim bench/crossings.toml steps --corner ff_low_hot --samples 0 -j 1 --out build/crossings/steps.ff_low_hot
+    signoff sim bench/crossings.toml steps --corner ss_best_passives --samples 0 -j 1 --out build/crossings/steps.ss_best_passives
+    signoff sim bench/crossings.toml steps --corner ff_worst_passives --samples 0 -j 1 --out build/crossings/steps.ff_worst_passives

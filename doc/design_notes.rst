@@ -308,6 +308,6 @@ into code 8 as 20.7 MHz at fast and the next one as 5.0 MHz, where both settle
 near 13 MHz. A longer dwell would have doubled the bench's cost.
 
 Fix: every code is a run of its own that starts from the chain's operating
-point at that code, and the frequency is read 3 to 9 ns after the start. The
+point at that code, and the frequency is read 3 to 8 ns after the start. The
 ring's start reads about 0.1% low, alike at neighbouring codes, so it drops out
 of the steps (doc/simulator_settings.rst).

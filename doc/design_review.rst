@@ -155,7 +155,8 @@ the pending list.
        merged back after extraction, the DAC fault moved to a DC bench, the
        fourth whole-circuit run replaced by the settle bench, every code of
        the steps bench and every trim point run from its own operating point
-       for 9 and 12 ns, shorter calibrate and startup runs, and a CPU budget
+       for 8 and 12 ns, shorter calibrate and startup runs, four runs at a
+       time, and a CPU budget
        with each bench's cost in the README.
      - the README's cost table from the CI run; doc/simulator_settings.rst
        (the steps bench's reading against a settled run)

@@ -133,13 +133,14 @@ One run per code
 ----------------
 
 The steps bench now runs every code on its own from the chain's operating
-point at that code and reads the frequency 3 to 9 ns after the start (see the
-design notes, Steps read before the bias settled). We checked that reading
-against the same runs held for 40 ns and read from 20 to 40 ns, by which time
-the frequency moves by less than 0.01 MHz. Both were made on the drawn core
-before its last resizing, at tt with no mismatch, with the setting in use
-(``signoff sim signoff/sanderling.toml steps --corner tt --samples 0``, and
-the same deck with ``span=40n`` run by ngspice in a copy).
+point at that code and reads the frequency from 3 ns after the start to the
+end of the run (see the design notes, Steps read before the bias settled). We
+checked that reading against the same runs held for 40 ns and read from 20 to
+40 ns, by which time the frequency moves by less than 0.01 MHz. The runs were
+made on the drawn core before its last resizing, at tt with no mismatch, with
+the setting in use: the deck of ``signoff sim signoff/sanderling.toml steps
+--corner tt --samples 0`` with ``span=40n``, run by ngspice in a copy, and
+each window read from those same runs.
 
 .. list-table::
    :header-rows: 1
@@ -150,23 +151,41 @@ the same deck with ``span=40n`` run by ngspice in a copy).
      - largest step
      - smallest step
      - worst step against settled
-     - CPU time
    * - 20 to 40 ns (settled)
      - 760.04
      - 1266.25
      - 9.981
      - 6.488
      -
-     - 20.4 min
-   * - 3 to 9 ns (in use)
+   * - 3 to 9 ns
      - 759.26
      - 1264.25
      - 9.920
      - 6.464
      - 0.173 MHz (code 39 to 40)
-     - 4.9 min
+   * - 3 to 8 ns (in use)
+     -
+     -
+     - 9.932
+     - 6.412
+     - 0.174 MHz (code 39 to 40)
+   * - 3 to 7 ns
+     -
+     -
+     - 9.932
+     - 6.420
+     - 0.187 MHz (code 51 to 52)
 
-Every step stays within the 0.3 MHz bar. The frequencies read 0.10 to 0.17%
+Every step stays within the 0.3 MHz bar. The frequencies read 0.10 to 0.18%
 low, outside the 0.05% bar, so the steps bench prints only its steps, and no
 row reads a frequency from it. The frequencies against code in
-doc/frequency_vs_code.png carry that offset.
+doc/frequency_vs_code.png carry that offset. The 40 ns runs took 20.4 CPU
+minutes, and a 9 ns run 4.9 minutes.
+
+A second check compares two runs of different length on the resized core
+(``signoff sim signoff/sanderling.toml steps --corner slow --samples 0`` with
+``span=9n`` and with ``span=7n``, each read from 3 ns to its end). Their steps
+differ by up to 0.36 MHz at slow and 0.28 MHz at tt. Read over 3 to 7 and 3 to
+9 ns, the same 40 ns runs differ by up to 0.23 MHz at a step, so most of that
+spread comes from reading only two to five periods. It is why the bench runs
+for 8 ns and not 7.

@@ -124,7 +124,7 @@ def document(root, corners, benches):
         "passives best). The supply and temperature ranges also allow slow transistors at high supply and",
         "temperature and fast ones at low supply, and the passives need not follow the transistors. We run",
         "the calibrate bench and the shortest bench of each block (startup, steps) at these crossings",
-        "outside CI, since the calibrate bench alone costs about 28 CPU minutes a run.",
+        "outside CI, since the calibrate bench alone costs about 20 CPU minutes a run.",
         "",
     ]
     lines += table(["Crossing", "MOS", "VDD (V)", "Temperature (C)", "Resistors, capacitors"],

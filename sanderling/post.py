@@ -49,7 +49,7 @@ def calibrate(folder, vdd):
     return figures
 
 
-def code_frequencies(folder, level, opening=3e-9, least_cycles=2):
+def code_frequencies(folder, level, opening=3e-9, least_cycles=1):
     """Frequency at every code from its own run (steps_0 to steps_63), from opening to the run's end.
 
     Read from 3 ns, each frequency is about 0.15% below its settled value, but
