@@ -18,32 +18,34 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone (`signoff run` on each configuration in signoff/), with the ring and the DAC simulated from their extracted layouts (the DAC's reduced extraction) and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). No figure comes from a model yet.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 7b9db7f with an empty HOME (`signoff run` on each configuration in signoff/), with the ring and the DAC simulated from their reduced extractions and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). No figure comes from a model yet. The margin is the distance to the nearest limit at the worst corner.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Calibrated frequency (clock_tt, clock) | 776 to 824 MHz | 799.3 (code 4) | 803.8 (code 29) | 799.5 (code 3) | calibrate, whole circuit |
-| Done after reset release (calibration_time) | at most 3 us | 2.193 | 2.193 | 2.195 | calibrate |
-| Rising edges of DONE (done_once) | exactly 1 | 1 | 1 | 1 | calibrate |
-| Code changes after DONE (code_frozen) | 0 | 0 | 0 | 0 | calibrate (tt lands on an even code) |
-| Output duty cycle (duty_cycle) | 45 to 55% | 53.0 | 49.8 | 53.2 | calibrate |
-| Supply power after calibration (power) | at most 0.8 mW | 0.53 | | | calibrate |
-| Frequency at code 32 before trim (untrimmed_frequency) | reported | 1044.2 | 820.5 | 1151.1 | calibrate |
-| Largest step, 10 mismatch samples (step_size) | at most 16 MHz | 12.76 to 15.29 | | | steps, DAC to buffer |
-| Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 1.98 to 4.79 | | | steps |
-| Smallest step (monotonic) | at least 0 | 4.48 | 2.63 | 5.01 | steps |
-| Largest step, no mismatch (step_size_corners, project row) | at most 16 MHz | 13.75 | 9.55 | 20.70, missed | steps |
-| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 6.86 (code 17) | 5.55 (code 0) | supply, trim search |
-| Temperature drift (temperature_drift) | at most 10% | 3.17 (code 4) | | | temperature, trim search |
-| Start-up at code 0 (startup) | at most 200 ns | 37.2 | 31.5 | 47.5 | startup |
-| First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.04 | | | settle |
-| Period jitter estimate (period_jitter, stretch) | at most 3 ps | not measured | | | jitter: the deck's lone stage is not in the extracted ring |
-| DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.32 to 0.57 | met | met | dac, DAC configuration |
-| Ring at the code-32 current (ring_code32_bracket) | 671.5 to 1056.4 MHz | 1016.5 | 798.1 | 1092.0, missed | ring, ring configuration |
-| Ring area (ring_area) | reported | 403 um2 | | | LVS of the drawn ring |
-| DAC area (dac_area) | reported | 7123 um2 | | | LVS of the drawn DAC |
+| Row | Limit | tt | slow | fast | Margin | Run |
+|---|---|---|---|---|---|---|
+| Calibrated frequency (clock_tt, clock) | 776 to 824 MHz | 794.8 (code 14) | 801.4 (code 35) | 797.3 (code 13) | 18.8 MHz | calibrate, whole circuit |
+| Done after reset release (calibration_time) | at most 3 us | 2.194 | 2.193 | 2.194 | 0.81 us | calibrate |
+| Rising edges of DONE (done_once) | exactly 1 | 1 | 1 | 1 | | calibrate |
+| Code changes after DONE (code_frozen) | 0 | 0 | 0 | 0 | | calibrate |
+| Output duty cycle (duty_cycle) | 45 to 55% | 51.3 | 49.3 | 51.9 | 3.1 points | calibrate |
+| Supply power after calibration (power) | at most 0.8 mW | 0.55 | | | 0.25 mW | calibrate |
+| Frequency at code 32 before trim (untrimmed_frequency) | reported | 944.0 | 783.6 | 993.1 | | calibrate |
+| Largest step, 10 mismatch samples (step_size) | at most 16 MHz | 9.58 to 10.97 | | | 5.0 MHz | steps, DAC to buffer |
+| Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 4.67 to 6.56 | | | 4.67 MHz | steps |
+| Smallest step (monotonic) | at least 0 | 6.74 | 4.79 | 8.71 | 4.79 MHz | steps |
+| Largest step, no mismatch (step_size_corners, project row) | at most 16 MHz | 9.63 | 7.57 | 11.36 | 4.6 MHz | steps |
+| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 5.35 (code 26) | 4.34 (code 9) | 9.7 points | supply, trim search |
+| Temperature drift (temperature_drift) | at most 10% | 1.92 (code 14) | | | 8.1 points | temperature, trim search |
+| Start-up at code 0 (startup) | at most 200 ns | 34.8 | 30.8 | 43.3 | 157 ns | startup |
+| First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.05 | | | 0.95 MHz | settle |
+| Period jitter estimate (period_jitter, stretch) | at most 3 ps | 1.62 | 1.56 | 1.63 | 1.37 ps | jitter, schematic stage on the extracted bias |
+| DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.41 to 0.66 | met | met | | dac, DAC configuration |
+| Ring at the code-32 current (ring_code32_bracket) | 680.3 to 1061.1 MHz | 923.7 | 754.9 | 971.8 | 74.6 MHz | ring, ring configuration |
+| Ring area (ring_area) | reported | 278 um2 | | | | LVS of the drawn ring |
+| DAC area (dac_area) | reported | 7378 um2 | | | | LVS of the drawn DAC |
 
-The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 3.1 um in the ring). Before the core was drawn, the schematic jitter estimate at tt was 1.46 ps, 0.96 ps of white noise and 1.11 ps of slow bias noise (`signoff sim signoff/sanderling.toml jitter --corner tt`).
+The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+
+![Frequency against code](doc/frequency_vs_code.png)
 
 ## Use
 
@@ -111,18 +113,19 @@ Every row that has a bench is met at every corner that it names. At the five cro
 
 ## Cost
 
-CPU time of each bench in the CI run (wall time of each run folder, with at most 8 runs on 8 cores):
+CPU time of each bench in the CI run (wall time of each run folder, with at most 4 runs at a time on 8 cores):
 
 | Bench | Simulated | Runs | CPU minutes |
 |---|---|---|---|
-| calibrate (whole circuit) | 2.5 us | 3 | 73 (22 to 27 a run) |
-| steps (DAC to buffer) | 1.1 us | 13 (three corners, ten mismatch samples) | 129 (8.5 to 11 a run) |
-| startup | 0.32 us | 3 | 7.7 |
-| settle | 0.62 us | 1 | 5.1 |
-| supply and temperature (trim searches) | 1.4 us each | 3 | about 35 |
-| dac and ring (DC and ring benches, faults) | | 47 | 3.5 |
-| Python tests, logic, layout, extraction, DRC and LVS | | | about 5 |
+| calibrate (whole circuit) | 2.32 us | 3 | 60.7 (18.4 to 22.0 a run) |
+| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 48.8 (3.4 to 4.2 a run) |
+| startup | 0.24 us | 3 | 4.3 |
+| settle | 0.62 us | 1 | 4.5 |
+| supply and temperature (trim searches, a run per point) | 9 times 12 ns each | 3 | 2.7 |
+| jitter (.noise) | | 3 | 0.3 |
+| dac and ring (DC and ring benches, faults) | | 45 | 3.9 |
+| Python tests, logic, layout, extraction, DRC and LVS | | | about 3 |
 
-The whole `.ci/run` took 36.7 minutes of wall time and 257 CPU minutes (exit 0; SIGNOFF OPEN for the clock and the ring, SIGNOFF PASS for the DAC). That is over the plan's 150 CPU minutes. The steps rows alone need 13 runs, and no faster simulator setting met the accuracy bar (doc/simulator_settings.rst). A CI machine with two cores would take more than 120 minutes.
+The whole `.ci/run` took 36.9 minutes of wall time and 128.5 CPU minutes (exit 0; SIGNOFF OPEN for the clock, SIGNOFF PASS for the DAC and the ring), inside the plan's 150 CPU minutes. On a machine with two cores it would take about 65 minutes. The model, the logic's flow and the second circuit fault still have to fit in the 21.5 minutes left.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.
