@@ -189,3 +189,13 @@ differ by up to 0.36 MHz at slow and 0.28 MHz at tt. Read over 3 to 7 and 3 to
 9 ns, the same 40 ns runs differ by up to 0.23 MHz at a step, so most of that
 spread comes from reading only two to five periods. It is why the bench runs
 for 8 ns and not 7.
+
+Shorter calibrate runs
+----------------------
+
+The calibrate bench now ends at 2.32 us, about 100 ns after DONE, where it
+ended at 2.5 us and then 2.4 us. At tt on the resized core the run to 2.4 us
+(``signoff sim signoff/sanderling.toml calibrate --corner tt --samples 0``)
+and the CI run to 2.32 us gave 794.850 and 794.839 MHz, a duty cycle of
+51.346% in both, and 0.54835 and 0.54862 mW, within 0.05% of each other. The
+code, the done time and the code changes after DONE were the same.
