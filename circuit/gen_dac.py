@@ -117,8 +117,8 @@ def unit_lines(prefix, count, drain, gate="IREF"):
     return [f"X{prefix}_{i} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT}" for i in range(count)]
 
 
-def group_line(name, count, drain, gate="IREF"):
-    return f"X{name} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT} m={count}"
+def group_line(name, count, drain, reason, gate="IREF"):
+    return f"X{name} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT} m={count}   ; {reason}"
 
 
 def build_netlist(params, source, diode):
@@ -144,7 +144,7 @@ def build_netlist(params, source, diode):
         "",
         f"* REFERENCE DIODE, ref_units = {ref_units}",
         "* Nothing is in series with IREF, so the gate line stays biased while EN is low.",
-        group_line("REF", ref_units, "IREF"),
+        group_line("REF", ref_units, "IREF", "ref_units of sizing/result.txt, sets the unit current from IREF"),
     ]
 
     out += [
@@ -159,10 +159,11 @@ def build_netlist(params, source, diode):
         "* A PMOS diode like the mirror's input holds the dump node near the output",
         "* node, so a unit's drain barely moves when its bit is steered and its",
         "* wiring puts no charge into the mirror at a carry.",
-        f"XDUMP dl dl VDD VDD sg13_lv_pmos w={dump_width(diode, base_units)} l={diode[1]:g}u",
+        f"XDUMP dl dl VDD VDD sg13_lv_pmos w={dump_width(diode, base_units)} l={diode[1]:g}u"
+        "   ; mirror XP1 scaled to the dumped units at code 31, XP1's length",
         "",
         f"* BASE UNITS, base_units = {base_units}",
-        group_line("BASE", base_units, "out"),
+        group_line("BASE", base_units, "out", "base_units of sizing/result.txt, sets code 0"),
     ]
 
     for bit in BITS:

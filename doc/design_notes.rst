@@ -278,9 +278,14 @@ circuit landed on codes 3 and 4 at tt and fast. Three things differ once the
 ring is drawn. Extraction writes every device with ``pre_layout=0``, which
 drops the kit's overlap and fringe estimate. The extractor splits a starver of
 ng fingers into one-finger devices, and the kit's model gives those fingers
-more current than one device of ng fingers (the ring ran 4% faster for that
-alone). Finally the wiring loads each node with 1 to 4.8 fF. Without that
-wiring the extracted ring ran at 1408 MHz.
+more current than one device of ng fingers. Finally the wiring loads each node
+with 1 to 4.8 fF. These were separated on the ring bench, run by ngspice in a
+copy of the ring configuration's tt, slow and fast decks with the ring netlist changed.
+The schematic ran 970.6 MHz at tt. With ``pre_layout=0`` and the extracted
+wiring as loads to ground it ran 1007.6, 796.6 and 1071.8 MHz. Splitting the
+starvers into fingers as well gave 1025.1, 803.3 and 1104.4 MHz (0.8 to 3%
+more), within 1.1% of the extraction. The extracted ring without its wiring
+capacitors ran at 1408 MHz at tt.
 
 Fix: the sizing simulates the ring as drawn (sizing/drawn.py). It writes every
 device with ``pre_layout=0``, splits the starvers into fingers with the kit's
@@ -311,3 +316,14 @@ Fix: every code is a run of its own that starts from the chain's operating
 point at that code, and the frequency is read 3 to 8 ns after the start. The
 ring's start reads about 0.1% low, alike at neighbouring codes, so it drops out
 of the steps (doc/simulator_settings.rst).
+
+Trim points read before they settled
+------------------------------------
+
+To save CPU time the trim searches first ran each point for 12 ns from its
+operating point and read it from 4 ns. Those frequencies were 0.07 to 0.10%
+below the longer runs, enough to move a search decision that sits near the
+count's threshold, and the benches print them.
+
+Fix: each point runs for 40 ns and is read from 20 ns, within 0.03% of the
+longer runs (doc/simulator_settings.rst).

@@ -199,3 +199,50 @@ ended at 2.5 us and then 2.4 us. At tt on the resized core the run to 2.4 us
 and the CI run to 2.32 us gave 794.850 and 794.839 MHz, a duty cycle of
 51.346% in both, and 0.54835 and 0.54862 mW, within 0.05% of each other. The
 code, the done time and the code changes after DONE were the same.
+
+Trim points
+-----------
+
+The supply and temperature benches first ran every trim point for 12 ns from
+its operating point and read it from 4 ns, like the steps bench. Unlike the
+steps bench they print frequencies, and those read 0.07 to 0.10% low against
+the 160 ns runs read over their last 50 ns that the benches used before. So
+each point now runs for 40 ns and is read from 20 ns. The six points below
+were run by ngspice in copies of the CI run's supply (slow) and temperature
+(tt) decks, at the codes that those benches found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 160 ns, last 50 ns (MHz)
+     - 12 ns from 4 ns
+     - 40 ns from 20 ns (in use)
+   * - tt, code 14, -20 C
+     - 780.156
+     - 779.496 (-0.085%)
+     - 780.132 (-0.003%)
+   * - tt, code 14, 27 C
+     - 794.925
+     - 794.171 (-0.095%)
+     - 794.859 (-0.008%)
+   * - tt, code 14, 85 C
+     - 810.221
+     - 809.446 (-0.096%)
+     - 810.005 (-0.027%)
+   * - slow, code 26, 1.14 V
+     - 775.990
+     - 775.337 (-0.084%)
+     - 775.966 (-0.003%)
+   * - slow, code 26, 1.20 V
+     - 799.608
+     - 798.900 (-0.089%)
+     - 799.583 (-0.003%)
+   * - slow, code 26, 1.26 V
+     - 818.623
+     - 818.069 (-0.068%)
+     - 818.596 (-0.003%)
+
+The span and drift moved little either way (5.332%, 5.349% and 5.332% at
+slow; 1.924%, 1.923% and 1.906% at tt), but the printed frequencies and the
+search's decisions need the settled reading.

@@ -789,6 +789,8 @@ class RingPlan:
                 x = rail.right + METAL1_SPACE + half
             elif rail.left >= gate.right and x + half > rail.left - METAL1_SPACE:
                 x = rail.left - METAL1_SPACE - half
+        if abs(x - gate.center().x) > half - CONTACT // 2:
+            raise ValueError("a starver's gate landing cannot cover its contact and keep its space to the rail strip")
         return x
 
     def levels(self, tracks):

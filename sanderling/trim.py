@@ -18,8 +18,8 @@ CHAIN = Path(__file__).resolve().parent.parent / "circuit" / "sanderling_chain.s
 TARGET_HZ = 800e6
 WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
 DECISION = 128.5        # middle of the count's phase band
-RUN_S = 12e-9           # from the operating point at the code
-OPENING_S = 4e-9        # the ring's start, about 0.1% low until then
+RUN_S = 40e-9           # from the operating point at the code
+OPENING_S = 20e-9       # read 4 to 12 ns, the frequency was still 0.1% low
 
 
 class SimulationError(RuntimeError):

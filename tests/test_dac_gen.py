@@ -22,8 +22,8 @@ def test_small_result_unit_counts():
     assert params == {"ref_units": 50, "base_units": 52, "unit_current_na": 400.0}
 
     netlist = gen_dac.build_netlist(params, "tests/cases/dac_result_small.txt", (24.0, 0.5))
-    assert count(netlist, r"^XREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=4u m=50$") == 1
-    assert count(netlist, r"^XBASE out IREF VSS VSS sg13_lv_nmos w=0.5u l=4u m=52$") == 1
+    assert count(netlist, r"^XREF IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=4u m=50   ; ") == 1
+    assert count(netlist, r"^XBASE out IREF VSS VSS sg13_lv_nmos w=0.5u l=4u m=52   ; ") == 1
     for bit in range(6):
         assert count(netlist, rf"^XB{bit}_\d+ d{bit} IREF VSS ") == 1 << bit
         assert count(netlist, rf"^XSO{bit} out B{bit} d{bit} ") == 1
@@ -34,8 +34,8 @@ def test_small_result_unit_counts():
 def test_units_ordered_not_swapped():
     low = gen_dac.build_netlist({"ref_units": 60, "base_units": 90, "unit_current_na": 333.3}, "x", (24.0, 0.5))
     high = gen_dac.build_netlist({"ref_units": 90, "base_units": 60, "unit_current_na": 222.2}, "x", (24.0, 0.5))
-    assert count(low, r"^XREF .* m=60$") == 1 and count(low, r"^XBASE .* m=90$") == 1
-    assert count(high, r"^XREF .* m=90$") == 1 and count(high, r"^XBASE .* m=60$") == 1
+    assert count(low, r"^XREF .* m=60   ; ") == 1 and count(low, r"^XBASE .* m=90   ; ") == 1
+    assert count(high, r"^XREF .* m=90   ; ") == 1 and count(high, r"^XBASE .* m=60   ; ") == 1
 
 
 def test_switch_width_scales():
@@ -94,7 +94,7 @@ def test_unit_counts_from_command_line(tmp_path):
                           "--output", str(output)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     netlist = output.read_text()
-    assert count(netlist, r"^XREF .* m=32$") == 1 and count(netlist, r"^XBASE .* m=24$") == 1
+    assert count(netlist, r"^XREF .* m=32   ; ") == 1 and count(netlist, r"^XBASE .* m=24   ; ") == 1
     run = subprocess.run([sys.executable, str(ROOT / "circuit" / "gen_dac.py"), "--units", "0", "24",
                           "--output", str(tmp_path / "bad.spice")], capture_output=True, text=True)
     assert run.returncode != 0
@@ -105,7 +105,7 @@ def test_dump_load_follows_mirror_diode(tmp_path):
     assert gen_dac.dump_width((24.0, 0.5), 24) == "14.0u"
     assert gen_dac.dump_width((12.0, 0.5), 49) == "4.8u"
     netlist = gen_dac.build_netlist({"ref_units": 32, "base_units": 24, "unit_current_na": 625.0}, "x", (24.0, 0.5))
-    assert count(netlist, r"^XDUMP dl dl VDD VDD sg13_lv_pmos w=14.0u l=0.5u$") == 1
+    assert count(netlist, r"^XDUMP dl dl VDD VDD sg13_lv_pmos w=14.0u l=0.5u   ; ") == 1
     assert count(netlist, r"^XSDUMP dl EN dump VSS ") == 1
     mirror = tmp_path / "mirror.spice"
     mirror.write_text("XP1 xp1 IIN VDD VDD sg13_lv_pmos w=30u l=0.8u   ; diode\n")

@@ -33,8 +33,8 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 4.67 to 6.56 | | | 4.67 MHz | steps |
 | Smallest step (monotonic) | at least 0 | 6.74 | 4.79 | 8.71 | 4.79 MHz | steps |
 | Largest step, no mismatch (step_size_corners, project row) | at most 16 MHz | 9.63 | 7.57 | 11.36 | 4.6 MHz | steps |
-| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 5.35 (code 26) | 4.34 (code 9) | 9.7 points | supply, trim search |
-| Temperature drift (temperature_drift) | at most 10% | 1.92 (code 14) | | | 8.1 points | temperature, trim search |
+| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 5.33 (code 26) | 4.34 (code 9) | 9.7 points | supply, trim search (run after CI, below) |
+| Temperature drift (temperature_drift) | at most 10% | 1.91 (code 14) | | | 8.1 points | temperature, trim search (run after CI, below) |
 | Start-up at code 0 (startup) | at most 200 ns | 34.8 | 30.8 | 43.3 | 157 ns | startup |
 | First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.05 | | | 0.95 MHz | settle |
 | Period jitter estimate (period_jitter, stretch) | at most 3 ps | 1.62 | 1.56 | 1.63 | 1.37 ps | jitter, schematic stage on the extracted bias |
@@ -43,7 +43,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Ring area (ring_area) | reported | 278 um2 | | | | LVS of the drawn ring |
 | DAC area (dac_area) | reported | 7378 um2 | | | | LVS of the drawn DAC |
 
-The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+The trim searches were made to read each point later after that CI run (doc/simulator_settings.rst), so their two rows come from `signoff sim signoff/sanderling.toml supply --corner slow` (and `--corner fast`) and `signoff sim signoff/sanderling.toml temperature --corner tt` on the committed benches. CI read 5.35%, 4.34% and 1.92% on the same codes. The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
 
 ![Frequency against code](doc/frequency_vs_code.png)
 
@@ -121,11 +121,11 @@ CPU time of each bench in the CI run (wall time of each run folder, with at most
 | steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 48.8 (3.4 to 4.2 a run) |
 | startup | 0.24 us | 3 | 4.3 |
 | settle | 0.62 us | 1 | 4.5 |
-| supply and temperature (trim searches, a run per point) | 9 times 12 ns each | 3 | 2.7 |
+| supply and temperature (trim searches, a run per point) | 9 times 40 ns each | 3 | 8.5, measured after CI (2.7 at 12 ns a point in the CI run) |
 | jitter (.noise) | | 3 | 0.3 |
 | dac and ring (DC and ring benches, faults) | | 45 | 3.9 |
 | Python tests, logic, layout, extraction, DRC and LVS | | | about 3 |
 
-The whole `.ci/run` took 36.9 minutes of wall time and 128.5 CPU minutes (exit 0; SIGNOFF OPEN for the clock, SIGNOFF PASS for the DAC and the ring), inside the plan's 150 CPU minutes. On a machine with two cores it would take about 65 minutes. The model, the logic's flow and the second circuit fault still have to fit in the 21.5 minutes left.
+The whole `.ci/run` took 36.9 minutes of wall time and 128.5 CPU minutes (exit 0; SIGNOFF OPEN for the clock, SIGNOFF PASS for the DAC and the ring), inside the plan's 150 CPU minutes. The longer trim points add about 6 CPU minutes, so the committed benches come to about 134 CPU minutes, an estimate that CI has not run. On a machine with two cores that is about 70 minutes. The model, the logic's flow and the second circuit fault still have to fit in the 16 minutes left.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.
