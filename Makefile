@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanderling.toml
 
-.PHONY: all sim test pytest rules signoff sizing dac layout extract plots clean
+.PHONY: all sim test pytest rules signoff sizing dac layout extract plots model datasheet clean
 
 all: logic
 
@@ -40,13 +40,32 @@ extract: layout
 rules: layout
 	for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds || exit 1; done
 
-# The trim curve plot comes from the steps runs of the last signoff run.
+# The trim curve and the calibration transient come from the last signoff run.
 plots:
 	$(PYTHON) doc/plot_steps.py build/signoff/sanderling/spec/steps doc/frequency_vs_code.png
+	$(PYTHON) doc/plot_calibration.py build/signoff/sanderling/spec/calibrate/tt 1.2 doc/calibration.png
+
+# The datasheet's figures come from the last signoff run and the last make
+# model run. RUN names the signoff run in words.
+RUN ?= the last signoff run in build/signoff
+
+datasheet:
+	$(PYTHON) doc/make_datasheet.py doc/datasheet.in.md doc/datasheet.md --run "$(RUN)"
 
 # SIMULATION
 sim: logic extract
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+
+# The model at every corner against the chain run at all 64 codes, with the
+# reference-phase sweep, outside CI. About 17 CPU minutes a corner.
+MODEL_CORNERS := tt slow fast
+MODEL_JOBS ?= 3
+
+model: logic extract
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I CORNER sh -c \
+		'MODEL_FULL_TABLE=1 $(SIGNOFF) sim $(CONFIG) model --corner CORNER --samples 0 --out build/model/CORNER \
+		> build/model.CORNER.log 2>&1 || { cat build/model.CORNER.log; exit 1; }'
+	$(PYTHON) -m sanderling.records build/model doc/model.rst doc/model_vs_code.png
 
 # Benches at the crossing corners, outside CI
 CROSSING_JOBS ?= 1

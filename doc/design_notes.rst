@@ -175,10 +175,12 @@ after DONE rose, so a host that latches the code on DONE could take the wrong
 code. The three CI corners happened to land on odd codes.
 
 Fix: the last decision moves the search to FINISH, and FINISH raises DONE one
-divided cycle later. tests/test_cal_codes.py runs the logic in Verilator to
-every final code from 0 to 63 and checks that the code is still for at least
-one divided cycle before DONE and that nothing moves for 500 ns after it. The
-same testbench on the old logic reports 32 failures, one for each even code.
+divided cycle later. The logic bench (row logic_bench) runs the logic in
+Verilator to every final code from 0 to 63 and checks that the code is still
+for at least one divided cycle before DONE and that nothing moves after it.
+The old logic is kept as the planted fault done_with_last_write, on which the
+bench reports 45 failures: the 32 even codes, the case that holds reset low
+from time 0 (code 14) and 12 of the cases with a realistic step.
 
 First count after a 32-unit step
 --------------------------------
@@ -327,3 +329,29 @@ count's threshold, and the benches print them.
 
 Fix: each point runs for 40 ns and is read from 20 ns, within 0.03% of the
 longer runs (doc/simulator_settings.rst).
+
+Unknown outputs after a wake-up by EN alone in Icarus
+-----------------------------------------------------
+
+With EN low from time 0 and RST_N held high, the reset input of every flop is
+low from the start, so an event-driven simulator sees no falling edge and never
+runs the reset branch. In Icarus the code and DONE then stay unknown after EN
+rises, while Verilator, which starts every variable at 0, hides the case. In
+silicon the reset is level-sensitive and clears the flops.
+
+Fix: none in the RTL, since no synthesisable change gives the flops an edge
+that the simulator has not seen. The reset test holds RST_N low from time 0
+and releases it, and every bench pulses RST_N after EN, as the datasheet's
+wake-up sequence asks of the host.
+
+First model fault absorbed by the trim
+--------------------------------------
+
+The first planted fault for the model halved the width of the PMOS copy into
+the NMOS diode, which halves only the falling edges' current. The model bench
+moved from code 14 to code 59 at tt, but the trim range still reached 800 MHz
+(798.7 MHz), so no row could see it.
+
+Fix: the planted fault doubles the PMOS diode's width instead, which halves
+the current of every copy of VBP. Code 63 then reaches only 710 MHz and the
+model bench's row model_clock fails.

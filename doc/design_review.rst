@@ -7,8 +7,7 @@ its budgets. A second reading of the plan later added case S1, and a review of
 the first whole circuit, with runs at crossings and mode changes, added R11 to
 R16. The table keeps
 each failing case, its severity, the fix, and the test or run that now covers
-it. "Not built" means that the covering part does not exist yet and stands on
-the pending list.
+it. Every covering part is built.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +27,9 @@ the pending list.
        divider is reset by EN AND NOT DONE. Benches raise RST_N, pull it low
        and release it.
      - calibrate bench (done_once, calibration_time) at tt, slow and fast;
-       tests/test_cal_cosim.py. The logic bench case that holds reset low
-       from time 0 is not built.
+       tests/test_cal_cosim.py; the logic bench (row logic_bench), whose
+       first case holds RST_N low from time 0 in Verilator and must land on
+       the model's code; the Icarus reset test (row logic_reset).
    * - R2
      - vlnggen puts d_cosim port index 0 on a vector's most significant bit,
        so a wrong order reverses the code silently.
@@ -44,22 +44,28 @@ the pending list.
        lands two codes off.
      - likely misses model_code
      - The sizing bounds the step at every landing code (6.25 to 12 MHz),
-       with the ring's fitted current exponent. The model is to decide at
-       128.5 counts.
+       with the ring's fitted current exponent. The model decides on the
+       unrounded count at 128.5.
      - the robust program's constraint check (make sizing, feasible); steps
-       bench. The model is not built.
+       bench; model_code and model_frequency at tt, slow and fast (calibrate
+       bench); the logic bench's cases with steps under a count, which must
+       land within one code of the model; the 10,000-run reference-phase
+       sweep of `make model` (doc/model.rst).
    * - R4
      - Adding bit steps in frequency misses the bend of f(I) by up to 1.4%.
      - likely misses the model rows
-     - The model applies the ring's f(I) to superposed bit currents.
-     - not built (model)
+     - The model applies the ring's f(I), run at nine codes and interpolated
+       in current, to bit currents that superpose, from a DC run.
+     - model_code and model_frequency at tt, slow and fast; the table error
+       at every code and corner in doc/model.rst (`make model`).
    * - R5
      - The logic timed at 1.25 ns fails slow Liberty with derate.
      - likely misses flow_slack_slow
      - f(32) at the fastest point is kept under 1.15 GHz and the logic is
        constrained at 1.7 ns.
-     - the sizing's f(32) constraint; calibrate at the fast corner. The flow
-       is not built.
+     - the sizing's f(32) constraint; calibrate at the fast corner; the
+       OpenROAD flow at 1.7 ns with a 5% derate (rows flow_slack_slow,
+       flow_slack_fast and flow_violations).
    * - R6
      - EN low collapsed the DAC gate line, which only IREF could recharge,
        and a switch in series with IREF would leave the bench source with no
@@ -113,9 +119,11 @@ the pending list.
        every even final code CODE0 fell just after DONE.
      - misses code_frozen wherever the code is even
      - DONE rises one divided cycle after the last code write (FINISH state).
-     - tests/test_cal_codes.py, every final code 0 to 63 in Verilator (32
-       failures on the old logic, none now); calibrate at every corner, where
-       tt lands on code 14, an even code, with no code change after DONE
+     - the logic bench (row logic_bench), every final code 0 to 63 in
+       Verilator with the code held a divided cycle before DONE, and the
+       planted fault done_with_last_write, the old logic, on which it reports
+       45 failures; calibrate at every corner, where tt lands on code 14, an
+       even code, with no code change after DONE
    * - R12
      - A step window of 6.25 to 12 MHz took a whole count as the phase band
        and left the robust program no solution.
@@ -164,7 +172,10 @@ the pending list.
      - A model bench that repeats the whole-circuit calibration doubles the
        most expensive run.
      - CI cost
-     - The calibrate bench is to compare the model with its own transistor
-       run (model_code_error, model_freq_error_pct).
-     - not built (model)
+     - The calibrate bench is a command that runs the whole circuit once and
+       then the model's block runs at the same corner, and compares the
+       model with that one transistor run (model_code_error,
+       model_freq_error_pct).
+     - model_code and model_frequency at tt, slow and fast, with the bench's
+       cost in the README
 

@@ -246,3 +246,50 @@ were run by ngspice in copies of the CI run's supply (slow) and temperature
 The span and drift moved little either way (5.332%, 5.349% and 5.332% at
 slow; 1.924%, 1.923% and 1.906% at tt), but the printed frequencies and the
 search's decisions need the settled reading.
+
+Model table points
+------------------
+
+The model's ring table runs the chain at nine codes, each from its operating
+point like a trim point. Its points run for 20 ns and are read from 10 ns,
+half the trim points' cost. At tt we ran the model bench
+(``signoff sim signoff/sanderling.toml model --corner tt --samples 0``) once
+with 40 ns points read from 20 ns and once with the 20 ns points in use. The
+20 ns runs read the same as the first 20 ns of the longer runs, and at most
+0.011% below their reading from 20 ns, a tenth of the model's 0.15% table
+budget. The model's code (14) and frequency (795.06 and 794.99 MHz) did not
+move beyond that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 40 ns from 20 ns (MHz)
+     - 20 ns from 10 ns (in use)
+   * - 0
+     - 666.513
+     - 666.443 (-0.011%)
+   * - 8
+     - 741.061
+     - 741.001 (-0.008%)
+   * - 16
+     - 811.983
+     - 811.912 (-0.009%)
+   * - 24
+     - 879.313
+     - 879.251 (-0.007%)
+   * - 32
+     - 943.912
+     - 943.861 (-0.005%)
+   * - 40
+     - 1005.453
+     - 1005.388 (-0.006%)
+   * - 48
+     - 1064.681
+     - 1064.631 (-0.005%)
+   * - 56
+     - 1121.629
+     - 1121.577 (-0.005%)
+   * - 63
+     - 1169.978
+     - 1169.944 (-0.003%)

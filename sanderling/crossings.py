@@ -91,7 +91,7 @@ def outcome(root, bench, corner):
     ending = re.fullmatch(r"exit (-?\d+)", lines[-1]) if lines else None
     folder = root / OUT / f"{bench}.{corner}"
     run_folder = folder / "spec" / bench / corner
-    figures = printed(run_folder / "run.log") | printed(run_folder / "post.log")
+    figures = printed(run_folder / "run.log") | printed(run_folder / "post.log") | printed(run_folder / "command.log")
     return {
         "command": lines[0].removeprefix("$ ") if lines else "",
         "exit": int(ending.group(1)) if ending else None,

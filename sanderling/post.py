@@ -181,6 +181,12 @@ def jitter(folder, vdd):
             "period_jitter_ps": float(np.hypot(white, slow)) * 1e12}
 
 
+def show(figures, form=".6g"):
+    """Prints figures as 'name = number', the form the sign-off tool reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:{form}}" if isinstance(value, float) else f"{name} = {value}")
+
+
 BENCHES = {"calibrate": calibrate, "steps": sweep, "startup": startup, "settle": first_trial, "jitter": jitter}
 
 
@@ -197,8 +203,7 @@ def main(argv):
     except (MeasureError, WaveformError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    show(figures)
     return 0
 
 

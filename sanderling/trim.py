@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError, frequency
+from .post import show
 from .waveform import WaveformError, read_wrdata
 
 CHAIN = Path(__file__).resolve().parent.parent / "circuit" / "sanderling_chain.spice"
@@ -57,7 +58,7 @@ wrdata {name}.dat v(clkout)
 """
 
 
-def deck(name, code, supply, header, netlist, temperature=None):
+def deck(name, code, supply, header, netlist, temperature=None, stop=RUN_S):
     """A deck that runs the chain at one code, supply and temperature."""
     if not 0 <= code <= 63:
         raise ValueError(f"code {code} is outside 0 to 63")
@@ -66,15 +67,19 @@ def deck(name, code, supply, header, netlist, temperature=None):
         level = supply if code >> bit & 1 else 0
         bits.append(f"VB{bit} b{bit} 0 {level}")
     return DECK.format(name=name, header=header, netlist=netlist, chain=CHAIN, supply=supply, bits="\n".join(bits),
-                       temperature="" if temperature is None else f".temp {temperature}", stop=f"{RUN_S:g}")
+                       temperature="" if temperature is None else f".temp {temperature}", stop=f"{stop:g}")
 
 
 class Chain:
     """The analog chain at one corner, simulated point by point in one folder."""
 
-    def __init__(self, folder, header, netlist, supply, temperature=None):
+    def __init__(self, folder, header, netlist, supply, temperature=None, run_s=RUN_S, opening_s=OPENING_S,
+                 least_cycles=4):
+        if not 0 < opening_s < run_s:
+            raise ValueError(f"the reading must open inside the run: {opening_s} s of {run_s} s")
         self.folder, self.header, self.netlist = Path(folder), header, netlist
         self.supply, self.temperature = supply, temperature
+        self.run_s, self.opening_s, self.least_cycles = run_s, opening_s, least_cycles
         self.runs = 0
 
     def frequency(self, code, supply=None, temperature=None):
@@ -82,13 +87,15 @@ class Chain:
         temperature = self.temperature if temperature is None else temperature
         self.runs += 1
         name = f"point{self.runs:02d}"
-        (self.folder / f"{name}.sp").write_text(deck(name, code, supply, self.header, self.netlist, temperature))
+        (self.folder / f"{name}.sp").write_text(deck(name, code, supply, self.header, self.netlist, temperature,
+                                                     self.run_s))
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
         wave = read_wrdata(self.folder / f"{name}.dat", ["v(clkout)"])
-        return frequency(wave["time"], wave["v(clkout)"], supply / 2, OPENING_S, wave["time"][-1])
+        return frequency(wave["time"], wave["v(clkout)"], supply / 2, self.opening_s, wave["time"][-1],
+                         self.least_cycles)
 
 
 def search(measure):
@@ -159,8 +166,7 @@ def main(argv):
         return 1
     for trial, found in trials:
         print(f"trial code {trial}: {found / 1e6:.2f} MHz")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    show(figures)
     return 0
 
 

@@ -60,6 +60,8 @@ Other targets:
 - `make dac` types out the DAC's netlist from sizing/result.txt.
 - `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
+- `make model` runs the model bench at tt, slow and fast with the analog chain at all 64 codes beside it, and writes doc/model.rst (the model's code, error and jitter, every step at every corner, the table error and a 10,000-run sweep of the reference phase) and doc/model_vs_code.png. It takes about 13 minutes on three cores.
+- `make plots` redraws the trim curve and the calibration transient from the last signoff run, and `make datasheet RUN="..."` fills doc/datasheet.md from doc/datasheet.in.md with the figures of the last signoff run and the last `make model`.
 
 The project needs these tools:
 
@@ -91,6 +93,10 @@ The project needs these tools:
 | analog chain | circuit/sanderling_chain.spice | DAC, mirror, ring and buffer, the one instance that every bench and the top level use |
 | logic | rtl/sanderling_cal.sv, rtl/sanderling_cal_cosim.sv, circuit/sanderling_cal.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write, d_cosim with kit buffers at every crossing |
 | top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic |
+| model | sanderling/model.py, sanderling/blocks.py | f(code) from the ring's f(I) at nine codes, interpolated in current, applied to DAC bit currents from a DC run; the search on the unrounded count at 128.5 with the jitter estimate added to each count |
+| logic bench | bench/cal_tb.sv, sanderling/logic.py | Verilator testbench whose ring follows laws made with the model, and whose expected codes come from the model's search |
+| reset test | bench/cal_reset_tb.sv, sanderling/reset.py | Icarus run that counts unknown outputs from a reset held low at time 0 to DONE |
+| logic flow | flow/, sanderling/flow.py | the stock OpenROAD flow at a 1.7 ns divided-clock period, timed after routing at the slow and fast Liberty with a 5% derate |
 
 The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. Its ring runs simulate the ring as drawn (sizing/drawn.py): every device without the kit's pre-layout estimate, the starvers split into the fingers that the extractor writes, and each node loaded with the wiring of the drawn ring. `make sizing` reports it feasible: code 0 at most 788.6 MHz at the fastest point, code 63 at least 826.6 MHz at the slowest, landing steps 4.6 to 9.4 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.72 power at tt and spreads 1.28 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
 
@@ -102,14 +108,22 @@ Both extractions are reduced before simulation by layout/reduce.py, with every w
 
 ![DAC layout](doc/layout_dac.png) ![Ring layout](doc/layout_ring.png)
 
+### Model
+
+The model takes its tables from block runs at the corner under test. A DC run of the DAC into the mirror's input gives the output current at code 0 and with each bit alone, and the bit currents add. The analog chain with the divider running is simulated at codes 0, 8, 16, 24, 32, 40, 48, 56 and 63, each for 20 ns from its operating point, and the ring's frequency is interpolated between these points in current (monotone cubic in log f against log I), which follows the bend of f(I) that adding bit steps in frequency would miss. The jitter bench's white and slow period jitter at the same corner sets the noise of each count. The search decides on the unrounded count at 128.5, the middle of the band in which the logic's whole count depends on the reference phase, so the model's code lies within one of every outcome of the phase.
+
+The calibrate bench runs the whole circuit once, then the model's block runs at the same corner, and prints model_code_error and model_freq_error_pct beside the transistor figures. The model bench predicts the calibration from the block runs alone, with the supply and temperature coefficients at code 32, and carries the model's circuit fault at tt. Records too long for CI come from `make model` (doc/model.rst).
+
+The logic bench builds every case's ring law with the model's DAC and ring classes and checks the logic's final code against the model's search: exactly where every trial is more than a count from 128.5, and within one code where the step is under a count.
+
 ## Open items
 
-signoff/pending lists every row that is not met and every part not built yet. In short:
+signoff/pending holds no key: every row of the specification has its bench and is met at every corner that it names, and every part is built. What the project leaves out:
 
-- The Python model and its two rows (model_code, model_frequency), the logic's self-checking bench, its Icarus reset test and its OpenROAD flow with their five rows. These rows have no bench yet, and the second circuit fault comes with the model.
-- The datasheet is not written.
-
-Every row that has a bench is met at every corner that it names. At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate, startup and steps rows are met as well, and only the model rows fail there, for want of the model.
+- The mirror and the buffer are not drawn. They are simulated from their schematics with the estimated wire loads.
+- The jitter estimate uses the schematic stage, with the kit's pre-layout estimate, on the extracted bias, and not the drawn stage.
+- The model's supply and temperature figures are linear coefficients taken at code 32 with one step of 60 mV and 25 C from the corner. They are printed by the model bench and doc/model.rst, but the supply_span and temperature_drift rows come from the trim benches on transistors. At slow the linear figure (8.3%) lies well above the bench's 1.14 to 1.26 V span (5.3%), because the ring is more sensitive to supply near 1.08 V.
+- The steps bench reads each code statically, so the mirror's settling tail after a carry (about 40 ns to 0.05 MHz) is covered only by the calibrate bench's landing and the code-32 settle bench.
 
 ## Cost
 

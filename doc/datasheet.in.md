@@ -1,0 +1,122 @@
+# Sanderling-clock datasheet
+
+Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
+
+Every figure below names the run that made it. "CI" is the run of `.ci/run` on a clean clone of {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, outside CI.
+
+## Functions
+
+- Clock output of 800 MHz into 50 fF, with a level-restoring buffer and a separate driver for the divider.
+- Self-calibration at every rising edge of RST_N (with EN high), to within 776 to 824 MHz at every process, supply and temperature corner.
+- Trim code (CODE5 to CODE0) and DONE as outputs. The code is stable for at least one divided cycle before DONE rises, and neither moves after DONE.
+- Power-down with EN low. The DAC output, the mirrors and the ring are off, and only the reference diode keeps carrying IREF.
+- A missing REFCLK stalls the search with DONE low, which the host can see.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, held between 1.08 and 1.32 V |
+| IREF | input | 20 uA sunk by the macro, constant over temperature, present whenever VDD is |
+| REFCLK | input | 50 MHz, needed from the release of RST_N until DONE |
+| RST_N | input | low resets the logic, and a rising edge starts a calibration |
+| EN | input | low powers the DAC output, mirrors and ring down and resets the logic |
+| CLKOUT | output | 800 MHz into 50 fF |
+| CODE5..CODE0 | output | trim code, frozen after DONE |
+| DONE | output | rises once per calibration |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Reference current IREF | | 20 | | uA |
+| REFCLK frequency | | 50 | | MHz |
+| REFCLK edges, through 50 ohm | | 200 | | ps |
+| CLKOUT load | | | 50 | fF |
+
+The benches load each code pin and DONE with 5 fF.
+
+## Operation
+
+The host raises EN, then pulses RST_N low and releases it. The logic's reset is RST_N AND EN, asserted at once and released through two flops of the divided clock. After 8 reference cycles of settling the search sets each bit from CODE5 down, lets one reference cycle pass, counts divided cycles between two synchronised reference edges 16 cycles apart, and clears the bit when the count exceeds 128. DONE rises one divided cycle after bit 0 is written, and the divider then stops. A calibration takes 110 reference cycles from the release, 8 to settle and 17 for each bit, or 2.2 us. Dropping EN or pulsing RST_N at any time restarts the search.
+
+## Electrical characteristics
+
+Min, typical and max are taken over the corners that each row names: tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors worst) and fast (ff, 1.32 V, 85 C, best). Where a row uses ten mismatch samples, min and max are over the samples.
+
+| Parameter | Corners | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| Calibrated frequency (MHz) | all | {clock@min:.1f} | {clock@tt:.1f} | {clock@max:.1f} | 776 to 824 | CI, calibrate |
+| Final code at slow, tt and fast | all | {calibrate.code@slow:.0f} | {calibrate.code@tt:.0f} | {calibrate.code@fast:.0f} | | CI, calibrate |
+| Calibration time from RST_N release (us) | all | {calibration_time@min:.3f} | {calibration_time@tt:.3f} | {calibration_time@max:.3f} | 3 | CI, calibrate |
+| Rising edges of DONE | all | 1 | 1 | 1 | exactly 1 | CI, calibrate |
+| Code changes after DONE | all | 0 | 0 | 0 | 0 | CI, calibrate |
+| Output duty cycle (%) | all | {duty_cycle@min:.1f} | {duty_cycle@tt:.1f} | {duty_cycle@max:.1f} | 45 to 55 | CI, calibrate |
+| Supply power after DONE (mW) | tt | | {power@tt:.2f} | | 0.8 | CI, calibrate |
+| Largest step between adjacent codes (MHz) | tt, 10 samples | {step_size@min:.2f} | | {step_size@max:.2f} | 16 | CI, steps |
+| Smallest step between adjacent codes (MHz) | tt, 10 samples | {step_inversion@min:.2f} | | {step_inversion@max:.2f} | above 0 | CI, steps |
+| Largest step, no mismatch (MHz) | all | {step_size_corners@min:.2f} | {step_size_corners@tt:.2f} | {step_size_corners@max:.2f} | 16 | CI, steps |
+| Smallest step, no mismatch (MHz) | all | {monotonic@min:.2f} | {monotonic@tt:.2f} | {monotonic@max:.2f} | above 0 | CI, steps |
+| Supply span, 1.14 to 1.26 V, code held (%) | slow, fast | {supply_span@min:.2f} | | {supply_span@max:.2f} | 15 | CI, supply |
+| Temperature drift, -20 to 85 C, code frozen at its 27 C value (%) | tt | | {temperature_drift@tt:.2f} | | 10 | CI, temperature |
+| Start-up after EN at code 0 (ns) | all | {startup@min:.1f} | {startup@tt:.1f} | {startup@max:.1f} | 200 | CI, startup |
+| RMS period jitter, estimate from .noise of one stage (ps) | all | {period_jitter@min:.2f} | {period_jitter@tt:.2f} | {period_jitter@max:.2f} | 3 (stretch) | CI, jitter |
+| First counting window against settled, code 32 (MHz) | tt | | {first_trial_settling@tt:.2f} | | within 1 | CI, settle |
+
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the bench holds one schematic stage at its trip point on the extracted bias and integrates the noise of each edge's current over one stage delay (white part), and adds the slow noise of the bias lines as if every edge of a period moved together.
+
+## Uncalibrated spread and trim range
+
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| Frequency at code 32, before trim (MHz) | {untrimmed_frequency@tt:.1f} | {untrimmed_frequency@slow:.1f} | {untrimmed_frequency@fast:.1f} | CI, calibrate |
+| Frequency at code 0 (MHz) | {record.f0_mhz@tt:.1f} | {record.f0_mhz@slow:.1f} | {record.f0_mhz@fast:.1f} | make model, the model's chain run at the code |
+| Frequency at code 63 (MHz) | {record.f63_mhz@tt:.1f} | {record.f63_mhz@slow:.1f} | {record.f63_mhz@fast:.1f} | make model, the model's chain run at the code |
+
+The untrimmed frequency spreads from {untrimmed_frequency@slow:.1f} MHz at slow to {untrimmed_frequency@fast:.1f} MHz at fast, and the trim range covers 800 MHz at every corner with codes to spare at both ends.
+
+## Model
+
+The model builds f(code) from the ring's frequency measured at nine codes and interpolated in current, applied to the DAC current, whose bit currents superpose and come from a DC run at the same corner. It runs the search on the unrounded count, deciding at 128.5, and adds the jitter estimate to each count. The calibrate bench runs the whole circuit once and the model's block runs at the same corner, and holds the model to that transistor run.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Model's final code against the transistor run's (codes) | {model_code@tt:.0f} | {model_code@slow:.0f} | {model_code@fast:.0f} | 1 | CI, calibrate |
+| Model's frequency at the transistor run's code against it (%) | {model_frequency@tt:.3f} | {model_frequency@slow:.3f} | {model_frequency@fast:.3f} | 1 | CI, calibrate |
+| Calibrated frequency that the model predicts (MHz) | {model_clock@tt:.1f} | | | 776 to 824 | CI, model |
+| Table error against the chain at all 64 codes (%) | {record.table_error_pct@tt:.3f} | {record.table_error_pct@slow:.3f} | {record.table_error_pct@fast:.3f} | 0.15 (design) | make model |
+| Searches within one code of the model's, over 10,000 reference phases | 100% | 100% | 100% | | make model |
+
+doc/model.rst holds the model's full record at every corner: every step, the jitter carried into the count and the final frequency, and the final codes over the reference phases.
+
+![Frequency against code](model_vs_code.png)
+
+## Logic
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Self-checking bench failures (Verilator, {logic.cases@tt:.0f} cases) | {logic_bench@tt:.0f} | 0 | CI, logic |
+| Unknown outputs after reset (Icarus) | {logic_reset@tt:.0f} | 0 | CI, reset |
+| Worst slack at the slow corner, 5% derate (ns) | {flow_slack_slow@tt:.3f} | at least 0 | CI, flow |
+| Worst slack at the fast corner, 5% derate (ns) | {flow_slack_fast@tt:.3f} | at least 0 | CI, flow |
+| Routing violations | {flow_violations@tt:.0f} | 0 | CI, flow |
+
+The logic runs on the divided clock and is constrained at 1.7 ns, which covers f(32) at the fastest point with margin, since the search never runs the ring faster than that. It goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
+
+## Area
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Ring, drawn | {ring_area@min:.0f} | CI, LVS of the drawn ring |
+| DAC unit array, drawn | {dac_area@min:.0f} | CI, LVS of the drawn DAC |
+| Logic, routed core | {flow.core_area_um2@tt:.0f} ({flow.cells@tt:.0f} cells) | CI, flow |
+
+The mirror and the buffer are not drawn yet, so their area is not given.
+
+## Plots
+
+![Calibration at tt](calibration.png)
+
+![DAC layout](layout_dac.png) ![Ring layout](layout_ring.png)
