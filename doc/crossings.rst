@@ -40,19 +40,24 @@ Results
 calibrate
 ^^^^^^^^^
 
-=============  ===========  ===========  ==========  ================  =================
-Figure         ss_high_hot  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
-=============  ===========  ===========  ==========  ================  =================
-untrimmed_mhz  903.04       984.32       1031.8      780.18            996.02
-done_rises     1            1            1           1                 1
-done_us        2.1932       2.1931       2.194       2.1934            2.1928
-code_changes   0            0            0           0                 0
-code           19           11           7           35                13
-freq_mhz       799.88       804.97       801.2       797.82            799.08
-duty_pct       51.411       50.848       51.266      49.318            51.915
-power_mw       0.65146      0.46382      0.46754     0.46853           0.69639
-exit status    1            1            1           1                 1
-=============  ===========  ===========  ==========  ================  =================
+====================  ===========  ===========  ==========  ================  =================
+Figure                ss_high_hot  ff_low_cold  ff_low_hot  ss_best_passives  ff_worst_passives
+====================  ===========  ===========  ==========  ================  =================
+untrimmed_mhz         903.04       984.32       1031.8      780.18            996.02
+done_rises            1            1            1           1                 1
+done_us               2.1932       2.1931       2.194       2.1934            2.1928
+code_changes          0            0            0           0                 0
+code                  19           11           7           35                13
+freq_mhz              799.88       804.97       801.2       797.82            799.08
+duty_pct              51.41        50.849       51.265      49.318            51.914
+power_mw              0.6515       0.46401      0.46818     0.46835           0.69513
+model_code            19           10           7           35                13
+model_freq_mhz        799.84       795.75       801.18      797.9             799.17
+model_count_sigma     0.13826      0.13499      0.14234     0.13428           0.13504
+model_code_error      0            1            0           0                 0
+model_freq_error_pct  0.005064     0.0099202    0.0024314   0.0099198         0.011875
+exit status           0            0            0           0                 0
+====================  ===========  ===========  ==========  ================  =================
 
 ===================================================================================  ==========================================  ==========================================  ==========================================  ==========================================  ==========================================
 Row                                                                                  ss_high_hot                                 ff_low_cold                                 ff_low_hot                                  ss_best_passives                            ff_worst_passives
@@ -62,11 +67,11 @@ Calibrated frequency, whole circuit, every corner (at least 776, at most 824 MHz
 Done after reset release (at most 3 us)                                              2.1932 met on the schematic                 2.1931 met on the schematic                 2.194 met on the schematic                  2.1934 met on the schematic                 2.1928 met on the schematic
 Rising edges of done after reset release (at least 1, at most 1 )                    1 met on the schematic                      1 met on the schematic                      1 met on the schematic                      1 met on the schematic                      1 met on the schematic
 Code changes after done, reference stopped (at most 0 )                              0 met on the schematic                      0 met on the schematic                      0 met on the schematic                      0 met on the schematic                      0 met on the schematic
-Output duty cycle into 50 fF (at least 45, at most 55 %)                             51.411 met on the schematic                 50.848 met on the schematic                 51.266 met on the schematic                 49.318 met on the schematic                 51.915 met on the schematic
-Supply power after calibration (at most 0.8 mW)                                      0.65146 met on the schematic                0.46382 met on the schematic                0.46754 met on the schematic                0.46853 met on the schematic                0.69639 met on the schematic
+Output duty cycle into 50 fF (at least 45, at most 55 %)                             51.41 met on the schematic                  50.849 met on the schematic                 51.265 met on the schematic                 49.318 met on the schematic                 51.914 met on the schematic
+Supply power after calibration (at most 0.8 mW)                                      0.6515 met on the schematic                 0.46401 met on the schematic                0.46818 met on the schematic                0.46835 met on the schematic                0.69513 met on the schematic
 Frequency at code 32, the first trial, before trim (no limit MHz)                    903.04 measured on the schematic (stretch)  984.32 measured on the schematic (stretch)  1031.8 measured on the schematic (stretch)  780.18 measured on the schematic (stretch)  996.02 measured on the schematic (stretch)
-Model's final code against the transistor run's (at most 1 codes)                     not measured                                not measured                                not measured                                not measured                                not measured
-Model's frequency at the transistor run's code (at most 1 %)                          not measured                                not measured                                not measured                                not measured                                not measured
+Model's final code against the transistor run's (at most 1 codes)                    0 met on the schematic                      1 met on the schematic                      0 met on the schematic                      0 met on the schematic                      0 met on the schematic
+Model's frequency at the transistor run's code (at most 1 %)                         0.005064 met on the schematic               0.0099202 met on the schematic              0.0024314 met on the schematic              0.0099198 met on the schematic              0.011875 met on the schematic
 ===================================================================================  ==========================================  ==========================================  ==========================================  ==========================================  ==========================================
 
 startup
@@ -106,21 +111,7 @@ Largest step between adjacent codes, every corner, no mismatch (at most 16 MHz) 
 Failures
 --------
 
-- calibrate at ss_high_hot: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
-- calibrate at ff_low_cold: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
-- calibrate at ff_low_hot: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
-- calibrate at ss_best_passives: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
-- calibrate at ff_worst_passives: Model's final code against the transistor run's is  codes, limit at most 1 (not measured).
-- calibrate at ss_high_hot: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
-- calibrate at ff_low_cold: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
-- calibrate at ff_low_hot: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
-- calibrate at ss_best_passives: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
-- calibrate at ff_worst_passives: Model's frequency at the transistor run's code is  %, limit at most 1 (not measured).
-- calibrate at ss_high_hot: the run exited with status 1.
-- calibrate at ff_low_cold: the run exited with status 1.
-- calibrate at ff_low_hot: the run exited with status 1.
-- calibrate at ss_best_passives: the run exited with status 1.
-- calibrate at ff_worst_passives: the run exited with status 1.
+No row was missed and no run failed in the runs that were made.
 
 Runs
 ----
