@@ -18,7 +18,7 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 7b9db7f with an empty HOME (`signoff run` on each configuration in signoff/), with the ring and the DAC simulated from their reduced extractions and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). No figure comes from a model yet. The margin is the distance to the nearest limit at the worst corner.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 35d067c with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -29,21 +29,31 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Output duty cycle (duty_cycle) | 45 to 55% | 51.3 | 49.3 | 51.9 | 3.1 points | calibrate |
 | Supply power after calibration (power) | at most 0.8 mW | 0.55 | | | 0.25 mW | calibrate |
 | Frequency at code 32 before trim (untrimmed_frequency) | reported | 944.0 | 783.6 | 993.1 | | calibrate |
+| Model's code against the transistor run's (model_code) | at most 1 code | 0 | 0 | 0 | 1 code | calibrate, model beside the whole circuit |
+| Model's frequency at the transistor run's code (model_frequency) | at most 1% | 0.019 | 0.011 | 0.009 | 0.98 points | calibrate, model beside the whole circuit |
+| Model's own calibrated frequency (model_clock, project row) | 776 to 824 MHz | 795.0 (code 14) | | | 19.0 MHz | model, block runs alone |
 | Largest step, 10 mismatch samples (step_size) | at most 16 MHz | 9.58 to 10.97 | | | 5.0 MHz | steps, DAC to buffer |
 | Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 4.67 to 6.56 | | | 4.67 MHz | steps |
 | Smallest step (monotonic) | at least 0 | 6.74 | 4.79 | 8.71 | 4.79 MHz | steps |
 | Largest step, no mismatch (step_size_corners, project row) | at most 16 MHz | 9.63 | 7.57 | 11.36 | 4.6 MHz | steps |
-| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 5.33 (code 26) | 4.34 (code 9) | 9.7 points | supply, trim search (run after CI, below) |
-| Temperature drift (temperature_drift) | at most 10% | 1.91 (code 14) | | | 8.1 points | temperature, trim search (run after CI, below) |
+| Supply span 1.14 to 1.26 V (supply_span) | at most 15% | | 5.33 (code 26) | 4.34 (code 9) | 9.7 points | supply, trim search |
+| Temperature drift (temperature_drift) | at most 10% | 1.91 (code 14) | | | 8.1 points | temperature, trim search |
 | Start-up at code 0 (startup) | at most 200 ns | 34.8 | 30.8 | 43.3 | 157 ns | startup |
 | First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.05 | | | 0.95 MHz | settle |
 | Period jitter estimate (period_jitter, stretch) | at most 3 ps | 1.62 | 1.56 | 1.63 | 1.37 ps | jitter, schematic stage on the extracted bias |
+| Logic bench failures (logic_bench) | 0 | 0 of 93 cases | | | | logic, Verilator |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | | reset, Icarus |
+| Worst slack, slow Liberty, 5% derate (flow_slack_slow) | at least 0 | 0.092 ns (setup) | | | | flow, routed |
+| Worst slack, fast Liberty, 5% derate (flow_slack_fast) | at least 0 | 0.123 ns (hold) | | | | flow, routed |
+| Routing violations (flow_violations) | 0 | 0 | | | | flow, routed |
 | DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.41 to 0.66 | met | met | | dac, DAC configuration |
 | Ring at the code-32 current (ring_code32_bracket) | 680.3 to 1061.1 MHz | 923.7 | 754.9 | 971.8 | 74.6 MHz | ring, ring configuration |
 | Ring area (ring_area) | reported | 278 um2 | | | | LVS of the drawn ring |
 | DAC area (dac_area) | reported | 7378 um2 | | | | LVS of the drawn DAC |
 
-The trim searches were made to read each point later after that CI run (doc/simulator_settings.rst), so their two rows come from `signoff sim signoff/sanderling.toml supply --corner slow` (and `--corner fast`) and `signoff sim signoff/sanderling.toml temperature --corner tt` on the committed benches. CI read 5.35%, 4.34% and 1.92% on the same codes. The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The model lands on the same codes, and its frequency at those codes is within 0.02% of the transistor run's. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py, mirror_diode_double_width (a mirror fault) by model_clock, whose model then predicts 710 MHz at code 63, and done_with_last_write (the logic fault) by logic_bench. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+
+At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate bench lands between 797.8 and 805.0 MHz with the model within one code and 0.012%, and the startup and steps rows are met as well. `make model` (doc/model.rst) puts the model's table error against the chain at all 64 codes at 0.101, 0.129 and 0.091% at tt, slow and fast, and over 10,000 reference phases every search ends within one code of the model's.
 
 ![Frequency against code](doc/frequency_vs_code.png)
 
@@ -51,7 +61,7 @@ The trim searches were made to read each point later after that CI run (doc/simu
 
 Two commands cover normal use:
 
-- `make sim` builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code and the done time (done_us).
+- `make sim` builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct).
 - `make test` runs what CI runs: it builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 Other targets:
@@ -66,7 +76,7 @@ Other targets:
 The project needs these tools:
 
 - `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in signoff/pending.
-- ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, KLayout, Magic and Netgen, and the IHP SG13G2 PDK under PDK_ROOT.
+- ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, KLayout, Magic and Netgen, Yosys and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT.
 - Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, which .ci/run installs.
 
 ## Pins
@@ -127,19 +137,22 @@ signoff/pending holds no key: every row of the specification has its bench and i
 
 ## Cost
 
-CPU time of each bench in the CI run (wall time of each run folder, with at most 4 runs at a time on 8 cores):
+CPU time of each bench in the CI run of commit 35d067c (wall time of each run folder, one thread a run, with at most 4 runs at a time on 8 cores):
 
 | Bench | Simulated | Runs | CPU minutes |
 |---|---|---|---|
-| calibrate (whole circuit) | 2.32 us | 3 | 60.7 (18.4 to 22.0 a run) |
-| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 48.8 (3.4 to 4.2 a run) |
-| startup | 0.24 us | 3 | 4.3 |
-| settle | 0.62 us | 1 | 4.5 |
-| supply and temperature (trim searches, a run per point) | 9 times 40 ns each | 3 | 8.5, measured after CI (2.7 at 12 ns a point in the CI run) |
-| jitter (.noise) | | 3 | 0.3 |
-| dac and ring (DC and ring benches, faults) | | 45 | 3.9 |
-| Python tests, logic, layout, extraction, DRC and LVS | | | about 3 |
+| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 63.7 (19.1 to 23.6 a run, about 1.5 of it the model) |
+| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 46.4 (3.1 to 3.8 a run) |
+| startup | 0.24 us | 3 | 3.8 |
+| settle | 0.62 us | 1 | 4.4 |
+| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 6.9 |
+| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.6 |
+| jitter (.noise) | | 3 | 0.2 |
+| logic (Verilator build and run), reset (Icarus), flow (OpenROAD) | | 1 each | 0.2, under 0.1, 1.6 |
+| faults of the clock (mirror fault on the model bench, logic fault on the logic bench, code order on the cosim test) | | 3 | about 2.5 |
+| dac and ring configurations (DC and ring benches, faults) | | | 5.0 |
+| Python tests, logic build, layout, extraction, DRC and LVS | | | about 4 |
 
-The whole `.ci/run` took 36.9 minutes of wall time and 128.5 CPU minutes (exit 0; SIGNOFF OPEN for the clock, SIGNOFF PASS for the DAC and the ring), inside the plan's 150 CPU minutes. The longer trim points add about 6 CPU minutes, so the committed benches come to about 134 CPU minutes, an estimate that CI has not run. On a machine with two cores that is about 70 minutes. The model, the logic's flow and the second circuit fault still have to fit in the 16 minutes left.
+The whole `.ci/run` took 38.3 minutes of wall time and 136.8 CPU minutes (135.9 user and 0.9 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 150 CPU minutes. On a machine with two cores that is about 70 minutes, inside CI's limit of 120.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.

@@ -2,7 +2,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is the run of `.ci/run` on a clean clone of {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, outside CI.
+Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI just before commit b43507f, on the model, circuits and benches that it holds, which are those of the CI run.
 
 ## Functions
 
@@ -113,7 +113,7 @@ The logic runs on the divided clock and is constrained at 1.7 ns, which covers f
 | DAC unit array, drawn | {dac_area@min:.0f} | CI, LVS of the drawn DAC |
 | Logic, routed core | {flow.core_area_um2@tt:.0f} ({flow.cells@tt:.0f} cells) | CI, flow |
 
-The mirror and the buffer are not drawn yet, so their area is not given.
+The mirror and the buffer are not drawn, so their area is not given.
 
 ## Plots
 
