@@ -57,7 +57,7 @@ sim: logic extract
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
 
 # The model at every corner against the chain run at all 64 codes, with the
-# reference-phase sweep, outside CI. About 17 CPU minutes a corner.
+# reference-phase sweep, outside CI. About 11 CPU minutes a corner.
 MODEL_CORNERS := tt slow fast
 MODEL_JOBS ?= 3
 

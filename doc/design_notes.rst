@@ -355,3 +355,10 @@ moved from code 14 to code 59 at tt, but the trim range still reached 800 MHz
 Fix: the planted fault doubles the PMOS diode's width instead, which halves
 the current of every copy of VBP. Code 63 then reaches only 710 MHz and the
 model bench's row model_clock fails.
+
+Its first run stopped the model bench instead, because code 0 ran near 370 MHz
+and left only four rising edges in the 10 ns reading, where five were asked
+for. A bench that stops is no catch. The model's table points now need two
+whole periods. That changes no reading in the normal range, where the window
+holds six or more edges, and a ring far off frequency gives a figure rather
+than an error.

@@ -1,13 +1,12 @@
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from . import post
 from .measure import MeasureError
 from .model import BITS, CODES, TARGET_HZ, Dac, Jitter, Model, ModelError, Ring
-from .trim import Chain, SimulationError, environment
+from .trim import Chain, SimulationError, environment, run
 from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,19 +42,6 @@ def command_deck(path, header, netlist):
         else:
             body.append(line.replace(".include ../circuit/", f".include {CIRCUIT}/"))
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
-
-
-def run(folder, name, text):
-    """Runs one deck in folder, keeping its log as name.log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / name}.log")
-    return log
 
 
 # DAC CURRENTS
@@ -126,6 +112,8 @@ def characterise(folder, header, netlist, supply, temperature, coefficients=Fals
     (folder / "ring").mkdir(parents=True, exist_ok=True)
     chain = Chain(folder / "ring", header, netlist, supply, temperature, TABLE_RUN_S, TABLE_OPENING_S, TABLE_CYCLES)
     table = [chain.frequency(code) for code in TABLE_CODES]
+    for code, frequency in zip(TABLE_CODES, table):
+        print(f"table code {code}: {frequency / 1e6:.3f} MHz")
     ring = Ring([dac.current(code) for code in TABLE_CODES], table)
 
     supply_per_v = temperature_per_c = 0.0
@@ -140,7 +128,7 @@ def characterise(folder, header, netlist, supply, temperature, coefficients=Fals
     model = Model(dac, ring, jitter(folder / "jitter", header, netlist, supply),
                   supply_per_v, temperature_per_c, os.environ.get("SIGNOFF_CORNER", ""))
     model.save(folder / "model.json")
-    return model, dict(zip(TABLE_CODES, table))
+    return model
 
 
 # MODEL BENCH
@@ -159,12 +147,10 @@ def bench():
 
     With MODEL_FULL_TABLE=1 in the environment (make model), the chain is
     also run at all 64 codes and the table error is printed. That costs
-    about 15 CPU minutes a corner, so CI does not set it.
+    about 10 CPU minutes a corner, so CI does not set it.
     """
     folder, header, netlist, supply, temperature = environment()
-    model, table = characterise(folder, header, netlist, supply, temperature, coefficients=True)
-    for code, frequency in table.items():
-        print(f"table code {code}: {frequency / 1e6:.3f} MHz")
+    model = characterise(folder, header, netlist, supply, temperature, coefficients=True)
     figures = {}
     if os.environ.get("MODEL_FULL_TABLE") == "1":
         measured = transistor_table(folder / "codes", header, netlist, supply, temperature)

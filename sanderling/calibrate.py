@@ -4,7 +4,7 @@ from pathlib import Path
 from . import blocks, post
 from .measure import MeasureError
 from .model import ModelError
-from .trim import SimulationError, environment
+from .trim import SimulationError, environment, run
 from .waveform import WaveformError
 
 DECK = Path(__file__).resolve().parent.parent / "bench" / "calibrate.sp"
@@ -24,16 +24,14 @@ def bench():
     folder, header, netlist, supply, temperature = environment()
 
     # WHOLE CIRCUIT
-    blocks.run(folder, "calibrate", blocks.command_deck(DECK, header, netlist))
+    run(folder, "calibrate", blocks.command_deck(DECK, header, netlist))
     figures = post.calibrate(folder, supply)
     post.show(figures)
     if "code" not in figures:
         raise MeasureError("DONE never rose, so there is no code to hold the model to")
 
     # MODEL FROM THE BLOCK RUNS
-    model, table = blocks.characterise(folder / "model", header, netlist, supply, temperature)
-    for code, frequency in table.items():
-        print(f"table code {code}: {frequency / 1e6:.3f} MHz")
+    model = blocks.characterise(folder / "model", header, netlist, supply, temperature)
     post.show(agreement(model, figures["code"], figures["freq_mhz"]))
 
 

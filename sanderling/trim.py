@@ -10,15 +10,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model
 from .measure import MeasureError, frequency
 from .post import show
 from .waveform import WaveformError, read_wrdata
 
 CHAIN = Path(__file__).resolve().parent.parent / "circuit" / "sanderling_chain.spice"
 
-TARGET_HZ = 800e6
-WINDOW_S = 320e-9       # 16 reference cycles at 50 MHz
-DECISION = 128.5        # middle of the count's phase band
 RUN_S = 40e-9           # from the operating point at the code
 OPENING_S = 20e-9       # read 4 to 12 ns, the frequency was still 0.1% low
 
@@ -70,6 +68,19 @@ def deck(name, code, supply, header, netlist, temperature=None, stop=RUN_S):
                        temperature="" if temperature is None else f".temp {temperature}", stop=f"{stop:g}")
 
 
+def run(folder, name, text):
+    """Runs one deck in folder, keeping its log as name.log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / name}.log")
+    return log
+
+
 class Chain:
     """The analog chain at one corner, simulated point by point in one folder."""
 
@@ -87,30 +98,25 @@ class Chain:
         temperature = self.temperature if temperature is None else temperature
         self.runs += 1
         name = f"point{self.runs:02d}"
-        (self.folder / f"{name}.sp").write_text(deck(name, code, supply, self.header, self.netlist, temperature,
-                                                     self.run_s))
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise SimulationError(f"ngspice failed on {name} (exit {result.returncode}), see {name}.log")
+        run(self.folder, name, deck(name, code, supply, self.header, self.netlist, temperature, self.run_s))
         wave = read_wrdata(self.folder / f"{name}.dat", ["v(clkout)"])
         return frequency(wave["time"], wave["v(clkout)"], supply / 2, self.opening_s, wave["time"][-1],
                          self.least_cycles)
 
 
 def search(measure):
-    """Binary search from bit 5 down, keeping a bit while the ring is not fast.
+    """The model's binary search on measured points, keeping each trial's frequency.
 
     measure(code) gives the frequency in Hz. Returns the code and the trials.
     """
-    code, trials = 0, []
-    for bit in range(5, -1, -1):
-        trial = code | 1 << bit
-        found = measure(trial)
-        trials.append((trial, found))
-        if found / 2 * WINDOW_S <= DECISION:
-            code = trial
-    return code, trials
+    found = {}
+
+    def frequency(code):
+        found[code] = measure(code)
+        return found[code]
+
+    code, trials = model.search(frequency)
+    return code, [(trial, found[trial]) for trial, _ in trials]
 
 
 def span(values):
