@@ -2,9 +2,24 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanderling.toml
 
-.PHONY: all sim test pytest rules signoff sizing dac layout extract plots model datasheet clean
+.PHONY: all setup sim test pytest rules signoff sizing dac layout extract plots model datasheet clean
 
 all: logic
+
+# SET-UP
+# The system and Python packages that the benches, tests and plots import. The
+# check imports each Python package by name, so that a missing one stops the
+# run before the first simulation.
+APT_PACKAGES := make g++ patch rsync
+PYTHON_PACKAGES := numpy scipy matplotlib pytest klayout
+
+setup:
+	@if command -v apt-get > /dev/null && [ "$$(id -u)" = 0 ]; then \
+		DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT_PACKAGES) > /dev/null; \
+	fi
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(PYTHON) -m sanderling.setup $(PYTHON_PACKAGES)
 
 include logic.mk
 
@@ -53,7 +68,7 @@ datasheet:
 	$(PYTHON) doc/make_datasheet.py doc/datasheet.in.md doc/datasheet.md --run "$(RUN)"
 
 # SIMULATION
-sim: logic extract
+sim: setup logic extract
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
 
 # The model at every corner against the chain run at all 64 codes, with the
@@ -66,6 +81,16 @@ model: logic extract
 		'MODEL_FULL_TABLE=1 $(SIGNOFF) sim $(CONFIG) model --corner CORNER --samples 0 --out build/model/CORNER \
 		> build/model.CORNER.log 2>&1 || { cat build/model.CORNER.log; exit 1; }'
 	$(PYTHON) -m sanderling.records build/model doc/model.rst doc/model_vs_code.png
+
+# The tracking loop on the whole circuit at tt, outside CI: calibration with
+# TRACK high, then a supply ramp from 1.20 to 1.08 V until the tracker rests.
+# About 34 us of simulated time on one core. The record goes to doc/.
+TRACKING_RUN ?= make tracking on the schematic and extracted core at tt
+
+.PHONY: tracking
+tracking: setup logic extract
+	$(SIGNOFF) sim bench/tracking.toml tracking --corner tt --samples 0 --out build/tracking
+	$(PYTHON) -m sanderling.tracking build/tracking/spec/tracking/tt 1.2 doc/tracking "$(TRACKING_RUN)"
 
 # Benches at the crossing corners, outside CI
 CROSSING_JOBS ?= 1
@@ -88,7 +113,8 @@ signoff: logic extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest rules signoff
+test: setup
+	$(MAKE) pytest rules signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-# CALIBRATION LOGIC
-LOGIC_SOURCES := rtl/sanderling_cal_cosim.sv rtl/sanderling_cal.sv
-LOGIC_LIBRARY := build/sanderling_cal_cosim.so
-LOGIC_OBJECTS := build/sanderling_cal_cosim
+# SEARCH AND TRACKER LOGIC
+LOGIC_SOURCES := rtl/sanderling_logic_cosim.sv rtl/sanderling_logic.sv rtl/sanderling_cal.sv rtl/sanderling_track.sv
+LOGIC_LIBRARY := build/sanderling_logic_cosim.so
+LOGIC_OBJECTS := build/sanderling_logic_cosim
 
 .PHONY: logic
 logic: $(LOGIC_LIBRARY)
@@ -12,5 +12,5 @@ logic: $(LOGIC_LIBRARY)
 $(LOGIC_LIBRARY): $(LOGIC_SOURCES)
 	rm -rf $(LOGIC_OBJECTS) $@
 	mkdir -p $(LOGIC_OBJECTS)
-	cd $(LOGIC_OBJECTS) && ngspice vlnggen -- -Wall --top-module sanderling_cal_cosim $(addprefix ../../,$(LOGIC_SOURCES))
+	cd $(LOGIC_OBJECTS) && ngspice vlnggen -- -Wall --top-module sanderling_logic_cosim $(addprefix ../../,$(LOGIC_SOURCES))
 	mv $(LOGIC_OBJECTS)/.so $@

@@ -1,4 +1,4 @@
-// Self-checking bench of the trim logic, with laws and codes from the Python model.
+// Self-checking bench of the search, with laws and codes from the Python model.
 
 `timescale 1ps / 1fs
 
@@ -23,12 +23,17 @@ module cal_tb;
   logic       en = 1'b1;
   logic [5:0] code;
   logic       done;
+  logic       rc_on;
+  logic       gate;
+  logic       clr_n;
 
   logic       ref_on = 1'b0;
   logic       loaded = 1'b0;
   real        law [64];                             // ring frequency at each code, Hz
 
-  sanderling_cal dut (.clk, .refclk, .rst_n, .en, .code, .done);
+  // TRACK stays low and the oscillator absent, so the search alone drives the pins.
+  sanderling_logic dut (.clk, .refclk, .rst_n, .en, .track(1'b0), .rcclk(1'b0), .count(8'd0), .code, .done, .rc_on,
+                        .gate, .clr_n);
 
   // RING AND REFERENCE
   initial begin
@@ -181,6 +186,7 @@ module cal_tb;
     watching = 1'b0;
     if (moves != 0) fail($sformatf("%0d changes of CODE or DONE after DONE", moves));
     if (rises != 1) fail($sformatf("DONE rose %0d times", rises));
+    if (rc_on || gate || clr_n) fail($sformatf("RC_ON %0d, GATE %0d, CLR_N %0d with TRACK low", rc_on, gate, clr_n));
   endtask
 
   task automatic check_stall(realtime hold);

@@ -2,6 +2,24 @@ Sanderling-clock calibration from reset release to done, whole circuit
 .include ../circuit/sanderling_chain.spice
 .include ../circuit/sanderling_clock.spice
 
+* IDLE COUNTER
+* TRACK is low, so the tracker's counter is held cleared behind its closed
+* clock gate, and its nine flops neither switch nor load anything that the
+* calibration sees. They are left out here, because as transistors they
+* tripled this run's CPU time, and its count inputs are held at zero in their
+* place. The clock gate itself is simulated.
+.subckt sanderling_counter VDD VSS GCLK CLR_N N8 N7 N6 N5 N4 N3 N2 N1
+aidle8 N8 idle_count
+aidle7 N7 idle_count
+aidle6 N6 idle_count
+aidle5 N5 idle_count
+aidle4 N4 idle_count
+aidle3 N3 idle_count
+aidle2 N2 idle_count
+aidle1 N1 idle_count
+.model idle_count d_pulldown(load=1f)
+.ends sanderling_counter
+
 * SUPPLY AND REFERENCE
 * iref_scale moves the whole trim curve, so a row can place the first trial
 * where it wants it.
@@ -16,6 +34,8 @@ VEN en_src 0 pwl(0 0 5n 0 5.2n {vdd})
 REN en_src en 50
 VRST rst_src 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 25n 0 25.2n {vdd})
 RRST rst_src rst_n 50
+VTRACK track_src 0 0
+RTRACK track_src track 50
 
 * REFERENCE CLOCK
 * The host stops the reference once DONE is seen.
@@ -24,7 +44,7 @@ BREF ref_src 0 v = v(ref_ideal) * (v(done) < {vdd/2} ? 1 : 0)
 RREF ref_src refclk 50
 
 * DEVICE UNDER TEST
-XDUT vdd 0 en rst_n iref refclk clkout code5 code4 code3 code2 code1 code0 done sanderling_clock
+XDUT vdd 0 en rst_n track iref refclk clkout code5 code4 code3 code2 code1 code0 done sanderling_clock
 CLOAD clkout 0 50f
 CPIN5 code5 0 5f
 CPIN4 code4 0 5f

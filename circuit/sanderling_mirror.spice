@@ -48,7 +48,7 @@ XCFP VDD VBP cap_cmim w=14u l=14u
 XCFN VBN VSS cap_cmim w=14u l=14u
 
 * POWER-DOWN
-XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u   ; pulls 0.9 pF up within a few ns
-XPDN VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u   ; pulls 0.9 pF down within a few ns
+XPUP VBP EN VDD VDD sg13_lv_pmos w=1u l=0.13u   ; pulls 0.3 pF up within a few ns
+XPDN VBN enb VSS VSS sg13_lv_nmos w=1u l=0.13u   ; pulls 0.3 pF down within a few ns
 
 .ends sanderling_mirror

@@ -362,3 +362,73 @@ for. A bench that stops is no catch. The model's table points now need two
 whole periods. That changes no reading in the normal range, where the window
 holds six or more edges, and a ring far off frequency gives a figure rather
 than an error.
+
+Idle counter flops in every calibration
+---------------------------------------
+
+The tracker's counter is nine kit flops at transistor level, so that its power
+is in the transient. Eight such flops, a clock gate and five kit buffers, all
+idle, were added to the startup bench's chain as a trial, and the run went from
+80 to 236 CPU seconds at tt. Every transistor is evaluated at every time step
+whether it switches or not, so the idle counter would have tripled the
+calibrate bench, which already takes about 20 CPU minutes a run.
+
+Fix: with TRACK low the counter is held cleared behind its closed clock gate
+and loads nothing that the calibration sees. The calibrate bench keeps the
+clock gate, the oscillator and the tracker logic, leaves the nine flops out and
+holds the count inputs at zero in their place. The power bench and the
+tracking run simulate the counter as transistors.
+
+Reference oscillator's comparators too slow
+-------------------------------------------
+
+The first comparators took 30 ns to trip and moved between 27 and 35 ns over
+supply and temperature, which alone made the oscillator drift 0.96% at tt.
+Their PMOS mirrors were large (1u/1u), and the second stage fought a strong
+pull-down.
+
+Fix: 0.5u/0.5u mirrors, a 2.67 uA tail copy and a weak 0.15u/20u pull-down on
+the second stage. The delay is 8.7 ns at tt and moves between 7.5 and 9.3 ns.
+
+Reference oscillator tripped early when hot
+-------------------------------------------
+
+A second-stage pull-down that was switched on only in the other phase left the
+comparator's output floating in its own phase. The PMOS's leakage charged it,
+and at 85 C it tripped before the ramp crossed the threshold.
+
+Fix: the pull-down is static and weak.
+
+Reference oscillator's operating point failed at slow
+-----------------------------------------------------
+
+At ss and -20 C the operating point stopped on the gate line ("trouble with
+node irefg"), because the active capacitor and the comparators' outputs
+floated while ON was low.
+
+Fix: every node is held while ON is low, by pull-ups on the first capacitor,
+on the first comparator's first-stage output and on the reset input of the
+latch, which is now of plain NOR cells. The oscillator also starts the same way
+every time, one whole ramp after ON.
+
+Reference oscillator's current ratio moved with supply and temperature
+---------------------------------------------------------------------
+
+The threshold copy sat under a switch in its linear region and the charging
+copy under a saturated one, so their ratio, and the frequency, moved 0.28% over
+the supply range. Matching only their DC drain voltages made the temperature
+drift worse (-0.55%), because one drain followed the threshold node and the
+other followed VDD less a VGS that moves with temperature.
+
+Fix: the threshold copy's switch is 15 copies of the charging path's steering
+switch, carrying the same current each, so both copies sit saturated at the
+same drain voltage at every supply and temperature.
+
+Reference oscillator's period scattered by the step ceiling
+-----------------------------------------------------------
+
+With a 5 ns step ceiling the period scattered by 0.4% from run to run, and the
+first period after start-up is 3 ns short.
+
+Fix: the oscillator's bench runs with a 1 ns ceiling, which stays within
+0.013% of a 20 ps run of the same deck, and reads from the second rising edge.

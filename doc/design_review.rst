@@ -35,9 +35,9 @@ it. Every covering part is built.
        so a wrong order reverses the code silently.
      - reverses the trim code
      - The order is fixed in the wrapper and written beside the instance.
-     - clock_tt and clock; the planted fault reversed_code_order, which
-       clock_tt catches; tests/test_cal_cosim.py, whose target code 26 reads
-       differently reversed.
+     - clock_tt and clock; tests/test_cal_cosim.py, whose target code 26
+       reads differently reversed, and which judges the planted fault
+       reversed_code_order (the test fails on it).
    * - R3
      - With f following the DAC current, a step under one count (6.25 MHz)
        lets two codes share the count's phase band, and a rounding model
@@ -179,3 +179,73 @@ it. Every covering part is built.
      - model_code and model_frequency at tt, slow and fast, with the bench's
        cost in the README
 
+
+Drift tracker
+-------------
+
+The drift tracker (TRACK mode) was reviewed as a plan before it was built, by
+reading the completed specification, the plan of the mode and the kit's models
+and Liberty. Its five findings and what now covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The logic kept running on the 400 MHz divided clock after DONE. About
+       60 kit flops and their clock net draw about 0.9 mW there, which a
+       transient never shows, because d_cosim draws no supply current.
+     - misses the power row with TRACK high, unseen
+     - The search's divider stays stopped after DONE. The ring is counted by
+       a ripple counter of nine kit flops at transistor level behind the
+       kit's clock gate (sg13g2_lgcp_1), with a divider of its own, read by
+       the logic only while the gate is closed. The tracker runs on RCCLK.
+       The logic's power comes from the flow's power report and is added to
+       the transient's supply power.
+     - the track_power row at tt (bench track_power: one transient with a
+       supply for every block, plus the flow's report of the logic at a
+       1 MHz RCCLK)
+   * - T2
+     - A comparator delay of about 6 ns in a 160 ns period moves the period
+       by +1.7 and -1.3% over supply and temperature, alone more than the
+       tracker's 2% row.
+     - misses the tracked envelope
+     - The oscillator runs at about 1 MHz, so its period is well over 100
+       times its comparators' delay, and its charging current and threshold
+       both come from IREF.
+     - rcosc_drift at tt, slow and fast (bench rcosc, nine supply and
+       temperature points each); the planted fault of the oscillator, which
+       rcosc_drift catches
+   * - T3
+     - A count reads its floor or its ceiling, so with H = 4 and about 512
+       counts any step above 9.4 MHz limit-cycles the code.
+     - limit cycle, budget error
+     - N0 of about 800 counts over two oscillator periods, and H = 8, above
+       ceil(s/2) + 1 for the largest count step s at any reachable code.
+     - the logic bench's limit-cycle case at the largest step (row
+       logic_bench); the envelope bench, which applies the tracker's rule to
+       the chain's runs, fails on a limit cycle and prints the H that the
+       steps need (tracked_envelope at tt, slow and fast)
+   * - T4
+     - N0 was learned only when DONE rose with TRACK high, so TRACK raised
+       later compared every count with 0 and walked the code to 0.
+     - drives the clock far off target
+     - No correction before N0 is learned. N0 is learned at the first window
+       after tracking starts, at DONE or at TRACK's later rise, and is
+       cleared by reset and by TRACK falling.
+     - the logic bench's case that raises TRACK after DONE (row
+       logic_bench), and its case that drops and raises TRACK again
+   * - T5
+     - A timing resistor of 115 to 480 kohm in segments that null rppd's
+       temperature coefficient would put hundreds of r3_cmc instances into
+       every whole-circuit run.
+     - CI over its ceiling
+     - The threshold resistor carries a full copy of IREF, so it is tens of
+       kilohms in a few dozen segments. The loop transient runs outside CI.
+     - the README's cost table, which gives the calibrate bench's CPU time
+       with and without the oscillator

@@ -8,11 +8,12 @@ import sys
 import tempfile
 from pathlib import Path
 
+from . import model
 from .post import show
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = "sanderling_cal"
+DESIGN = "sanderling_logic"
 PLATFORM = "ihp-sg13g2"
 TOOLS = ["make", "yosys", "openroad", "klayout"]
 
@@ -20,10 +21,21 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# TRACKING ACTIVITY
+# The oscillator at 1 MHz and the ring at 800 MHz: the count's lowest bit
+# toggles once a divided cycle while the gate is open, for two of every
+# three periods.
+OSCILLATOR_HZ = 1e6
+COUNT_TOGGLES = (model.track_count(model.TARGET_HZ, OSCILLATOR_HZ)
+                 / (model.TRACK_WINDOW_PERIODS + 1))     # a period, lowest bit
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.MULTILINE)
 FOUND = re.compile(r"^Found (\d+) (?:partially )?unannotated drivers?\.$")
 FLOATING = re.compile(r"^floating driver (\S+)\s*$", re.MULTILINE)
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
 
 # Far beyond any slack at a 1.7 ns period. OpenSTA prints INF when nothing
 # is constrained.
@@ -42,7 +54,7 @@ def section(text, name):
     begins = [number for number, line in enumerate(lines) if line.strip() == f"begin {name}"]
     ends = [number for number, line in enumerate(lines) if line.strip() == f"end {name}"]
     if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise FlowError(f"timing log has no single {name} section")
+        raise FlowError(f"log has no single {name} section")
     return [line.strip() for line in lines[begins[0] + 1:ends[0]] if line.strip()]
 
 
@@ -90,6 +102,19 @@ def read_timing(text):
     return slacks["max"], slacks["min"]
 
 
+def read_power(text):
+    """Total power in mW from the power log's report, checked against its own columns."""
+    totals = [TOTAL.match(line) for line in section(text, "power") if line.startswith("Total")]
+    if len(totals) != 1 or totals[0] is None:
+        raise FlowError(f"power report has {len(totals)} total lines, or one that does not read")
+    internal, switching, leakage, total = (float(value) for value in totals[0].groups())
+    if not 0 < total < 1 or min(internal, switching, leakage) < 0:
+        raise FlowError(f"total power {total} W is not a logic block's")
+    if abs(internal + switching + leakage - total) > 1e-3 * total + 1e-12:
+        raise FlowError(f"power columns {internal}, {switching} and {leakage} W do not add to {total} W")
+    return 1e3 * total
+
+
 def read_metrics(path):
     """One stage's metrics as a dict, from the flow's JSON file."""
     try:
@@ -132,7 +157,7 @@ def tools():
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError(f"FLOW_HOME ({flow_home}) holds no ORFS Makefile")
     libraries = Path(os.environ.get("PDK_ROOT", "")) / PLATFORM / "libs.ref/sg13g2_stdcell/lib"
-    for name in LIBERTY.values():
+    for name in [*LIBERTY.values(), TYPICAL]:
         if not (libraries / name).is_file():
             raise FlowError(f"missing Liberty {libraries / name}")
     return Path(flow_home), libraries
@@ -171,6 +196,26 @@ def timing(work, results, liberty, corner):
     return read_timing(text)
 
 
+def power(work, results, liberty):
+    """The tracker's power in mW while tracking, from the routed design at the typical Liberty."""
+    env = dict(os.environ,
+               SANDERLING_LIBERTY=str(liberty),
+               SANDERLING_RESULTS=str(results),
+               SANDERLING_RCCLK_PERIOD=f"{1e9 / OSCILLATOR_HZ:g}",
+               SANDERLING_COUNT_TOGGLES=f"{COUNT_TOGGLES:.6g}")
+    text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "power.tcl")],
+               work / "power.log", env)
+    return read_power(text)
+
+
+def track_logic_power(work):
+    """Runs the flow in work and gives the tracker's power in mW, for a bench of its own."""
+    work = Path(work).resolve()
+    flow_home, libraries = tools()
+    results, _ = flow(work, flow_home)
+    return power(work, results, libraries / TYPICAL)
+
+
 def figures(work):
     flow_home, libraries = tools()
     results, logs = flow(work, flow_home)
@@ -180,6 +225,7 @@ def figures(work):
         found[f"setup_{corner}_ns"] = setup
         found[f"hold_{corner}_ns"] = hold
         found[f"slack_{corner}_ns"] = min(setup, hold)
+    found["track_logic_mw"] = power(work, results, libraries / TYPICAL)
     return found
 
 
@@ -194,7 +240,9 @@ def main():
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    power_mw = found.pop("track_logic_mw")
     show(found, ".4f")
+    show({"track_logic_mw": power_mw}, ".6f")
     return 0
 
 

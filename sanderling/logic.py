@@ -11,8 +11,9 @@ from pathlib import Path
 from . import model
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "sanderling_cal.sv"
+RTL = tuple(ROOT / "rtl" / f"{name}.sv" for name in ("sanderling_cal", "sanderling_track", "sanderling_logic"))
 TESTBENCH = ROOT / "bench" / "cal_tb.sv"
+TRACK_TESTBENCH = ROOT / "bench" / "track_tb.sv"
 
 DECISION_HZ = model.DECISION * model.DIVIDE / model.WINDOW_S  # 803.125 MHz fills a window with 128.5 counts
 EXACT_RATIO = 1.025     # a code, so the two trials nearest the decision sit 1.6 counts from it
@@ -20,7 +21,12 @@ RING_EXPONENT = 0.72
 UNIT_A = 0.667e-6       # DAC unit current
 GOLDEN = (math.sqrt(5) - 1) / 2
 
-SUMMARY = re.compile(r"^cal_tb: (\d+) cases, (\d+) failures$", re.M)
+TRACK_LEARN_WINDOWS = 4     # from TRACK high to N0 learned, with a window to spare
+TRACK_REST_WINDOWS = 6      # held at rest after every walk
+TRACK_THRESHOLDS = (model.HYSTERESIS - 1, 1 - model.HYSTERESIS)
+TRACK_REACH = 120           # largest |N - N0| that 8 bits modulo 256 still read, with room
+
+SUMMARY = {name: re.compile(rf"^{name}: (\d+) cases, (\d+) failures$", re.M) for name in ("cal_tb", "track_tb")}
 FAILURE = re.compile(r"^FAIL case ", re.M)
 NOTE = re.compile(r"^note case \d+ .*one code from the model", re.M)
 
@@ -31,9 +37,9 @@ class BenchError(RuntimeError):
 
 # LAWS
 
-def exact_law(landing):
-    """2.5% a code, with 128.5 counts halfway in log between the landing code and the one above."""
-    return [DECISION_HZ * EXACT_RATIO ** (code - landing - 0.5) for code in model.CODES]
+def exact_law(landing, ratio=EXACT_RATIO):
+    """A fixed ratio a code, with 128.5 counts halfway in log between the landing code and the one above."""
+    return [DECISION_HZ * ratio ** (code - landing - 0.5) for code in model.CODES]
 
 
 def realistic_law(landing, span, position):
@@ -112,19 +118,163 @@ def write_cases(path, found):
     Path(path).write_text("".join(case.line() + "\n" for case in found))
 
 
+# TRACKER CASES
+
+def linear_law(landing, step_hz):
+    """A fixed step a code, with 128.5 search counts halfway between the landing code and the one above."""
+    return [DECISION_HZ + (code - landing - 0.5) * step_hz for code in model.CODES]
+
+
+class Tracking:
+    """A tracker case: the testbench's steps, with the codes that the model's rule gives after each.
+
+    Each step is a name and three numbers. N0 is the whole count of the first
+    window, so both of its readings must give the same walk, and every count
+    of a walk must lie more than a count from the thresholds N0 +- (H - 1).
+    """
+
+    def __init__(self, kind, law, oscillator_hz):
+        self.kind, self.law, self.oscillator_hz = kind, list(law), oscillator_hz
+        self.steps = []
+        self.ring = self.oscillator = 1.0       # drift factors
+        self.code = 0
+        self.track = False
+        self.present = True
+        self.learned = None                     # both readings of N0, once learned
+
+    def frequency(self, code):
+        return self.law[code] * self.ring
+
+    def counted(self, code):
+        return model.track_count(self.frequency(code), self.oscillator_hz * self.oscillator)
+
+    # STEPS
+
+    def release(self, track):
+        drifted = [self.frequency(code) for code in model.CODES]
+        if margin(drifted) <= 1:
+            raise ValueError(f"{self.kind}: a search trial lies within one count of 128.5")
+        self.code = model.search(drifted.__getitem__)[0]
+        self.track, self.learned = track, None
+        self.steps.append(("release", int(track), self.code, 0))
+        return self
+
+    def drift(self, ring, oscillator=1.0):
+        self.ring, self.oscillator = ring, oscillator
+        self.steps.append(("drift", ring, oscillator, 0))
+        return self
+
+    def set_track(self, track):
+        self.track, self.learned = track, None
+        self.steps.append(("track", int(track), 0, 0))
+        return self
+
+    def drop(self, pin):
+        """EN or RST_N low for a while: everything resets, and a release must follow."""
+        self.code, self.learned = 0, None
+        self.steps.append((pin, 0, 0, 0))
+        return self
+
+    def absent(self):
+        self.present = False
+        self.steps.append(("oscillator", 0, 0, 0))
+        return self
+
+    def windows(self, rest=TRACK_REST_WINDOWS):
+        """Windows enough for the walk and a rest, with the code and the number of moves expected."""
+        if not (self.track and self.present):
+            self.steps.append(("windows", rest, self.code, 0))
+            return self
+        if self.learned is None:
+            start = math.floor(self.counted(self.code))
+            self.learned = (start, start + 1)
+            rest += TRACK_LEARN_WINDOWS
+
+        walks = set()
+        for learned in self.learned:
+            code, path = model.track(self.frequency, self.code, learned, self.oscillator_hz * self.oscillator)
+            for visited in path + [code]:
+                offset = self.counted(visited) - learned
+                if abs(offset) > TRACK_REACH:
+                    raise ValueError(f"{self.kind}: code {visited} counts {offset:.1f} from N0")
+                if any(abs(offset - threshold) <= 1 for threshold in TRACK_THRESHOLDS):
+                    raise ValueError(f"{self.kind}: code {visited} counts {offset:.2f} from N0, within one of a threshold")
+            walks.add((code, len(path)))
+        if len(walks) != 1:
+            raise ValueError(f"{self.kind}: the two readings of N0 walk to {sorted(walks)}")
+        (code, moves), = walks
+        self.steps.append(("windows", moves + rest, code, moves))
+        self.code = code
+        return self
+
+    def line(self):
+        frequencies = " ".join(f"{frequency:.6f}" for frequency in self.law)
+        steps = " ".join(f"{name} {first:.6f} {second:.6f} {third}" for name, first, second, third in self.steps)
+        return f"{self.kind} {self.oscillator_hz:.3f} {len(self.steps)} {frequencies} {steps}"
+
+
+def track_cases():
+    # Steps of 13 to 14 MHz a code keep every search trial more than a count
+    # from 128.5, and with the oscillator at 1 to 1.1 MHz they are 11.8 to 14
+    # counts of a tracking window, so never more than 2H - 2.
+    found = []
+
+    # Dead band on both sides
+    case = Tracking("dead", linear_law(25, 14e6), 1.0e6).release(True).windows()
+    for ring, oscillator in ((1.004, 1.0), (0.996, 1.0), (1.0, 1.004), (1.0, 0.996)):
+        case.drift(ring, oscillator).windows()
+    found.append(case)
+
+    # Walks down and back, and up and back
+    found.append(Tracking("down", linear_law(30, 13e6), 1.1e6).release(True).windows()
+                 .drift(1.03).windows().drift(1.0).windows())
+    found.append(Tracking("up", linear_law(40, 13.5e6), 1.0e6).release(True).windows()
+                 .drift(1.0, 1.03).windows().drift(0.98, 1.03).windows())
+
+    # A step of 2H - 2 counts, which the band holds without a limit cycle
+    step = (2 * model.HYSTERESIS - 2) * 1.0e6
+    found.append(Tracking("limit", linear_law(25, step), 1.0e6).release(True).windows()
+                 .drift(1.03).windows().drift(1.0, 1.03).windows())
+
+    # Drift past the trim range
+    found.append(Tracking("floor", linear_law(3, 13e6), 1.0e6).release(True).windows().drift(1.08).windows())
+    # A fixed step would put code 0 below the reference, so this law keeps a ratio.
+    found.append(Tracking("ceiling", exact_law(60, 1.0165), 1.0e6).release(True).windows()
+                 .drift(1.0, 1.08).windows())
+
+    # TRACK raised after a drift, then a drift against the new N0
+    found.append(Tracking("late", linear_law(30, 13e6), 1.1e6).release(False).windows()
+                 .drift(1.03).windows().set_track(True).windows().drift(1.0).windows())
+
+    # TRACK dropped while tracking, then raised again
+    found.append(Tracking("drop", linear_law(25, 14e6), 1.0e6).release(True).windows()
+                 .drift(1.03).windows().set_track(False).drift(1.0).windows()
+                 .set_track(True).windows().drift(1.02).windows())
+
+    # EN or RST_N dropped while tracking, then a search of the drifted ring
+    for pin, landing, step, oscillator_hz in (("enable", 40, 13.5e6, 1.0e6), ("reset", 20, 14e6, 1.0e6)):
+        found.append(Tracking(pin, linear_law(landing, step), oscillator_hz).release(True).windows()
+                     .drift(1.035).windows().drop(pin).release(True).windows().drift(1.0).windows())
+
+    # No oscillator
+    found.append(Tracking("absent", linear_law(30, 13e6), 1.0e6).absent().release(True).windows()
+                 .drift(1.03).windows())
+    return found
+
+
 # RESULTS
 
-def parse(text, cases_written):
-    """Failures and one-code landings of the testbench's output, checked against its own lines."""
-    summaries = SUMMARY.findall(text)
+def parse(text, cases_written, testbench="cal_tb"):
+    """Failures and one-code landings of a testbench's output, checked against its own lines."""
+    summaries = SUMMARY[testbench].findall(text)
     if len(summaries) != 1:
-        raise BenchError(f"expected one summary line of the testbench, found {len(summaries)}")
+        raise BenchError(f"expected one summary line of {testbench}, found {len(summaries)}")
     ran, failures = (int(value) for value in summaries[0])
     if ran == 0 or ran != cases_written:
-        raise BenchError(f"the testbench ran {ran} cases of the {cases_written} written")
+        raise BenchError(f"{testbench} ran {ran} cases of the {cases_written} written")
     listed = len(FAILURE.findall(text))
     if listed != failures:
-        raise BenchError(f"the testbench counts {failures} failures but lists {listed}")
+        raise BenchError(f"{testbench} counts {failures} failures but lists {listed}")
     return {"failures": failures, "cases": ran, "one_code_off": len(NOTE.findall(text))}
 
 
@@ -142,17 +292,37 @@ def run(command, folder, log):
     return result.stdout
 
 
-def bench(folder):
-    folder = Path(folder)
-    found = cases()
-    write_cases(folder / "cal_cases.txt", found)
+def build(folder, top, testbench):
+    """Verilates one testbench with the logic into folder/top."""
     # Verilator's runtime library is built without optimisation: that saves a
     # third of the build, and the run still takes well under a second.
     run(["verilator", "--binary", "--timing", "-Wall", "--no-sched-zero-delay", "-j", "1",
-         "-MAKEFLAGS", "OPT_GLOBAL=-O0", "--top-module", "cal_tb", "-Mdir", str(folder / "cal_tb"),
-         str(TESTBENCH), str(RTL)], folder, "verilator.log")
-    output = run([str(folder / "cal_tb" / "Vcal_tb"), f"+cases={folder / 'cal_cases.txt'}"], folder, "cal_tb.log")
-    return [line for line in output.splitlines() if line.startswith(("FAIL", "note"))], parse(output, len(found))
+         "-MAKEFLAGS", "OPT_GLOBAL=-O0", "--top-module", top, "-Mdir", str(folder / top),
+         str(testbench), *map(str, RTL)], folder, f"verilator_{top}.log")
+    return folder / top / f"V{top}"
+
+
+def bench(folder):
+    folder = Path(folder)
+
+    # SEARCH
+    found = cases()
+    write_cases(folder / "cal_cases.txt", found)
+    output = run([str(build(folder, "cal_tb", TESTBENCH)), f"+cases={folder / 'cal_cases.txt'}"],
+                 folder, "cal_tb.log")
+    search = parse(output, len(found))
+
+    # TRACKER
+    tracked = track_cases()
+    write_cases(folder / "track_cases.txt", tracked)
+    track_output = run([str(build(folder, "track_tb", TRACK_TESTBENCH)), f"+cases={folder / 'track_cases.txt'}"],
+                       folder, "track_tb.log")
+    tracker = parse(track_output, len(tracked), "track_tb")
+
+    lines = [line for text in (output, track_output) for line in text.splitlines()
+             if line.startswith(("FAIL", "note"))]
+    return lines, {"failures": search["failures"] + tracker["failures"], "cases": search["cases"],
+                   "one_code_off": search["one_code_off"], "track_cases": tracker["cases"]}
 
 
 def report(name, work):

@@ -142,6 +142,62 @@ def logic_search(frequency, phases, noise=None):
     return code
 
 
+# TRACKER
+# With TRACK high after DONE, the divided ring is counted over two periods of
+# the reference oscillator, and the code moves by one while the count lies H
+# or more from the count N0 learned at the start.
+
+TRACK_WINDOW_PERIODS = 2
+HYSTERESIS = 8          # H of the tracker logic
+
+
+def track_count(frequency_hz, oscillator_hz):
+    """Divided cycles in one tracking window, unrounded."""
+    return frequency_hz / DIVIDE * TRACK_WINDOW_PERIODS / oscillator_hz
+
+
+def hysteresis_for(step_hz, oscillator_hz):
+    """Smallest H that keeps the code off a limit cycle: ceil(s / 2) + 1 for a count step s."""
+    if not step_hz > 0 or not oscillator_hz > 0:
+        raise ModelError(f"step {step_hz} Hz and oscillator {oscillator_hz} Hz must be positive")
+    return math.ceil(track_count(step_hz, oscillator_hz) / 2) + 1
+
+
+def track_step(counted, code, learned, hysteresis=HYSTERESIS):
+    """The tracker's move at one code, -1, 0 or +1, from the unrounded count.
+
+    A reading is the floor or the ceiling of the true count, so the code moves
+    down once the count exceeds N0 + H - 1 and up once it is below N0 - H + 1,
+    and stops at 0 and 63.
+    """
+    code = _check_code(code)
+    if counted > learned + hysteresis - 1 and code > 0:
+        return -1
+    if counted < learned - hysteresis + 1 and code < 2 ** BITS - 1:
+        return 1
+    return 0
+
+
+def track(frequency, code, learned, oscillator_hz, hysteresis=HYSTERESIS):
+    """The code at which the tracker comes to rest, starting from code.
+
+    frequency(code) gives the ring's Hz, learned is the whole count N0.
+    Returns the code and the codes it passed through. A walk that turns back
+    is a limit cycle and raises ModelError.
+    """
+    code, path, direction = _check_code(code), [], 0
+    while True:
+        counted = track_count(frequency(code), oscillator_hz)
+        step = track_step(counted, code, learned, hysteresis)
+        if step == 0:
+            return code, path
+        if direction and step != direction:
+            raise ModelError(f"the code limit-cycles at {code}: count {counted:.2f} against N0 {learned}")
+        direction = step
+        path.append(code)
+        code += step
+
+
 # MODEL
 
 class Model:
@@ -163,6 +219,21 @@ class Model:
     def steps(self):
         table = self.table()
         return [high - low for low, high in zip(table, table[1:])]
+
+    def frequency_at(self, code, trim_code, frozen_hz):
+        """f(code) at a supply and temperature where the chain runs frozen_hz at the trim code.
+
+        f(code) = frozen_hz * f_model(code) / f_model(trim_code), so the
+        model's own steps carry the ring from the frequency measured there.
+        """
+        return frozen_hz * self.frequency(code) / self.frequency(trim_code)
+
+    def tracked(self, code, frozen_hz, learned, oscillator_hz, hysteresis=HYSTERESIS):
+        """The tracker's resting code from the trim code, with frequency_at; the code and its walk, as track gives."""
+        def frequency(trial):
+            return self.frequency_at(trial, code, frozen_hz)
+
+        return track(frequency, code, learned, oscillator_hz, hysteresis)
 
     def calibrate(self):
         """The code that the search lands on, its frequency and that frequency's RMS jitter over a window."""

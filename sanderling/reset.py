@@ -5,14 +5,14 @@ from pathlib import Path
 from .logic import RTL, BenchError, report, run
 
 TESTBENCH = Path(__file__).resolve().parent.parent / "bench" / "cal_reset_tb.sv"
-CHECKPOINTS = ["asserted", "reset", "released", "calibrated"]
+CHECKPOINTS = ["asserted", "reset", "released", "calibrated", "tracking"]
 
 CHECKPOINT = re.compile(r"^checkpoint (\w+): .*, (\d+) unknown$", re.M)
 SUMMARY = re.compile(r"^cal_reset_tb: (\d+) unknown outputs$", re.M)
 
 
 def parse(text):
-    """Unknown output bits over the four checkpoints, checked against the testbench's own total."""
+    """Unknown output bits over the five checkpoints, checked against the testbench's own total."""
     found = CHECKPOINT.findall(text)
     names = [name for name, _ in found]
     if names != CHECKPOINTS:
@@ -26,7 +26,7 @@ def parse(text):
     return {"unknown_outputs": unknown}
 
 
-def bench(folder, sources=(RTL,)):
+def bench(folder, sources=RTL):
     folder = Path(folder)
     run(["iverilog", "-g2012", "-o", str(folder / "cal_reset_tb.vvp"), str(TESTBENCH), *map(str, sources)],
         folder, "iverilog.log")

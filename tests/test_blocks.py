@@ -16,7 +16,7 @@ def test_command_deck_takes_the_corner_and_the_circuit_files(tmp_path):
     assert text[:3] == ["Title line", ".include /run/header.spice", ".include /run/cells.spice"]
     body = "\n".join(text)
     assert ".subckt sanderling_clock" in body and "$ROOT" not in body
-    assert str(blocks.ROOT / "build" / "sanderling_cal_cosim.so") in body
+    assert str(blocks.ROOT / "build" / "sanderling_logic_cosim.so") in body
     assert body.rstrip().endswith(".end")
 
 

@@ -9,18 +9,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-LIBRARY = ROOT / "build" / "sanderling_cal_cosim.so"
+LIBRARY = ROOT / "build" / "sanderling_logic_cosim.so"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 
 VDD = 1.2
 LIMIT = 3e-6
 BITS = ["b5", "b4", "b3", "b2", "b1", "b0"]
+TRACKER = ["rc_on", "gate", "clr_n"]
 TIMEOUT = 300
 
 DECK = """\
-sanderling_cal {name}
-.model sanderling_cal_cosim d_cosim simulation="{library}" delay=10p
+sanderling_logic {name}
+.model sanderling_logic_cosim d_cosim simulation="{library}" delay=10p
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .temp 27
@@ -28,7 +29,7 @@ sanderling_cal {name}
 * XSPICE parts cut trtol to 1 unless told, which doubles the run time.
 .options xtrtol=7
 .include {root}/tests/cases/cal_bench.spice
-.include {root}/circuit/sanderling_cal.spice
+.include {root}/circuit/sanderling_logic.spice
 .save v(done) {saves}
 .control
 set num_threads=1
@@ -54,7 +55,7 @@ def write_deck(name, case, folder):
     folder.mkdir()
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder)
     text = DECK.format(name=name, library=LIBRARY, kit=KIT, root=ROOT, vdd=VDD,
-                       saves=" ".join(f"v({bit})" for bit in BITS), **case)
+                       saves=" ".join(f"v({node})" for node in BITS + TRACKER), **case)
     (folder / "deck.sp").write_text(text)
 
 
@@ -63,12 +64,15 @@ def read_waves(folder):
     assert path.is_file(), f"no waveforms in {folder}"
     table = np.genfromtxt(path, names=True)
     assert table.size > 100, f"too few points in {path}"
-    names = ["time", "vdone"] + [f"v{bit}" for bit in BITS]
+    names = ["time", "vdone"] + [f"v{node}" for node in BITS + TRACKER]
     assert list(table.dtype.names) == names, table.dtype.names
     time = table["time"]
     done = table["vdone"] > VDD / 2
     code = sum((table[f"v{bit}"] > VDD / 2).astype(int) << (5 - index)
                for index, bit in enumerate(BITS))
+    # With TRACK low the tracker's outputs never rise.
+    for node in TRACKER:
+        assert np.all(table[f"v{node}"] < VDD / 2), f"{node} rose with TRACK low"
     return time, done, code
 
 

@@ -106,9 +106,11 @@ def test_corner_slack_is_the_worse_check(monkeypatch, tmp_path):
     monkeypatch.setattr(flow, "tools", lambda: (tmp_path, tmp_path))
     monkeypatch.setattr(flow, "flow", lambda work, home: (tmp_path, tmp_path))
     monkeypatch.setattr(flow, "timing", lambda work, results, liberty, corner: slacks[corner])
+    monkeypatch.setattr(flow, "power", lambda work, results, liberty: 0.004)
     figures = flow.figures(tmp_path)
     assert figures["slack_slow_ns"] == 0.05 and figures["slack_fast_ns"] == 0.12
     assert figures["setup_fast_ns"] == 0.99 and figures["hold_slow_ns"] == 0.29
+    assert figures["track_logic_mw"] == 0.004
 
 
 def test_missing_tools_fail(monkeypatch, tmp_path, capsys):
@@ -121,3 +123,40 @@ def test_missing_tools_fail(monkeypatch, tmp_path, capsys):
 def test_failed_run_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.run(["false"], tmp_path / "false.log")
+
+
+# POWER
+
+POWER = (Path(__file__).resolve().parent / "cases" / "flow_power.txt").read_text()
+
+
+def test_known_power_report():
+    assert flow.read_power(POWER) == pytest.approx(0.02254111)
+
+
+def test_count_activity_follows_the_window():
+    # 800 divided cycles in a window of two 1 MHz periods, one window every three
+    assert flow.COUNT_TOGGLES == pytest.approx(800 / 3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("begin power\n", ""),
+    ("2.254111e-05 100.0%", "2.254111e-04 100.0%"),
+    ("2.254111e-05 100.0%", "2.25x111e-05 100.0%"),
+    ("Total                1.489062e-05", "Total                -1.489062e-05"),
+    ("end power", "Total                1.489062e-05 7.535503e-06 1.149910e-07 2.254111e-05 100.0%\nend power"),
+    ("Total                1.489062e-05 7.535503e-06 1.149910e-07 2.254111e-05 100.0%\n", ""),
+])
+def test_damaged_power_report_fails(old, new):
+    assert old in POWER
+    with pytest.raises(flow.FlowError):
+        flow.read_power(POWER.replace(old, new))
+
+
+def test_track_logic_power_runs_the_flow_in_its_folder(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(flow, "tools", lambda: (tmp_path / "home", tmp_path / "lib"))
+    monkeypatch.setattr(flow, "flow", lambda work, home: calls.append(("flow", work)) or (work / "results", None))
+    monkeypatch.setattr(flow, "power", lambda work, results, liberty: calls.append(("power", liberty)) or 0.25)
+    assert flow.track_logic_power(tmp_path / "track") == 0.25
+    assert calls == [("flow", (tmp_path / "track").resolve()), ("power", tmp_path / "lib" / flow.TYPICAL)]

@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 import pytest
 
 from sanderling import logic, model
@@ -105,3 +109,120 @@ def test_tool_failure_and_absence(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.report("logic", logic.bench) == 1
     assert "verilator is not installed" in capsys.readouterr().err
+
+
+# TRACKER
+
+TRACK_CASES = logic.track_cases()
+
+TRACK_OUTPUT = """\
+FAIL case 2 up: step 3 windows: code 38, the model's code is 42
+FAIL case 2 up: step 3 windows: 2 code changes, the model walks 2
+track_tb: 11 cases, 2 failures
+"""
+
+
+def test_rtl_hysteresis_is_the_model_s():
+    text = (logic.ROOT / "rtl" / "sanderling_track.sv").read_text()
+    found = re.findall(r"localparam\s+logic\s+signed\s+\[7:0\]\s+HYSTERESIS\s*=\s*8'sd(\d+)\s*;", text)
+    assert found == [str(model.HYSTERESIS)]
+
+
+def test_linear_law_centres_the_decision():
+    law = logic.linear_law(25, 14e6)
+    assert law[26] - law[25] == pytest.approx(14e6)
+    assert (counts(law, 25) + counts(law, 26)) / 2 == pytest.approx(128.5)
+    assert logic.margin(law) == pytest.approx(14e6 / 2 * model.WINDOW_S / model.DIVIDE)
+
+
+def test_track_case_kinds_and_walks():
+    kinds = [case.kind for case in TRACK_CASES]
+    assert kinds == ["dead", "down", "up", "limit", "floor", "ceiling", "late", "drop", "enable", "reset", "absent"]
+    found = {case.kind: case for case in TRACK_CASES}
+    walks = {kind: [step for step in case.steps if step[0] == "windows"] for kind, case in found.items()}
+
+    assert all(moves == 0 for _, _, _, moves in walks["dead"])
+    assert walks["down"][1][2] < walks["down"][0][2] and walks["up"][1][2] > walks["up"][0][2]
+    assert walks["floor"][-1][2] == 0 and walks["ceiling"][-1][2] == 63
+    assert all(moves == 0 for _, _, _, moves in walks["absent"])
+    assert walks["late"][1][3] == 0 and walks["late"][2][3] == 0 and walks["late"][3][3] > 0
+    for kind in ("enable", "reset"):
+        releases = [step for step in found[kind].steps if step[0] == "release"]
+        assert [step[2] for step in releases] == [walks[kind][0][2], walks[kind][1][2]]
+        assert releases[1][2] != releases[0][2]
+    for case in TRACK_CASES:
+        for _, windows, code, moves in walks[case.kind]:
+            assert 0 <= code <= 63 and 0 <= moves < windows
+
+
+def test_limit_case_steps_by_2h_minus_2():
+    case = next(case for case in TRACK_CASES if case.kind == "limit")
+    steps = [model.track_count(case.law[code + 1] - case.law[code], case.oscillator_hz)
+             for code in range(20, 30)]
+    assert steps == pytest.approx([2 * model.HYSTERESIS - 2] * len(steps))
+
+
+def test_no_walk_crosses_a_step_above_2h_minus_2():
+    for case in TRACK_CASES:
+        codes = [step[2] for step in case.steps if step[0] in ("release", "windows")]
+        for code in range(min(codes), max(codes)):
+            step = model.track_count(case.law[code + 1] - case.law[code], case.oscillator_hz)
+            assert 0 < step <= 2 * model.HYSTERESIS - 2 + 1e-9, (case.kind, code)
+
+
+def test_walk_follows_the_model():
+    case = logic.Tracking("down", logic.linear_law(30, 13e6), 1.1e6).release(True).windows().drift(1.03).windows()
+    learned = math.floor(model.track_count(case.law[30], 1.1e6))
+    code, path = model.track(lambda code: case.law[code] * 1.03, 30, learned, 1.1e6)
+    assert case.steps[-1] == ("windows", len(path) + logic.TRACK_REST_WINDOWS, code, len(path))
+    assert (code, len(path)) == (28, 2)
+
+
+@pytest.mark.parametrize("ring", [1.0275, 1.01])
+def test_count_near_a_threshold_is_refused(ring):
+    # 1.0275 puts a count within one of N0 + H - 1, and at 1.01 the two readings of N0 walk apart
+    case = logic.Tracking("down", logic.linear_law(25, 14e6), 1.0e6).release(True).windows().drift(ring)
+    with pytest.raises(ValueError):
+        case.windows()
+
+
+def test_drifted_search_near_the_decision_is_refused():
+    case = logic.Tracking("enable", logic.linear_law(30, 13e6), 1.1e6).release(True).windows().drift(1.025)
+    with pytest.raises(ValueError):
+        case.drop("enable").release(True)
+
+
+def test_track_case_line():
+    case = logic.Tracking("dead", logic.linear_law(25, 14e6), 1.0e6).release(True).windows().drift(1.004, 0.998)
+    fields = case.line().split()
+    assert fields[:3] == ["dead", "1000000.000", "3"]
+    assert float(fields[3]) == pytest.approx(case.law[0], abs=1e-6)
+    assert fields[3 + 64:] == ["release", "1.000000", "25.000000", "0", "windows", "10.000000", "25.000000", "0",
+                               "drift", "1.004000", "0.998000", "0"]
+
+
+def test_parse_tracker_output():
+    assert logic.parse(TRACK_OUTPUT, 11, "track_tb")["failures"] == 2
+    with pytest.raises(BenchError):
+        logic.parse(TRACK_OUTPUT, 11)
+    with pytest.raises(BenchError):
+        logic.parse(TRACK_OUTPUT.replace("FAIL case 2 up: step 3 windows: 2", "case 2 up: step 3 windows: 2"), 11,
+                    "track_tb")
+    with pytest.raises(BenchError):
+        logic.parse(OUTPUT, 93, "track_tb")
+
+
+def test_bench_adds_both_testbenches(tmp_path, monkeypatch):
+    outputs = {"Vcal_tb": OUTPUT.replace("93 cases", f"{len(CASES)} cases"),
+               "Vtrack_tb": TRACK_OUTPUT.replace("11 cases", f"{len(TRACK_CASES)} cases")}
+
+    def fake_run(command, folder, log):
+        return outputs.get(Path(command[0]).name, "")
+
+    monkeypatch.setattr(logic, "run", fake_run)
+    lines, figures = logic.bench(tmp_path)
+    assert figures == {"failures": 4, "cases": len(CASES), "one_code_off": 1, "track_cases": len(TRACK_CASES)}
+    assert sum(line.startswith("FAIL") for line in lines) == 4
+    outputs["Vtrack_tb"] = ""
+    with pytest.raises(BenchError):
+        logic.bench(tmp_path)

@@ -175,3 +175,75 @@ def test_record_round_trip_and_garbled_records(tmp_path):
         Model.load(tmp_path / "short.json")
     with pytest.raises(ModelError):
         Model.load(tmp_path / "missing.json")
+
+
+# TRACKER
+
+def linear_model(step_hz=5e6, base_hz=700e6, scale=1.0):
+    """An exactly binary DAC under a ring table of scale (base_hz + step_hz code)."""
+    dac = binary_dac()
+    currents = [dac.current(code) for code in TABLE_CODES]
+    return Model(dac, Ring(currents, [scale * (base_hz + step_hz * code) for code in TABLE_CODES]))
+
+
+def test_track_count_over_two_oscillator_periods():
+    assert model.track_count(800e6, 1e6) == pytest.approx(800.0)
+    assert model.track_count(400e6, 2e6) == pytest.approx(200.0)
+
+
+def test_hysteresis_for_a_count_step():
+    # 10 counts need H = 6, 11 counts H = 7
+    assert model.hysteresis_for(10e6, 1e6) == 6
+    assert model.hysteresis_for(11e6, 1e6) == 7
+    assert model.hysteresis_for(11e6, 2e6) == 4
+    for step, oscillator in ((0.0, 1e6), (-5e6, 1e6), (5e6, 0.0)):
+        with pytest.raises(ModelError):
+            model.hysteresis_for(step, oscillator)
+
+
+def test_track_step_at_both_edges_of_the_band():
+    # N0 800 and H 8: down above 807, up below 793
+    assert model.track_step(807.0, 20, 800) == 0
+    assert model.track_step(807.01, 20, 800) == -1
+    assert model.track_step(793.0, 20, 800) == 0
+    assert model.track_step(792.99, 20, 800) == 1
+    assert model.track_step(900.0, 0, 800) == 0
+    assert model.track_step(700.0, 63, 800) == 0
+    assert model.track_step(804.5, 20, 800, hysteresis=4) == -1
+    with pytest.raises(ModelError):
+        model.track_step(800.0, 64, 800)
+
+
+def test_track_walks_to_the_band_either_way():
+    # 0.94 (700 + 5 k) first reaches 793 counts at k = 29 (794.3)
+    code, path = model.track(lambda code: 0.94 * (700e6 + 5e6 * code), 20, 800, 1e6)
+    assert code == 29 and path == list(range(20, 29))
+    # 1.07 (700 + 5 k) is 807.85 counts at 11 and 802.5 at 10
+    code, path = model.track(lambda code: 1.07 * (700e6 + 5e6 * code), 20, 800, 1e6)
+    assert code == 10 and path == list(range(20, 10, -1))
+    assert model.track(lambda code: 2e9, 3, 800, 1e6)[0] == 0
+
+
+def test_track_fails_on_a_limit_cycle():
+    # 19.85-count steps against a 14-count band: 794 counts at 20, 813.85 at 21
+    with pytest.raises(ModelError):
+        model.track(lambda code: 0.9925 * (400e6 + 20e6 * code), 20, 804, 1e6)
+
+
+def test_tracked_code_scales_the_model_from_the_frozen_frequency():
+    # the chain runs 752 MHz at code 20, 0.94 of the trim, so f(k) = 0.94 (700 + 5 k) MHz
+    assert linear_model().tracked(20, 752e6, 800, 1e6)[0] == 29
+    assert linear_model().tracked(20, 856e6, 800, 1e6)[0] == 10
+    # a table 2% high everywhere predicts the same code, a steeper one does not
+    assert linear_model(scale=1.02).tracked(20, 752e6, 800, 1e6)[0] == 29
+    # 752 (660 + 7 k) / 800 reaches 793 counts at k = 27
+    assert linear_model(7e6, 660e6).tracked(20, 752e6, 800, 1e6)[0] == 27
+
+
+def test_frequency_at_a_point_follows_the_frozen_ratio():
+    table = linear_model()
+    # 752 MHz at code 20, so code 29 is 752 * 845 / 800
+    assert table.frequency_at(29, 20, 752e6) == pytest.approx(794.3e6, rel=1e-4)
+    assert table.frequency_at(20, 20, 752e6) == pytest.approx(752e6)
+    assert linear_model(scale=1.02).frequency_at(29, 20, 752e6) == pytest.approx(794.3e6, rel=1e-4)
+    assert linear_model(7e6, 660e6).frequency_at(29, 20, 752e6) == pytest.approx(752e6 * 863 / 800, rel=1e-4)

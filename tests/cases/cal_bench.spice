@@ -20,5 +20,20 @@ aosc code clock_d oscillator
 aclock [clock_d] [clkdiv] clock_bridge
 .model clock_bridge dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
+* TRACKER INPUTS
+* TRACK and RCCLK low, and the counter's digital lines held at 0.
+vtrack track 0 0
+vrcclk rcclk 0 0
+acount0 n1 count_low
+acount1 n2 count_low
+acount2 n3 count_low
+acount3 n4 count_low
+acount4 n5 count_low
+acount5 n6 count_low
+acount6 n7 count_low
+acount7 n8 count_low
+.model count_low d_pulldown load=1e-12
+
 * DEVICE UNDER TEST
-xcal vdd 0 clkdiv refclk rst_n en b5 b4 b3 b2 b1 b0 done sanderling_cal
+xlogic vdd 0 clkdiv refclk rst_n en track rcclk n8 n7 n6 n5 n4 n3 n2 n1
++ b5 b4 b3 b2 b1 b0 done rc_on gate clr_n sanderling_logic
