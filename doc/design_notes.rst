@@ -432,3 +432,48 @@ first period after start-up is 3 ns short.
 
 Fix: the oscillator's bench runs with a 1 ns ceiling, which stays within
 0.013% of a 20 ps run of the same deck, and reads from the second rising edge.
+
+Tracker's take-over clocked by its own reset
+--------------------------------------------
+
+Verilator's lint stopped the first tracker (SYNCASYNCNET), because the
+released flag of the RCCLK domain served both as an asynchronous reset and as
+a synchronous enable.
+
+Fix: the search's code is taken over in the sequencer's SETTLE state, one
+RCCLK edge later, which changes nothing at the pins.
+
+Tracker outputs unknown in Icarus
+---------------------------------
+
+Every tracker output stayed unknown in the reset test. The tracker's resets came
+from port logic that is low from time 0, so Icarus saw no edge, and RCCLK does
+not run during reset.
+
+Fix: the tracked code is cleared by DONE, and the RCCLK domain's release by
+DONE AND TRACK. DONE is a flop that the search's reset synchroniser clears as
+soon as EN or RST_N falls, so the behaviour is the same, and the reset test
+holds TRACK high from time 0. With TRACK low from time 0 and raised later,
+Icarus still leaves GATE and CLR_N unknown, while Verilator runs the same
+sequence (the logic bench's case that raises TRACK after DONE).
+
+Tracker logic switching at the ring's rate
+------------------------------------------
+
+The flow's first power report gave the tracker 0.18 mW. The count lines
+toggle at the divided ring's rate while the gate is open, and they fed the
+whole subtract-and-compare logic directly.
+
+Fix: the count is taken into a register on the falling RCCLK edge in the middle
+of the closed period, when it is still, and only that register feeds the
+arithmetic. The report then gives 0.023 mW.
+
+Search paths reshaped by flat synthesis
+---------------------------------------
+
+With the tracker beside it, flat synthesis reshaped the search's decision paths,
+and the slow corner's setup slack went to -0.02 to -0.19 ns in six trial runs.
+The search alone still gave +0.092 ns.
+
+Fix: the flow keeps the search as a module of its own (SYNTH_KEEP_MODULES) and
+places at 45% utilisation instead of 35%, which gives +0.080 ns.

@@ -293,3 +293,15 @@ move beyond that.
    * - 63
      - 1169.978
      - 1169.944 (-0.003%)
+
+Reference oscillator's step ceiling
+-----------------------------------
+
+The oscillator's bench (``python3 -m sanderling.rcosc``, nine runs a corner)
+runs each point with a 1 ns step ceiling. Against a 20 ps ceiling on the same
+deck at tt, 1.20 V and 27 C, the frequency moved by 0.013% (951.086 against
+950.958 kHz) and the bench's drift figure by 0.0003 points. A 2 ns ceiling
+moved the frequency by 0.017%, and a 5 ns ceiling scattered the period by
+0.4% from run to run, so 1 ns is kept. The envelope bench reads the
+oscillator with the same setting, and its chain runs use the model's table
+setting above.

@@ -1,6 +1,6 @@
 # Sanderling-clock
 
-Sanderling-clock is an 800 MHz clock for the sampling and beamforming domain of a wearable ultrasound chip in IHP SG13G2. A five-stage current-starved ring sets the frequency, a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the starving current, and at every wake-up a binary search trims the ring to within 3% of 800 MHz against a 50 MHz reference. The reference can be switched off once DONE rises, and the code then stays frozen.
+Sanderling-clock is an 800 MHz clock for the sampling and beamforming domain of a wearable ultrasound chip in IHP SG13G2. A five-stage current-starved ring sets the frequency, a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the starving current, and at every wake-up a binary search trims the ring to within 3% of 800 MHz against a 50 MHz reference. The reference can be switched off once DONE rises, and the code then stays frozen. With the TRACK pin high, a drift tracker then keeps the code updated without the reference, against a reference oscillator of about 1 MHz copied from IREF, so that the clock stays within 776 to 824 MHz over the whole supply and temperature range.
 
 ```
  IREF 20uA    +-------------+ IOUT +----------------+ VBP,VBN +--------------+ TAP +---------------+ CLKOUT (50 fF)
@@ -61,8 +61,8 @@ At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the ca
 
 Two commands cover normal use:
 
-- `make sim` builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct).
-- `make test` runs what CI runs: it builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+- `make sim` installs the system and Python packages (`make setup`, which then imports each Python package and stops with its name if one is missing), builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct).
+- `make test` runs what CI runs: it runs `make setup`, builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 Other targets:
 
@@ -71,13 +71,14 @@ Other targets:
 - `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 - `make model` runs the model bench at tt, slow and fast with the analog chain at all 64 codes beside it, and writes doc/model.rst (the model's code, error and jitter, every step at every corner, the table error and a 10,000-run sweep of the reference phase) and doc/model_vs_code.png. It takes about 13 minutes on three cores.
+- `make tracking` runs the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. It needs about 34 us of simulated time and has not been run yet.
 - `make plots` redraws the trim curve and the calibration transient from the last signoff run, and `make datasheet RUN="..."` fills doc/datasheet.md from doc/datasheet.in.md with the figures of the last signoff run and the last `make model`.
 
 The project needs these tools:
 
 - `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list in signoff/pending.
 - ngspice 45 with OSDI and XSPICE (d_cosim), Verilator, Icarus Verilog, KLayout, Magic and Netgen, Yosys and OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 PDK under PDK_ROOT.
-- Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, which .ci/run installs.
+- Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, which `make setup` installs.
 
 ## Pins
 
@@ -91,6 +92,7 @@ The project needs these tools:
 | CLKOUT | output | 800 MHz into 50 fF |
 | CODE5..CODE0 | output | trim code, frozen after DONE |
 | DONE | output | rises once per calibration |
+| TRACK | input | low: the code stays frozen after DONE, as the specification asks. High: the tracker keeps the code updated after DONE without REFCLK |
 
 ## Design
 
@@ -101,12 +103,14 @@ The project needs these tools:
 | ring | circuit/sanderling_ring.spice | five stages of a 2.01u/4.02u switching pair at 0.13u between 4.05u/12.15u starvers at 0.3u (two fingers), PMOS hold on EN, buffer-input dummies on every node |
 | buffer | circuit/sanderling_buffer.spice | input inverter, NOR with EN, pin driver (4u/8u) and divider driver |
 | analog chain | circuit/sanderling_chain.spice | DAC, mirror, ring and buffer, the one instance that every bench and the top level use |
-| logic | rtl/sanderling_cal.sv, rtl/sanderling_cal_cosim.sv, circuit/sanderling_cal.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write, d_cosim with kit buffers at every crossing |
-| top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic |
+| reference oscillator | circuit/sanderling_rcosc.spice | two 1.42 pF cap_cmim ramps discharged in turn by a 1.33 uA copy of IREF until they fall 20 uA times 24.4 kohm (27 rppd segments of 1.5 um, which null the temperature coefficient) below VDD, two comparators on 2.67 uA copies, a NOR latch and a kit buffer |
+| counter | circuit/sanderling_counter.spice | a divider flop and eight ripple flops (sg13g2_dfrbp_1) behind the kit's clock gate (sg13g2_lgcp_1), read through a bridge while the gate is closed |
+| logic | rtl/sanderling_cal.sv, rtl/sanderling_track.sv, rtl/sanderling_logic.sv, rtl/sanderling_logic_cosim.sv, circuit/sanderling_logic.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write; tracker in the RCCLK domain; one d_cosim instance with kit buffers at every crossing |
+| top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic, the oscillator, the counter's clock gate and the counter |
 | model | sanderling/model.py, sanderling/blocks.py | f(code) from the ring's f(I) at nine codes, interpolated in current, applied to DAC bit currents from a DC run; the search on the unrounded count at 128.5 with the jitter estimate added to each count |
-| logic bench | bench/cal_tb.sv, sanderling/logic.py | Verilator testbench whose ring follows laws made with the model, and whose expected codes come from the model's search |
-| reset test | bench/cal_reset_tb.sv, sanderling/reset.py | Icarus run that counts unknown outputs from a reset held low at time 0 to DONE |
-| logic flow | flow/, sanderling/flow.py | the stock OpenROAD flow at a 1.7 ns divided-clock period, timed after routing at the slow and fast Liberty with a 5% derate |
+| logic bench | bench/cal_tb.sv, bench/track_tb.sv, sanderling/logic.py | Verilator testbenches whose ring follows laws made with the model, and whose expected codes come from the model's search and the model's tracker rule |
+| reset test | bench/cal_reset_tb.sv, sanderling/reset.py | Icarus run that counts unknown outputs from a reset held low at time 0 to DONE and through tracking |
+| logic flow | flow/, sanderling/flow.py | the stock OpenROAD flow at a 1.7 ns divided-clock period and a 500 ns RCCLK period, timed after routing at the slow and fast Liberty with a 5% derate, and the tracker's power report at a 1 MHz RCCLK |
 
 The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. Its ring runs simulate the ring as drawn (sizing/drawn.py): every device without the kit's pre-layout estimate, the starvers split into the fingers that the extractor writes, and each node loaded with the wiring of the drawn ring. `make sizing` reports it feasible: code 0 at most 788.6 MHz at the fastest point, code 63 at least 826.6 MHz at the slowest, landing steps 4.6 to 9.4 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.72 power at tt and spreads 1.28 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
 
@@ -125,6 +129,22 @@ The model takes its tables from block runs at the corner under test. A DC run of
 The calibrate bench runs the whole circuit once, then the model's block runs at the same corner, and prints model_code_error and model_freq_error_pct beside the transistor figures. The model bench predicts the calibration from the block runs alone, with the supply and temperature coefficients at code 32, and carries the model's circuit fault at tt. Records too long for CI come from `make model` (doc/model.rst).
 
 The logic bench builds every case's ring law with the model's DAC and ring classes and checks the logic's final code against the model's search: exactly where every trial is more than a count from 128.5, and within one code where the step is under a count.
+
+### Drift tracking
+
+With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, envelope bench), and at 1.08 V and -20 C it leaves 776 to 824 MHz at tt and slow. Most of it is supply, because the ring follows its starving current only in part.
+
+With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (836 at tt, 1003 at slow, 691 at fast), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
+
+The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
+
+The power table below is one transient of the track_power bench at tt, at the trimmed code, with a supply for every block: 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
+
+| Block | TRACK low (uW) | TRACK high (uW) |
+|---|---|---|
+POWER_ROWS
+
+The counter draws its most while the gate is open, and the window reads that whole state, so the TRACK-high figure is an upper bound. In the chip the gate is open for two of every three oscillator periods.
 
 ## Open items
 

@@ -11,6 +11,7 @@ Every figure below names the run that made it. "CI" is {run}, in which `signoff 
 - Trim code (CODE5 to CODE0) and DONE as outputs. The code is stable for at least one divided cycle before DONE rises, and neither moves after DONE.
 - Power-down with EN low. The DAC output, the mirrors and the ring are off, and only the reference diode keeps carrying IREF.
 - A missing REFCLK stalls the search with DONE low, which the host can see.
+- Drift tracking with TRACK high after DONE. A reference oscillator of about 1 MHz, copied from IREF, times a count of the divided clock, and the code moves by one whenever the count leaves the count learned at the start by 8 or more. REFCLK is not needed.
 
 ## Pins
 
@@ -24,6 +25,7 @@ Every figure below names the run that made it. "CI" is {run}, in which `signoff 
 | CLKOUT | output | 800 MHz into 50 fF |
 | CODE5..CODE0 | output | trim code, frozen after DONE |
 | DONE | output | rises once per calibration |
+| TRACK | input | low: the code stays frozen after DONE. High: the code is tracked after DONE without REFCLK |
 
 ## Operating conditions
 
@@ -41,6 +43,38 @@ The benches load each code pin and DONE with 5 fF.
 ## Operation
 
 The host raises EN, then pulses RST_N low and releases it. The logic's reset is RST_N AND EN, asserted at once and released through two flops of the divided clock. After 8 reference cycles of settling the search sets each bit from CODE5 down, lets one reference cycle pass, counts divided cycles between two synchronised reference edges 16 cycles apart, and clears the bit when the count exceeds 128. DONE rises one divided cycle after bit 0 is written, and the divider then stops. A calibration takes 110 reference cycles from the release, 8 to settle and 17 for each bit, or 2.2 us. Dropping EN or pulsing RST_N at any time restarts the search.
+
+## Drift tracking
+
+With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to {frozen_envelope@tt:.1f}% at tt, {frozen_envelope@slow:.1f}% at slow and {frozen_envelope@fast:.1f}% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything.
+
+| Parameter | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Reference oscillator frequency at 1.20 V, 27 C (kHz) | {rcosc.freq_khz@tt:.1f} | {rcosc.freq_khz@slow:.1f} | {rcosc.freq_khz@fast:.1f} | | CI, rcosc |
+| Oscillator's largest departure over supply and temperature (%) | {rcosc_drift@tt:.2f} | {rcosc_drift@slow:.2f} | {rcosc_drift@fast:.2f} | 1 | CI, rcosc |
+| Clock's largest departure, code frozen (%) | {frozen_envelope@tt:.2f} | {frozen_envelope@slow:.2f} | {frozen_envelope@fast:.2f} | reported | CI, envelope |
+| Clock's largest departure, tracked (%) | {tracked_envelope@tt:.2f} | {tracked_envelope@slow:.2f} | {tracked_envelope@fast:.2f} | 2 | CI, envelope |
+| Tracked clock's worst distance from 800 MHz (%) | {tracked_clock@tt:.2f} | {tracked_clock@slow:.2f} | {tracked_clock@fast:.2f} | 3 | CI, envelope |
+| Model's tracked code against the block runs' (codes) | {model_track_code@tt:.0f} | {model_track_code@slow:.0f} | {model_track_code@fast:.0f} | 1 | CI, envelope |
+| Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
+
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim is run outside CI by make tracking.
+
+| Block | TRACK low (uW) | TRACK high (uW) |
+|---|---|---|
+| Reference current (IREF at VDD) | {track_power.reference_low_uw@tt:.1f} | {track_power.reference_high_uw@tt:.1f} |
+| DAC | {track_power.dac_low_uw@tt:.1f} | {track_power.dac_high_uw@tt:.1f} |
+| Mirror | {track_power.mirror_low_uw@tt:.1f} | {track_power.mirror_high_uw@tt:.1f} |
+| Ring | {track_power.ring_low_uw@tt:.1f} | {track_power.ring_high_uw@tt:.1f} |
+| Buffer and 50 fF load | {track_power.buffer_low_uw@tt:.1f} | {track_power.buffer_high_uw@tt:.1f} |
+| Search divider | {track_power.divider_low_uw@tt:.1f} | {track_power.divider_high_uw@tt:.1f} |
+| Counter and its clock gate | {track_power.counter_low_uw@tt:.1f} | {track_power.counter_high_uw@tt:.1f} |
+| Reference oscillator | {track_power.rcosc_low_uw@tt:.1f} | {track_power.rcosc_high_uw@tt:.1f} |
+| Logic's kit buffers | {track_power.control_low_uw@tt:.1f} | {track_power.control_high_uw@tt:.1f} |
+| Tracker logic, flow's power report at a 1 MHz RCCLK | | {track_power.track_logic_uw@tt:.1f} |
+| Total (mW) | {track_power.power_low_mw@tt:.3f} | {track_power.power_mw@tt:.3f} |
+
+The power table is one transient of the track_power bench at tt, at the trimmed code, with the counter counting for the whole window, which is its largest current. In the chip the gate is open for two of every three oscillator periods.
 
 ## Electrical characteristics
 
@@ -97,13 +131,13 @@ doc/model.rst holds the model's full record at every corner: every step, the jit
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Self-checking bench failures (Verilator, {logic.cases@tt:.0f} cases) | {logic_bench@tt:.0f} | 0 | CI, logic |
+| Self-checking bench failures (Verilator, {logic.cases@tt:.0f} search and {logic.track_cases@tt:.0f} tracker cases) | {logic_bench@tt:.0f} | 0 | CI, logic |
 | Unknown outputs after reset (Icarus) | {logic_reset@tt:.0f} | 0 | CI, reset |
 | Worst slack at the slow corner, 5% derate (ns) | {flow_slack_slow@tt:.3f} | at least 0 | CI, flow |
 | Worst slack at the fast corner, 5% derate (ns) | {flow_slack_fast@tt:.3f} | at least 0 | CI, flow |
 | Routing violations | {flow_violations@tt:.0f} | 0 | CI, flow |
 
-The logic runs on the divided clock and is constrained at 1.7 ns, which covers f(32) at the fastest point with margin, since the search never runs the ring faster than that. It goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
+The search runs on the divided clock and is constrained at 1.7 ns, which covers f(32) at the fastest point with margin, since the search never runs the ring faster than that. The tracker runs on the reference oscillator's RCCLK, constrained at 500 ns and asynchronous to the divided clock, because the search's code reaches it only once frozen after DONE. Both go through the kit's stock OpenROAD flow as one block with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
 
 ## Area
 
@@ -113,7 +147,7 @@ The logic runs on the divided clock and is constrained at 1.7 ns, which covers f
 | DAC unit array, drawn | {dac_area@min:.0f} | CI, LVS of the drawn DAC |
 | Logic, routed core | {flow.core_area_um2@tt:.0f} ({flow.cells@tt:.0f} cells) | CI, flow |
 
-The mirror and the buffer are not drawn, so their area is not given.
+The mirror, the buffer, the reference oscillator and the counter are not drawn, so their area is not given.
 
 ## Plots
 
