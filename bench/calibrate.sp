@@ -5,9 +5,9 @@ Sanderling-clock calibration from reset release to done, whole circuit
 * IDLE COUNTER
 * TRACK is low, so the tracker's counter is held cleared behind its closed
 * clock gate, and its nine flops neither switch nor load anything that the
-* calibration sees. They are left out here, because as transistors they
-* tripled this run's CPU time, and its count inputs are held at zero in their
-* place. The clock gate itself is simulated.
+* calibration sees. They are left out here, because idle flops as transistors
+* would about triple this run's CPU time, and the count inputs are held at
+* zero in their place. The clock gate itself is simulated.
 .subckt sanderling_counter VDD VSS GCLK CLR_N N8 N7 N6 N5 N4 N3 N2 N1
 aidle8 N8 idle_count
 aidle7 N7 idle_count

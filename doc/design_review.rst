@@ -209,7 +209,8 @@ and Liberty. Its five findings and what now covers each are below.
        the transient's supply power.
      - the track_power row at tt (bench track_power: one transient with a
        supply for every block, plus the flow's report of the logic at a
-       1 MHz RCCLK)
+       1 MHz RCCLK), 0.723 mW in the CI run of e08701f, of which the
+       counter takes 0.111 mW and the logic 0.023 mW
    * - T2
      - A comparator delay of about 6 ns in a 160 ns period moves the period
        by +1.7 and -1.3% over supply and temperature, alone more than the
@@ -219,8 +220,10 @@ and Liberty. Its five findings and what now covers each are below.
        times its comparators' delay, and its charging current and threshold
        both come from IREF.
      - rcosc_drift at tt, slow and fast (bench rcosc, nine supply and
-       temperature points each); the planted fault of the oscillator, which
-       rcosc_drift catches
+       temperature points each), 0.29 to 0.35% in the CI run of e08701f,
+       with a comparator delay of 8.7 ns in a 1.05 us period; the planted
+       fault rcosc_threshold_one_resistor, which rcosc_drift catches at tt
+       and fast
    * - T3
      - A count reads its floor or its ceiling, so with H = 4 and about 512
        counts any step above 9.4 MHz limit-cycles the code.
@@ -230,7 +233,8 @@ and Liberty. Its five findings and what now covers each are below.
      - the logic bench's limit-cycle case at the largest step (row
        logic_bench); the envelope bench, which applies the tracker's rule to
        the chain's runs, fails on a limit cycle and prints the H that the
-       steps need (tracked_envelope at tt, slow and fast)
+       steps need (tracked_envelope at tt, slow and fast: H of 6, 7 and 6
+       needed in the CI run of e08701f)
    * - T4
      - N0 was learned only when DONE rose with TRACK high, so TRACK raised
        later compared every count with 0 and walked the code to 0.
@@ -248,4 +252,6 @@ and Liberty. Its five findings and what now covers each are below.
      - The threshold resistor carries a full copy of IREF, so it is tens of
        kilohms in a few dozen segments. The loop transient runs outside CI.
      - the README's cost table, which gives the calibrate bench's CPU time
-       with and without the oscillator
+       with and without the oscillator: its 27 segments add 2.1% to the
+       first 300 ns of the tt run, and the calibrate bench went from 63.7 to
+       71.0 CPU minutes in CI with the whole tracker

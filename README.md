@@ -18,7 +18,7 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a clean clone of commit 35d067c with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider and logic from their schematics. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit e08701f with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. It ended SIGNOFF PASS for the clock, the DAC and the ring. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Rising edges of DONE (done_once) | exactly 1 | 1 | 1 | 1 | | calibrate |
 | Code changes after DONE (code_frozen) | 0 | 0 | 0 | 0 | | calibrate |
 | Output duty cycle (duty_cycle) | 45 to 55% | 51.3 | 49.3 | 51.9 | 3.1 points | calibrate |
-| Supply power after calibration (power) | at most 0.8 mW | 0.55 | | | 0.25 mW | calibrate |
+| Supply power after calibration, TRACK low (power) | at most 0.8 mW | 0.57 | | | 0.23 mW | calibrate |
 | Frequency at code 32 before trim (untrimmed_frequency) | reported | 944.0 | 783.6 | 993.1 | | calibrate |
 | Model's code against the transistor run's (model_code) | at most 1 code | 0 | 0 | 0 | 1 code | calibrate, model beside the whole circuit |
 | Model's frequency at the transistor run's code (model_frequency) | at most 1% | 0.019 | 0.011 | 0.009 | 0.98 points | calibrate, model beside the whole circuit |
@@ -41,17 +41,23 @@ Every figure below comes from the CI run of `.ci/run` on a clean clone of commit
 | Start-up at code 0 (startup) | at most 200 ns | 34.8 | 30.8 | 43.3 | 157 ns | startup |
 | First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.05 | | | 0.95 MHz | settle |
 | Period jitter estimate (period_jitter, stretch) | at most 3 ps | 1.62 | 1.56 | 1.63 | 1.37 ps | jitter, schematic stage on the extracted bias |
-| Logic bench failures (logic_bench) | 0 | 0 of 93 cases | | | | logic, Verilator |
+| Logic bench failures (logic_bench) | 0 | 0 of 93 search and 11 tracker cases | | | | logic, Verilator |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | reset, Icarus |
-| Worst slack, slow Liberty, 5% derate (flow_slack_slow) | at least 0 | 0.092 ns (setup) | | | | flow, routed |
-| Worst slack, fast Liberty, 5% derate (flow_slack_fast) | at least 0 | 0.123 ns (hold) | | | | flow, routed |
+| Worst slack, slow Liberty, 5% derate (flow_slack_slow) | at least 0 | 0.080 ns (setup) | | | | flow, routed |
+| Worst slack, fast Liberty, 5% derate (flow_slack_fast) | at least 0 | 0.111 ns (hold) | | | | flow, routed |
 | Routing violations (flow_violations) | 0 | 0 | | | | flow, routed |
 | DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.41 to 0.66 | met | met | | dac, DAC configuration |
 | Ring at the code-32 current (ring_code32_bracket) | 680.3 to 1061.1 MHz | 923.7 | 754.9 | 971.8 | 74.6 MHz | ring, ring configuration |
 | Ring area (ring_area) | reported | 278 um2 | | | | LVS of the drawn ring |
 | DAC area (dac_area) | reported | 7378 um2 | | | | LVS of the drawn DAC |
+| Oscillator's departure over 1.08 to 1.32 V and -20 to 85 C (rcosc_drift, project row) | at most 1% | 0.35 | 0.29 | 0.35 | 0.65 points | rcosc, the oscillator alone |
+| Clock's departure from its trim, code frozen (frozen_envelope, project row) | reported | 5.65 | 8.31 | 5.27 | | envelope, block runs |
+| Clock's departure from its trim, tracked (tracked_envelope, project row) | at most 2% | 1.07 | 0.73 | 1.21 | 0.79 points | envelope, block runs |
+| Tracked clock's distance from 800 MHz (tracked_clock, project row) | at most 3% | 1.71 | 0.80 | 1.74 | 1.26 points | envelope, block runs |
+| Model's tracked code against the block runs' (model_track_code, project row) | at most 1 code | 1 | 1 | 1 | 0 | envelope, model beside the block runs |
+| Supply power with TRACK high (track_power, project row) | at most 0.8 mW | 0.72 | | | 0.08 mW | track_power, one transient and the flow's report |
 
-The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. The model lands on the same codes, and its frequency at those codes is within 0.02% of the transistor run's. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py, mirror_diode_double_width (a mirror fault) by model_clock, whose model then predicts 710 MHz at code 63, and done_with_last_write (the logic fault) by logic_bench. Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. Every locked row is judged with TRACK low, and the figures are those of the CI run before the tracker at the table's precision, but for the power, which the counter's clock gate and the stopped oscillator raise from 0.55 to 0.57 mW. The model lands on the same codes, and its frequency at those codes is within 0.02% of the transistor run's. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py, mirror_diode_double_width (a mirror fault) by model_clock, whose model then predicts 710 MHz at code 63, done_with_last_write (the logic fault) by logic_bench, track_direction_reversed (the tracker's fault) by logic_bench with 37 failures, and rcosc_threshold_one_resistor (the oscillator's threshold resistor as one rppd) by rcosc_drift at tt (1.06%) and fast (1.18%). Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
 
 At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate bench lands between 797.8 and 805.0 MHz with the model within one code and 0.012%, and the startup and steps rows are met as well. `make model` (doc/model.rst) puts the model's table error against the chain at all 64 codes at 0.101, 0.129 and 0.091% at tt, slow and fast, and over 10,000 reference phases every search ends within one code of the model's.
 
@@ -132,47 +138,66 @@ The logic bench builds every case's ring law with the model's DAC and ring class
 
 ### Drift tracking
 
-With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, envelope bench), and at 1.08 V and -20 C it leaves 776 to 824 MHz at tt and slow. Most of it is supply, because the ring follows its starving current only in part.
+With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, envelope bench), and it leaves 776 to 824 MHz at every corner: at 1.08 V and -20 C it runs at 749.8 MHz at tt and 734.0 MHz at slow, at 1.32 V and 85 C at 840.1 MHz at slow and 753.8 MHz at fast. Most of it is supply, because the ring follows its starving current only in part, and at the fast corner the ring slows down as the supply rises.
 
-With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (836 at tt, 1003 at slow, 691 at fast), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
+With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (about 836 at tt, 1003 at slow and 691 at fast), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
 
 The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
 
-The power table below is one transient of the track_power bench at tt, at the trimmed code, with a supply for every block: 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
+The power table below is one transient of the track_power bench in the CI run (row track_power) at tt, at the trimmed code, with a supply for every block: 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
-POWER_ROWS
+| Reference current (IREF at VDD) | 24.0 | 24.0 |
+| DAC | 39.8 | 39.8 |
+| Mirror | 167.6 | 167.6 |
+| Ring | 117.3 | 117.3 |
+| Buffer and 50 fF load | 191.4 | 191.9 |
+| Search divider, stopped | 15.2 | 15.4 |
+| Counter and its clock gate | 11.2 | 111.1 |
+| Reference oscillator | 0.0 | 33.0 |
+| Logic's kit buffers | 0.0 | 0.0 |
+| Tracker logic, the flow's power report at a 1 MHz RCCLK | | 22.5 |
+| Total | 566 | 723 |
 
 The counter draws its most while the gate is open, and the window reads that whole state, so the TRACK-high figure is an upper bound. In the chip the gate is open for two of every three oscillator periods.
 
 ## Open items
 
-signoff/pending holds no key: every row of the specification has its bench and is met at every corner that it names, and every part is built. What the project leaves out:
+signoff/pending holds one key, tracking_record: `make tracking`, the loop on the whole circuit with the tracker in d_cosim, has not been run, because it needs about 34 us of simulated time. Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names. What the project leaves out:
 
-- The mirror and the buffer are not drawn. They are simulated from their schematics with the estimated wire loads.
+- The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
+- The calibrate bench leaves the counter's nine flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and nine idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
+- No run closes the tracking loop through transistors: the envelope bench applies the logic's rule to block runs, and the logic bench runs the logic against a behavioural ring, counter and oscillator. The counter and the oscillator are run as transistors in the track_power bench, and the counter's read bridge into the logic has been checked only for a netlist that loads and runs.
+- The oscillator was not run with mismatch. Its comparators' offsets move its frequency, which the tracker does not mind, but not its drift to first order.
+- The model's tracked code is within one code of the block runs' at every corner, the limit itself, because the chain's frozen ratio changes with the code by 0.35 to 0.56% over the codes of a walk, and the model scales its table by the ratio at the trim code.
 - The jitter estimate uses the schematic stage, with the kit's pre-layout estimate, on the extracted bias, and not the drawn stage.
 - The model's supply and temperature figures are linear coefficients taken at code 32 with one step of 60 mV and 25 C from the corner. They are printed by the model bench and doc/model.rst, but the supply_span and temperature_drift rows come from the trim benches on transistors. At slow the linear figure (8.3%) lies well above the bench's 1.14 to 1.26 V span (5.3%), because the ring is more sensitive to supply near 1.08 V.
 - The steps bench reads each code statically, so the mirror's settling tail after a carry (about 40 ns to 0.05 MHz) is covered only by the calibrate bench's landing and the code-32 settle bench.
 
 ## Cost
 
-CPU time of each bench in the CI run of commit 35d067c (wall time of each run folder, one thread a run, with at most 4 runs at a time on 8 cores):
+CPU time of each bench in the run of `.ci/run` on a clean clone of commit e08701f (wall time of each run folder, one thread a run, with at most 4 runs at a time on 8 cores):
 
 | Bench | Simulated | Runs | CPU minutes |
 |---|---|---|---|
-| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 63.7 (19.1 to 23.6 a run, about 1.5 of it the model) |
-| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 46.4 (3.1 to 3.8 a run) |
-| startup | 0.24 us | 3 | 3.8 |
-| settle | 0.62 us | 1 | 4.4 |
-| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 6.9 |
-| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.6 |
+| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 71.0 (21.0 to 26.2 a run, about 1.5 of it the model) |
+| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 40.3 (2.7 to 3.3 a run) |
+| startup | 0.24 us | 3 | 3.4 |
+| settle | 0.62 us | 1 | 3.9 |
+| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 5.9 |
+| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.4 |
 | jitter (.noise) | | 3 | 0.2 |
-| logic (Verilator build and run), reset (Icarus), flow (OpenROAD) | | 1 each | 0.2, under 0.1, 1.6 |
-| faults of the clock (mirror fault on the model bench, logic fault on the logic bench, code order on the cosim test) | | 3 | about 2.5 |
-| dac and ring configurations (DC and ring benches, faults) | | | 5.0 |
-| Python tests, logic build, layout, extraction, DRC and LVS | | | about 4 |
+| rcosc (the oscillator alone, nine points) | 9 times about 3 us, 1 ns step ceiling | 3 | 1.6 |
+| envelope (the model's block runs, the trim, nine oscillator points and the chain at the walk's codes) | 27 to 39 chain points of 20 ns and 9 oscillator runs a corner | 3 | 13.3 (3.7 to 5.0 a run) |
+| track_power (trim, one transient by block, the flow again for the logic's power) | 6 chain points of 20 ns, then 0.3 us | 1 | 8.9 |
+| logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.3, under 0.1, 2.2 |
+| faults of the clock (mirror fault on the model bench, both logic faults on the logic bench, the oscillator's fault on the rcosc bench at three corners, code order on the cosim test) | | 5 | about 6 |
+| dac and ring configurations (DC and ring benches, faults) | | | about 3 |
+| Python tests, logic build, layout, extraction, DRC and LVS | | | about 3 |
 
-The whole `.ci/run` took 38.3 minutes of wall time and 136.8 CPU minutes (135.9 user and 0.9 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 150 CPU minutes. On a machine with two cores that is about 70 minutes, inside CI's limit of 120.
+The whole `.ci/run` took 45.0 minutes of wall time and 162.6 CPU minutes (161.4 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 180 CPU minutes. On a machine with two cores that is about 85 minutes, inside CI's limit of 120.
+
+The tracker adds to every calibrate run: the oscillator (27 rppd segments, 27 transistors of its own and three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage`, took 119.8 CPU seconds before the tracker (commit fc04673), 141.4 s with the tracker but no oscillator, 163.6 s with the oscillator on ideal resistors in place of its rppd segments, and 166.1 s as built. The oscillator's resistors add 2.5 s, 2.1% of the bench, inside the plan's 10%. Its transistors and capacitors add 22 s, and the rest of the tracker 22 s. The whole CI run's calibrate bench went from 63.7 to 71.0 CPU minutes (+11%). The number of Newton iterations stays within 1.4%, so the extra time is the evaluation of the added devices.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.

@@ -2,7 +2,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI just before commit b43507f, on the model, circuits and benches that it holds, which are those of the CI run.
+Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
 
 ## Functions
 
@@ -58,7 +58,7 @@ With TRACK low the code stays frozen after DONE and the clock follows the supply
 | Model's tracked code against the block runs' (codes) | {model_track_code@tt:.0f} | {model_track_code@slow:.0f} | {model_track_code@fast:.0f} | 1 | CI, envelope |
 | Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim is run outside CI by make tracking.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim is the target of make tracking, outside CI, which has not been run yet.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|

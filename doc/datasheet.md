@@ -4,7 +4,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is the run of `.ci/run` on a clean clone of commit 35d067c with an empty HOME, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI just before commit b43507f, on the model, circuits and benches that it holds, which are those of the CI run.
+Every figure below names the run that made it. "CI" is the run of `.ci/run` on a clean clone of commit e08701f with an empty HOME, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
 
 ## Functions
 
@@ -13,6 +13,7 @@ Every figure below names the run that made it. "CI" is the run of `.ci/run` on a
 - Trim code (CODE5 to CODE0) and DONE as outputs. The code is stable for at least one divided cycle before DONE rises, and neither moves after DONE.
 - Power-down with EN low. The DAC output, the mirrors and the ring are off, and only the reference diode keeps carrying IREF.
 - A missing REFCLK stalls the search with DONE low, which the host can see.
+- Drift tracking with TRACK high after DONE. A reference oscillator of about 1 MHz, copied from IREF, times a count of the divided clock, and the code moves by one whenever the count leaves the count learned at the start by 8 or more. REFCLK is not needed.
 
 ## Pins
 
@@ -26,6 +27,7 @@ Every figure below names the run that made it. "CI" is the run of `.ci/run` on a
 | CLKOUT | output | 800 MHz into 50 fF |
 | CODE5..CODE0 | output | trim code, frozen after DONE |
 | DONE | output | rises once per calibration |
+| TRACK | input | low: the code stays frozen after DONE. High: the code is tracked after DONE without REFCLK |
 
 ## Operating conditions
 
@@ -44,6 +46,38 @@ The benches load each code pin and DONE with 5 fF.
 
 The host raises EN, then pulses RST_N low and releases it. The logic's reset is RST_N AND EN, asserted at once and released through two flops of the divided clock. After 8 reference cycles of settling the search sets each bit from CODE5 down, lets one reference cycle pass, counts divided cycles between two synchronised reference edges 16 cycles apart, and clears the bit when the count exceeds 128. DONE rises one divided cycle after bit 0 is written, and the divider then stops. A calibration takes 110 reference cycles from the release, 8 to settle and 17 for each bit, or 2.2 us. Dropping EN or pulsing RST_N at any time restarts the search.
 
+## Drift tracking
+
+With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything.
+
+| Parameter | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Reference oscillator frequency at 1.20 V, 27 C (kHz) | 951.1 | 798.3 | 1151.5 | | CI, rcosc |
+| Oscillator's largest departure over supply and temperature (%) | 0.35 | 0.29 | 0.35 | 1 | CI, rcosc |
+| Clock's largest departure, code frozen (%) | 5.65 | 8.31 | 5.27 | reported | CI, envelope |
+| Clock's largest departure, tracked (%) | 1.07 | 0.73 | 1.21 | 2 | CI, envelope |
+| Tracked clock's worst distance from 800 MHz (%) | 1.71 | 0.80 | 1.74 | 3 | CI, envelope |
+| Model's tracked code against the block runs' (codes) | 1 | 1 | 1 | 1 | CI, envelope |
+| Supply power with TRACK high (mW) | 0.723 | | | 0.8 | CI, track_power |
+
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim is the target of make tracking, outside CI, which has not been run yet.
+
+| Block | TRACK low (uW) | TRACK high (uW) |
+|---|---|---|
+| Reference current (IREF at VDD) | 24.0 | 24.0 |
+| DAC | 39.8 | 39.8 |
+| Mirror | 167.6 | 167.6 |
+| Ring | 117.3 | 117.3 |
+| Buffer and 50 fF load | 191.4 | 191.9 |
+| Search divider | 15.2 | 15.4 |
+| Counter and its clock gate | 11.2 | 111.1 |
+| Reference oscillator | 0.0 | 33.0 |
+| Logic's kit buffers | 0.0 | 0.0 |
+| Tracker logic, flow's power report at a 1 MHz RCCLK | | 22.5 |
+| Total (mW) | 0.566 | 0.723 |
+
+The power table is one transient of the track_power bench at tt, at the trimmed code, with the counter counting for the whole window, which is its largest current. In the chip the gate is open for two of every three oscillator periods.
+
 ## Electrical characteristics
 
 Min, typical and max are taken over the corners that each row names: tt (1.20 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors worst) and fast (ff, 1.32 V, 85 C, best). Where a row uses ten mismatch samples, min and max are over the samples.
@@ -52,11 +86,11 @@ Min, typical and max are taken over the corners that each row names: tt (1.20 V,
 |---|---|---|---|---|---|---|
 | Calibrated frequency (MHz) | all | 794.8 | 794.8 | 801.4 | 776 to 824 | CI, calibrate |
 | Final code at slow, tt and fast | all | 35 | 14 | 13 | | CI, calibrate |
-| Calibration time from RST_N release (us) | all | 2.193 | 2.194 | 2.194 | 3 | CI, calibrate |
+| Calibration time from RST_N release (us) | all | 2.193 | 2.195 | 2.195 | 3 | CI, calibrate |
 | Rising edges of DONE | all | 1 | 1 | 1 | exactly 1 | CI, calibrate |
 | Code changes after DONE | all | 0 | 0 | 0 | 0 | CI, calibrate |
 | Output duty cycle (%) | all | 49.3 | 51.3 | 51.9 | 45 to 55 | CI, calibrate |
-| Supply power after DONE (mW) | tt | | 0.55 | | 0.8 | CI, calibrate |
+| Supply power after DONE (mW) | tt | | 0.57 | | 0.8 | CI, calibrate |
 | Largest step between adjacent codes (MHz) | tt, 10 samples | 9.58 | | 10.97 | 16 | CI, steps |
 | Smallest step between adjacent codes (MHz) | tt, 10 samples | 4.67 | | 6.56 | above 0 | CI, steps |
 | Largest step, no mismatch (MHz) | all | 7.57 | 9.63 | 11.36 | 16 | CI, steps |
@@ -86,7 +120,7 @@ The model builds f(code) from the ring's frequency measured at nine codes and in
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Model's final code against the transistor run's (codes) | 0 | 0 | 0 | 1 | CI, calibrate |
-| Model's frequency at the transistor run's code against it (%) | 0.019 | 0.011 | 0.009 | 1 | CI, calibrate |
+| Model's frequency at the transistor run's code against it (%) | 0.020 | 0.011 | 0.009 | 1 | CI, calibrate |
 | Calibrated frequency that the model predicts (MHz) | 795.0 | | | 776 to 824 | CI, model |
 | Table error against the chain at all 64 codes (%) | 0.101 | 0.129 | 0.091 | 0.15 (design) | make model |
 | Searches within one code of the model's, over 10,000 reference phases | 100% | 100% | 100% | | make model |
@@ -99,13 +133,13 @@ doc/model.rst holds the model's full record at every corner: every step, the jit
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Self-checking bench failures (Verilator, 93 cases) | 0 | 0 | CI, logic |
+| Self-checking bench failures (Verilator, 93 search and 11 tracker cases) | 0 | 0 | CI, logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | CI, reset |
-| Worst slack at the slow corner, 5% derate (ns) | 0.092 | at least 0 | CI, flow |
-| Worst slack at the fast corner, 5% derate (ns) | 0.123 | at least 0 | CI, flow |
+| Worst slack at the slow corner, 5% derate (ns) | 0.080 | at least 0 | CI, flow |
+| Worst slack at the fast corner, 5% derate (ns) | 0.111 | at least 0 | CI, flow |
 | Routing violations | 0 | 0 | CI, flow |
 
-The logic runs on the divided clock and is constrained at 1.7 ns, which covers f(32) at the fastest point with margin, since the search never runs the ring faster than that. It goes through the kit's stock OpenROAD flow with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
+The search runs on the divided clock and is constrained at 1.7 ns, which covers f(32) at the fastest point with margin, since the search never runs the ring faster than that. The tracker runs on the reference oscillator's RCCLK, constrained at 500 ns and asynchronous to the divided clock, because the search's code reaches it only once frozen after DONE. Both go through the kit's stock OpenROAD flow as one block with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty.
 
 ## Area
 
@@ -113,9 +147,9 @@ The logic runs on the divided clock and is constrained at 1.7 ns, which covers f
 |---|---|---|
 | Ring, drawn | 278 | CI, LVS of the drawn ring |
 | DAC unit array, drawn | 7378 | CI, LVS of the drawn DAC |
-| Logic, routed core | 7225 (228 cells) | CI, flow |
+| Logic, routed core | 17088 (622 cells) | CI, flow |
 
-The mirror and the buffer are not drawn, so their area is not given.
+The mirror, the buffer, the reference oscillator and the counter are not drawn, so their area is not given.
 
 ## Plots
 
