@@ -95,9 +95,14 @@ tracking: setup logic extract
 # Benches at the crossing corners, outside CI
 CROSSING_JOBS ?= 1
 
-.PHONY: crossings
+.PHONY: crossings crossings-tracker
 crossings: logic
 	$(PYTHON) -m sanderling.crossings --jobs $(CROSSING_JOBS)
+
+# The reference oscillator's and the envelope bench at the same crossings,
+# written to doc/crossings_tracker.rst. About 25 CPU minutes.
+crossings-tracker: setup logic extract
+	$(PYTHON) -m sanderling.crossings --tracker --jobs $(CROSSING_JOBS)
 
 # CHECKS
 pytest: logic

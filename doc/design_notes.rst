@@ -81,7 +81,7 @@ Verilated library built silently broken
 sources it writes a bare ``.so``, and ngspice exits 0 even when Verilator
 fails.
 
-Fix: the make rule renames ``.so`` to ``sanderling_cal_cosim.so``, and the
+Fix: the make rule renames ``.so`` to the library's own name (now ``sanderling_logic_cosim.so``), and the
 rename fails when Verilator did.
 
 XSPICE defaults

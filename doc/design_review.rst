@@ -234,7 +234,9 @@ and Liberty. Its five findings and what now covers each are below.
        logic_bench); the envelope bench, which applies the tracker's rule to
        the chain's runs, fails on a limit cycle and prints the H that the
        steps need (tracked_envelope at tt, slow and fast: H of 6, 7 and 6
-       needed in the CI run of e08701f)
+       needed in the CI run of e08701f); at the crossing of fast transistors
+       with the worst passives (make crossings-tracker) the steps need
+       H = 8, the logic's own, with no count to spare
    * - T4
      - N0 was learned only when DONE rose with TRACK high, so TRACK raised
        later compared every count with 0 and walked the code to 0.

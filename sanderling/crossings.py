@@ -10,8 +10,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/crossings.toml"
 BENCHES = ["calibrate", "startup", "steps"]
+TRACKER_BENCHES = ["rcosc", "envelope"]
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"
+TRACKER_DOC = "doc/crossings_tracker.rst"
+
+INTRO = [
+    "The sign-off corners are tt, slow (ss, 1.08 V, -20 C, passives worst) and fast (ff, 1.32 V, 85 C,",
+    "passives best). The supply and temperature ranges also allow slow transistors at high supply and",
+    "temperature and fast ones at low supply, and the passives need not follow the transistors. We run",
+    "the calibrate bench and the shortest bench of each block (startup, steps) at these crossings",
+    "outside CI, since the calibrate bench alone costs about 20 CPU minutes a run.",
+]
+TRACKER_INTRO = [
+    "The drift tracker's benches at the crossings of the clock's crossing note: the reference",
+    "oscillator's own bench (rcosc) and the envelope bench, which trims the chain at 1.20 V and 27 C",
+    "and runs it and the oscillator at every supply and temperature end. Both set their own supply",
+    "and temperature, so of each crossing they take the process and the passives.",
+]
 MOST_JOBS = 5           # one crossing a core
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -113,20 +129,13 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
-def document(root, corners, benches):
+def document(root, corners, benches, intro=INTRO, make_target="make crossings", option="", title="Crossings"):
     names = [corner["name"] for corner in corners]
     results = {(bench, name): outcome(root, bench, name) for bench in benches for name in names}
     made = [key for key, result in results.items() if result is not None]
 
-    lines = heading("Crossings", "=")
-    lines += [
-        "The sign-off corners are tt, slow (ss, 1.08 V, -20 C, passives worst) and fast (ff, 1.32 V, 85 C,",
-        "passives best). The supply and temperature ranges also allow slow transistors at high supply and",
-        "temperature and fast ones at low supply, and the passives need not follow the transistors. We run",
-        "the calibrate bench and the shortest bench of each block (startup, steps) at these crossings",
-        "outside CI, since the calibrate bench alone costs about 20 CPU minutes a run.",
-        "",
-    ]
+    lines = heading(title, "=")
+    lines += intro + [""]
     lines += table(["Crossing", "MOS", "VDD (V)", "Temperature (C)", "Resistors, capacitors"],
                    [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", corner["temp"],
                      "/".join(dict.fromkeys([corner.get("res", "typ"), corner.get("cap", "typ")]))]
@@ -134,17 +143,17 @@ def document(root, corners, benches):
     lines += [
         "Every run is one nominal sample (rows with mismatch samples are left out) on one core.",
         f"The crossing corners are kept in ``{CONFIG}``, which includes the sign-off configuration",
-        "and adds its corners. It lies outside signoff/, so CI never runs it. ``make crossings`` runs",
+        f"and adds its corners. It lies outside signoff/, so CI never runs it. ``{make_target}`` runs",
         "every bench at every crossing, one run at a time (``CROSSING_JOBS=5`` allows five), and one",
         "bench at one crossing is run by::",
         "",
-        f"    python3 -m sanderling.crossings --bench startup --corner {names[0]}",
+        f"    python3 -m sanderling.crossings {option}--bench {benches[0]} --corner {names[0]}",
         "",
         "Each run is one command of the form::",
         "",
         f"    {shlex.join(command('BENCH', 'CROSSING'))}",
         "",
-        f"and ``python3 -m sanderling.crossings --write-only`` rewrites this note from the runs kept in {OUT}/.",
+        f"and ``python3 -m sanderling.crossings {option}--write-only`` rewrites this note from the runs kept in {OUT}/.",
         "",
         "The figures below are those that the benches printed. The status words are signoff's own, and",
         "they say whether a figure comes from the schematic or from an extracted layout.",
@@ -222,7 +231,9 @@ def document(root, corners, benches):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sanderling.crossings",
                                      description="benches at the crossing corners, outside CI")
-    parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all of them")
+    parser.add_argument("--bench", action="append", choices=BENCHES + TRACKER_BENCHES, help="default: all of them")
+    parser.add_argument("--tracker", action="store_true",
+                        help=f"the drift tracker's benches, written to {TRACKER_DOC}")
     parser.add_argument("--corner", action="append", help="a crossing of the configuration, default: all")
     parser.add_argument("--jobs", type=int, default=1, help=f"runs at once, at most {MOST_JOBS}")
     parser.add_argument("--write-only", action="store_true", help="rewrite the document from the runs already made")
@@ -242,7 +253,17 @@ def main(argv=None):
         print(f"crossings: --jobs must be 1 to {MOST_JOBS}", file=sys.stderr)
         return 2
 
-    benches = options.bench or BENCHES
+    known, doc, intro, target, option = BENCHES, DOC, INTRO, "make crossings", ""
+    if options.tracker:
+        known, doc, intro, target, option = (TRACKER_BENCHES, TRACKER_DOC, TRACKER_INTRO, "make crossings-tracker",
+                                             "--tracker ")
+    title = "Crossings of the drift tracker" if options.tracker else "Crossings"
+    stray = [bench for bench in options.bench or [] if bench not in known]
+    if stray:
+        print(f"crossings: {', '.join(stray)} belongs to the other note; give --tracker for "
+              f"{', '.join(TRACKER_BENCHES)}", file=sys.stderr)
+        return 2
+    benches = options.bench or known
     chosen = options.corner or names
     statuses = []
     if not options.write_only:
@@ -250,8 +271,8 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             statuses = list(pool.map(lambda pair: run(ROOT, *pair), pairs))
 
-    (ROOT / DOC).write_text(document(ROOT, corners, BENCHES))
-    print(f"crossings: wrote {DOC}")
+    (ROOT / doc).write_text(document(ROOT, corners, known, intro, target, option, title))
+    print(f"crossings: wrote {doc}")
     return 1 if any(statuses) else 0
 
 

@@ -61,6 +61,8 @@ The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners lan
 
 At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate bench lands between 797.8 and 805.0 MHz with the model within one code and 0.012%, and the startup and steps rows are met as well. `make model` (doc/model.rst) puts the model's table error against the chain at all 64 codes at 0.101, 0.129 and 0.091% at tt, slow and fast, and over 10,000 reference phases every search ends within one code of the model's.
 
+The tracker's benches were run at the same five crossings this session (`make crossings-tracker`, doc/crossings_tracker.rst, on commit bb929df with the crossing note's code). Both set their own supply and temperature, so the supply and temperature crossings repeat the slow and fast corners. With the passives against the transistors the oscillator drifts 0.39% (ss, bcs) and 0.48% (ff, wcs), the tracked departure is 0.97 and 0.78%, the tracked clock lies within 1.24% of 800 MHz, and the model's tracked code is within one code. At ff with the worst passives the oscillator is slow (N0 of 989) while the ring's steps are those of fast transistors, and the steps need H = 8, the logic's own H, with no count to spare.
+
 ![Frequency against code](doc/frequency_vs_code.png)
 
 ## Use
@@ -77,7 +79,7 @@ Other targets:
 - `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 - `make model` runs the model bench at tt, slow and fast with the analog chain at all 64 codes beside it, and writes doc/model.rst (the model's code, error and jitter, every step at every corner, the table error and a 10,000-run sweep of the reference phase) and doc/model_vs_code.png. It takes about 13 minutes on three cores.
-- `make tracking` runs the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. It needs about 34 us of simulated time and has not been run yet.
+- `make tracking` runs the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. It needs about 34 us of simulated time, about 12 CPU hours on one core (its first 300 ns took 375 CPU seconds), and has not been run yet.
 - `make plots` redraws the trim curve and the calibration transient from the last signoff run, and `make datasheet RUN="..."` fills doc/datasheet.md from doc/datasheet.in.md with the figures of the last signoff run and the last `make model`.
 
 The project needs these tools:
@@ -164,7 +166,7 @@ The counter draws its most while the gate is open, and the window reads that who
 
 ## Open items
 
-signoff/pending holds one key, tracking_record: `make tracking`, the loop on the whole circuit with the tracker in d_cosim, has not been run, because it needs about 34 us of simulated time. Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names. What the project leaves out:
+signoff/pending holds one key, tracking_record: `make tracking`, the loop on the whole circuit with the tracker in d_cosim, has not been run, because it needs about 34 us of simulated time, about 12 CPU hours on one core. Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names. What the project leaves out:
 
 - The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
 - The calibrate bench leaves the counter's nine flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and nine idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
