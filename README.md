@@ -61,7 +61,7 @@ The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners lan
 
 At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate bench lands between 797.8 and 805.0 MHz with the model within one code and 0.012%, and the startup and steps rows are met as well. `make model` (doc/model.rst) puts the model's table error against the chain at all 64 codes at 0.101, 0.129 and 0.091% at tt, slow and fast, and over 10,000 reference phases every search ends within one code of the model's.
 
-The tracker's benches were run at the same five crossings this session (`make crossings-tracker`, doc/crossings_tracker.rst, on commit bb929df with the crossing note's code). Both set their own supply and temperature, so the supply and temperature crossings repeat the slow and fast corners. With the passives against the transistors the oscillator drifts 0.39% (ss, bcs) and 0.48% (ff, wcs), the tracked departure is 0.97 and 0.78%, the tracked clock lies within 1.24% of 800 MHz, and the model's tracked code is within one code. At ff with the worst passives the oscillator is slow (N0 of 989) while the ring's steps are those of fast transistors, and the steps need H = 8, the logic's own H, with no count to spare.
+The tracker's benches were run at the same five crossings this session (`make crossings-tracker`, doc/crossings_tracker.rst, with the circuits and benches of commit bb929df). Both set their own supply and temperature, so the supply and temperature crossings repeat the slow and fast corners. With the passives against the transistors the oscillator drifts 0.39% (ss, bcs) and 0.48% (ff, wcs), the tracked departure is 0.97 and 0.78%, the tracked clock lies within 1.24% of 800 MHz, and the model's tracked code is within one code. At ff with the worst passives the oscillator is slow (N0 of 989) while the ring's steps are those of fast transistors, and the steps need H = 8, the logic's own H, with no count to spare.
 
 ![Frequency against code](doc/frequency_vs_code.png)
 
