@@ -25,7 +25,7 @@ XLOGIC VDD VSS div REFCLK RST_N EN TRACK rcclk n8 n7 n6 n5 n4 n3 n2 n1
 * a divider of its own behind the kit's clock gate, so the search's divider
 * and clock stay stopped after DONE while the tracker counts.
 XRCOSC VDD VSS rc_on IREF rcclk sanderling_rcosc
-XCWIREF IREF VSS cparasitic c=10f
+XCWIREF IREF VSS cparasitic c=10f   ; the gate line's run from the DAC to the oscillator
 XCOUNTGATE count_clk clkdiv count_gate VDD VSS sg13g2_lgcp_1
 XCOUNTER VDD VSS count_clk count_clr_n n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
 XCWCOUNT count_clk VSS cparasitic c=2f

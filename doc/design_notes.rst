@@ -477,3 +477,15 @@ The search alone still gave +0.092 ns.
 
 Fix: the flow keeps the search as a module of its own (SYNTH_KEEP_MODULES) and
 places at 45% utilisation instead of 35%, which gives +0.080 ns.
+
+Model's DAC currents at the corner's temperature
+------------------------------------------------
+
+The envelope bench needs the model at 1.20 V and 27 C at every process corner.
+The model's DC run of the DAC takes its temperature from the corner's header,
+and the jitter deck its supply too, so at slow and fast the model would have
+mixed the DAC currents and the noise of -20 or 85 C with the ring's table at
+27 C.
+
+Fix: the envelope bench gives the model's block runs a copy of the corner's
+header moved to 1.20 V and 27 C, so all three of them run at the trim point.

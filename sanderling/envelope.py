@@ -17,11 +17,6 @@ class EnvelopeError(RuntimeError):
     """A walk that the bench cannot judge: a limit cycle, a chain that does not rise with the code, no step read."""
 
 
-def label(supply, temperature):
-    """Figure suffix of a point, 108_m20 for 1.08 V and -20 C."""
-    return f"{round(supply * 100)}_{'m' if temperature < 0 else ''}{abs(temperature):g}"
-
-
 # CHAIN AT ONE POINT
 
 class Point:
@@ -120,7 +115,7 @@ def envelope(measure, oscillator, table, known=None, hysteresis=HYSTERESIS):
     clock_worst = abs(trimmed / TARGET_HZ - 1)
     steps = [(trimmed_point.largest_step(), reference)]
     for supply, temperature in POINTS:
-        name = label(supply, temperature)
+        name = rcosc.name_of(supply, temperature)
         point = Point(lambda trial: measure(trial, supply, temperature))
         frozen = point.frequency(code)
         rc = oscillator(supply, temperature)
@@ -176,7 +171,7 @@ def bench():
 
     def measure(code, supply, temperature):
         if (supply, temperature) not in chains:
-            chains[supply, temperature] = Chain(folder / "chain" / label(supply, temperature), header, netlist,
+            chains[supply, temperature] = Chain(folder / "chain" / rcosc.name_of(supply, temperature), header, netlist,
                                                 supply, temperature, blocks.TABLE_RUN_S, blocks.TABLE_OPENING_S,
                                                 blocks.TABLE_CYCLES)
         return chains[supply, temperature].frequency(code)
@@ -185,7 +180,7 @@ def bench():
 
     def oscillator(supply, temperature):
         oscillator_runs.append((supply, temperature))
-        return rcosc.frequency(folder / "rcosc" / label(supply, temperature), header, netlist, supply, temperature)
+        return rcosc.frequency(folder / "rcosc" / rcosc.name_of(supply, temperature), header, netlist, supply, temperature)
 
     figures, lines = envelope(measure, oscillator, table, known)
     figures["runs"] = len(blocks.TABLE_CODES) + sum(chain.runs for chain in chains.values())

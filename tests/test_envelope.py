@@ -1,6 +1,6 @@
 import pytest
 
-from sanderling import envelope, model
+from sanderling import envelope, model, rcosc
 from sanderling.envelope import EnvelopeError, Point, settle
 from sanderling.model import Dac, Model, Ring
 from sanderling.trim import SimulationError
@@ -40,9 +40,9 @@ def walked(law, code, learned, oscillator_hz):
 # POINT LABELS AND HEADER
 
 def test_labels_name_supply_and_sign_of_temperature():
-    assert envelope.label(1.08, -20.0) == "108_m20"
-    assert envelope.label(1.32, 85.0) == "132_85"
-    assert envelope.label(1.20, 27.0) == "120_27"
+    assert rcosc.name_of(1.08, -20.0) == "108_m20"
+    assert rcosc.name_of(1.32, 85.0) == "132_85"
+    assert rcosc.name_of(1.20, 27.0) == "120_27"
 
 
 def test_header_moved_to_the_trim_point():
@@ -138,7 +138,7 @@ def test_frozen_and_tracked_figures_of_a_known_law():
     law = chain_law()
     worst = 0.0
     for supply, temperature in envelope.POINTS:
-        name = envelope.label(supply, temperature)
+        name = rcosc.name_of(supply, temperature)
         at = lambda code: law(code, supply, temperature)  # noqa: E731
         assert figures[f"code_{name}"] == walked(at, 20, 800, 1e6)
         worst = max(worst, abs(at(figures[f"code_{name}"]) / 800e6 - 1))
@@ -169,7 +169,7 @@ def test_an_oscillator_that_drifts_with_the_clock_holds_the_code():
     follower = lambda supply, temperature: 1e6 * drift(supply, temperature)  # noqa: E731
     figures = envelope.envelope(law, follower, linear_model(4e6, 724e6))[0]
     assert figures["code"] == 19
-    assert all(figures[f"code_{envelope.label(*point)}"] == 19 for point in envelope.POINTS)
+    assert all(figures[f"code_{rcosc.name_of(*point)}"] == 19 for point in envelope.POINTS)
     assert figures["tracked_pct"] == pytest.approx(figures["frozen_pct"])
     assert figures["frozen_pct"] == pytest.approx(7.16)
     # the trim's own trials 18, 19 and 20 give the step, 4 counts
@@ -213,7 +213,7 @@ def test_model_code_error_of_a_wrong_step():
     figures = envelope.envelope(chain_law(), steady(1e6), linear_model(4e6, 720e6))[0]
     assert figures["model_code_108_27"] == 31
     assert figures["code_108_27"] == 29
-    errors = [abs(figures[f"model_code_{envelope.label(*point)}"] - figures[f"code_{envelope.label(*point)}"])
+    errors = [abs(figures[f"model_code_{rcosc.name_of(*point)}"] - figures[f"code_{rcosc.name_of(*point)}"])
               for point in envelope.POINTS]
     assert figures["model_code_error"] == max(errors) >= 2
     # (720 + 4 k) / (700 + 5 k) is 1.3% low at code 31, run at 1.08 V, 85 C

@@ -140,9 +140,9 @@ The logic bench builds every case's ring law with the model's DAC and ring class
 
 ### Drift tracking
 
-With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, envelope bench), and it leaves 776 to 824 MHz at every corner: at 1.08 V and -20 C it runs at 749.8 MHz at tt and 734.0 MHz at slow, at 1.32 V and 85 C at 840.1 MHz at slow and 753.8 MHz at fast. Most of it is supply, because the ring follows its starving current only in part, and at the fast corner the ring slows down as the supply rises.
+With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, the envelope bench's block runs of the schematic chain with the extracted core in the CI run of e08701f), and it leaves 776 to 824 MHz at every corner: at 1.08 V and -20 C it runs at 749.8 MHz at tt and 734.0 MHz at slow, at 1.32 V and 85 C at 840.1 MHz at slow and 753.8 MHz at fast. Most of it is supply, because the ring follows its starving current only in part, and at the fast corner the ring slows down as the supply rises.
 
-With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (about 836 at tt, 1003 at slow and 691 at fast), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
+With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (about 836 at tt, 1003 at slow and 691 at fast in the same run), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
 
 The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
 
