@@ -83,12 +83,15 @@ model: logic extract
 	$(PYTHON) -m sanderling.records build/model doc/model.rst doc/model_vs_code.png
 
 # The tracking loop on the whole circuit at tt, outside CI: calibration with
-# TRACK high, then a supply ramp from 1.20 to 1.08 V until the tracker rests.
-# About 34 us of simulated time on one core. The record goes to doc/.
-TRACKING_RUN ?= make tracking on the schematic and extracted core at tt
+# TRACK high, then a supply ramp from 1.20 to 1.08 V until the tracker rests,
+# with the counter's flops as XSPICE flops, after the counter check that
+# compares their count with the kit flops'. About 26 us of simulated time,
+# about four hours on one core. The record goes to doc/.
+TRACKING_RUN ?= make tracking: the schematic with the extracted ring and DAC at tt, the logic in d_cosim and the counter's flops as XSPICE flops
 
 .PHONY: tracking
 tracking: setup logic extract
+	$(SIGNOFF) sim bench/tracking.toml counter_check --corner tt --samples 0 --out build/counter_check
 	$(SIGNOFF) sim bench/tracking.toml tracking --corner tt --samples 0 --out build/tracking
 	$(PYTHON) -m sanderling.tracking build/tracking/spec/tracking/tt 1.2 doc/tracking "$(TRACKING_RUN)"
 

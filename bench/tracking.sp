@@ -1,11 +1,21 @@
 Sanderling-clock tracking after calibration through a supply ramp, whole circuit
 .include ../circuit/sanderling_chain.spice
 .include ../circuit/sanderling_clock.spice
-.include ../circuit/sanderling_counter.spice
+* The counter's nine flops are XSPICE flops here (the counter check compares
+* their count with the kit flops'); everything else is the circuit's own.
+.include ../bench/counter_stand_in.spice
+
+* TIMING
 * TRACK is high before DONE rises, so N0 is learned at the calibrated code.
-* The supply ramps from 1.20 to 1.08 V after N0 is learned, and the run goes
-* on until the tracker has come to rest.
-.param ramp_at=10u ramp=1u stop=34u
+* DONE rises at 2.22 us at tt, RCCLK's first rising edge comes 0.53 us after
+* it and the period is 1.051 us, so N0 is learned at the eighth edge, at about
+* 10.11 us. The supply ramps from 1.20 to 1.08 V after that, inside the
+* second window, and each later window can move the code by one. The
+* envelope bench rests at code 17 from the trim's 14 at 1.08 V, 27 C: with
+* a move at each window from the second on, the fifth window, decided at
+* about 22.7 us, is the first that holds the code, and the run goes on to
+* the sixth, at about 25.9 us, in case the second window does not move it.
+.param ramp_at=10.3u ramp=0.4u stop=26.2u
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 pwl(0 {vdd} {ramp_at} {vdd} {ramp_at+ramp} {vdd-0.12})
@@ -47,7 +57,24 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.rcclk) v(xdut.count_gate)
+* CHECKPOINTS
+* The run stops at every whole microsecond from 3 us, writes what it has so
+* far to tracking_part.dat and resumes, so that a run cut short still leaves
+* a record to its last checkpoint. The loop's bound is the stop time above.
+stop when time > 3u
 run
+let next = 3e-6
+while next < 26e-6
+  wrdata tracking_part.dat v(vdd) v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.rcclk) v(xdut.count_gate)
+  echo checkpoint at $&next s
+  delete all
+  let next = next + 1e-6
+  stop when time > $&next
+  resume
+end
+wrdata tracking_part.dat v(vdd) v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.rcclk) v(xdut.count_gate)
+delete all
+resume
 wrdata tracking.dat v(vdd) v(clkout) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.rcclk) v(xdut.count_gate)
 .endc
 .end

@@ -489,3 +489,45 @@ mixed the DAC currents and the noise of -20 or 85 C with the ring's table at
 
 Fix: the envelope bench gives the model's block runs a copy of the corner's
 header moved to 1.20 V and 27 C, so all three of them run at the trim point.
+
+Tracking run longer than a working session
+------------------------------------------
+
+The tracking run simulates the whole circuit for about 26 us. With the
+counter's nine kit flops as transistors its first 300 ns took 375 CPU seconds,
+of which 332 were spent loading the matrix: the flops are 306 of the run's
+617 transistors, and every one is evaluated at every 10 ps step. The run would
+have needed about 9 hours on one core, and a run still going when a session
+stops is ended.
+
+Fix: the tracking run counts with XSPICE flops (bench/counter_stand_in.spice)
+in place of the kit flops, with their pin loads and the kit flop's delay; the
+clock gate in front of them stays a kit cell at transistor level. The counter
+check (bench/counter_check.sp) drives one gated clock into the kit flops and,
+in a second run, into the stand-in, and compares the count at each closed
+period. The run also writes its waveforms at every simulated microsecond, so a
+run cut short leaves a record to its last checkpoint.
+
+Stand-in counter never counted
+------------------------------
+
+The first stand-in named its digital clock and clear nodes gclk and clr_n.
+SPICE names ignore case, so these were the subcircuit's own ports GCLK and
+CLR_N: the bridge's outputs were tied to the analog ports and the flops never
+saw an edge. The counter check read 0 from the stand-in where the kit flops
+read 141 and 27, and the first tracking run, already 26 minutes in, was
+stopped, because its tracker would have learned N0 = 0.
+
+Fix: the digital nodes are named clock, cleared_n and cleared.
+
+Counter check's read bridge stopped the run
+-------------------------------------------
+
+The counter check first bridged the count lines back to analog lines with a
+dac_bridge to write them with wrdata. The run with the stand-in then stopped
+at 482 ns with 'timestep too small' on the supply's branch, at a change of the
+lowest count line, and again with the bridge's edges at 20 ps.
+
+Fix: the check writes the count lines as they are, digital nodes in both runs,
+with eprvcd, and reads the VCD file. The tracking run has no such bridge: its
+count lines go straight into the logic's d_cosim inputs.

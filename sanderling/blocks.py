@@ -28,16 +28,17 @@ def command_deck(path, header, netlist):
     """A bench deck made to run outside the sign-off tool's deck runner.
 
     The corner's models and the bench's cells come in after the title line,
-    the deck's own includes of circuit/ are made absolute, and $ROOT in an
-    included file (the d_cosim library) is filled in.
+    the deck's own includes of circuit/ and bench/ are written into it, and
+    $ROOT in an included file (the d_cosim library) is filled in.
     """
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise SimulationError(f"{path}: empty deck")
     body = []
     for line in lines[1:]:
-        if line.lower().startswith(".include ../circuit/"):
-            included = CIRCUIT / line.split("/")[-1]
+        folder = next((name for name in ("circuit", "bench") if line.lower().startswith(f".include ../{name}/")), None)
+        if folder:
+            included = ROOT / folder / line.split("/")[-1]
             body.append(included.read_text().replace("$ROOT", str(ROOT)))
         else:
             body.append(line.replace(".include ../circuit/", f".include {CIRCUIT}/"))
