@@ -133,7 +133,7 @@ def bench():
 
 
 def counter_check():
-    """The count at each closed period with the kit flops and with the stand-in."""
+    """The count at each closed period with the kit flops and with the stand-in, which must agree."""
     folder, header, netlist, supply, temperature = environment()
     folder = Path(folder)
     source = CHECK_DECK.read_text()
@@ -151,6 +151,9 @@ def counter_check():
         for index, count in enumerate(counts[name], 1):
             found[f"count_{name}_{index}"] = count
     found["count_differences"] = sum(kit != stand_in for kit, stand_in in zip(counts["kit"], counts["stand_in"]))
+    if found["count_differences"]:
+        # make tracking stops here rather than spend hours on a stand-in that counts otherwise
+        raise MeasureError(f"the stand-in counts {counts['stand_in']} where the kit flops count {counts['kit']}")
     return found
 
 
