@@ -61,11 +61,13 @@ def record(wave, level):
     return {"done": done[0], "decisions": decisions, "ramp": time[low[0]], "rows": rows}
 
 
-def figures(taken):
+def figures(taken, rest=True):
     """The calibrated and the settled clock and code, the code's moves, and the windows that held it.
 
-    The record stands only if N0 was learned before the ramp began and at
-    least one window was decided after the last move without moving the code.
+    The record stands only if N0 was learned before the ramp began and, with
+    rest, if at least one window was decided after the last move without
+    moving the code. A run cut short is read without rest, and its record
+    says how many windows held the code, none included.
     """
     rows, decisions = taken["rows"], taken["decisions"]
     learned, ramp = decisions[1], taken["ramp"]
@@ -75,7 +77,7 @@ def figures(taken):
     changes = [rows[index][0] for index in range(1, len(rows)) if codes[index] != codes[index - 1]]
     last = changes[-1] if changes else learned
     held = int(np.sum(decisions > last + WINDOW_S))
-    if held < 1:
+    if rest and held < 1:
         raise MeasureError(f"no window was decided after the code's last move at {last * 1e6:.2f} us")
     return {"done_us": taken["done"] * 1e6, "n0_learned_us": learned * 1e6, "ramp_start_us": ramp * 1e6,
             "calibrated_code": codes[0], "calibrated_mhz": rows[0][1] / 1e6,
@@ -83,12 +85,12 @@ def figures(taken):
             "last_change_us": last * 1e6, "windows_held": held, "settled_vdd": rows[-1][3]}
 
 
-def write(taken, stem, run_words):
+def write(taken, stem, run_words, rest=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    found = figures(taken)
+    found = figures(taken, rest)
     rows = taken["rows"]
     times = np.array([row[0] for row in rows]) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
@@ -112,9 +114,10 @@ def write(taken, stem, run_words):
              "", f"DONE at {found['done_us']:.3f} us on code {found['calibrated_code']} "
              f"({found['calibrated_mhz']:.1f} MHz). N0 was learned at {found['n0_learned_us']:.2f} us and the "
              f"supply began to fall at {found['ramp_start_us']:.2f} us. The code moved {found['code_changes']} "
-             f"times, last at {found['last_change_us']:.2f} us, and rests on code {found['settled_code']} at "
-             f"{found['settled_mhz']:.1f} MHz with VDD at {found['settled_vdd']:.3f} V; "
-             f"{found['windows_held']} window(s) decided after the last move held the code.", "",
+             f"times, last at {found['last_change_us']:.2f} us, and is on code {found['settled_code']} at "
+             f"{found['settled_mhz']:.1f} MHz with VDD at {found['settled_vdd']:.3f} V at the end of the run; "
+             f"{found['windows_held']} window(s) decided after the last move held the code"
+             + ("." if found["windows_held"] else ", so the run does not show the code at rest."), "",
              f"The count gate rose, deciding a window, at {decided} us (the first rise opens the first "
              "window, the second learns N0).", "",
              "=========  =========  ====  =======", "Time (us)  f (MHz)    Code  VDD (V)",
@@ -162,11 +165,14 @@ def main(argv):
         if argv == ["check"]:
             found = counter_check()
         elif argv:
-            if len(argv) != 4:
-                print("usage: python3 -m sanderling.tracking [check | FOLDER VDD STEM RUN]", file=sys.stderr)
+            rest = "--cut-short" not in argv
+            words = [word for word in argv if word != "--cut-short"]
+            if len(words) != 4:
+                print("usage: python3 -m sanderling.tracking [check | FOLDER VDD STEM RUN [--cut-short]]",
+                      file=sys.stderr)
                 return 2
-            folder, vdd, stem, run_words = argv
-            found = write(record(read(folder), float(vdd) / 2), stem, run_words)
+            folder, vdd, stem, run_words = words
+            found = write(record(read(folder), float(vdd) / 2), stem, run_words, rest)
         else:
             found = bench()
     except (SimulationError, MeasureError, WaveformError) as error:

@@ -117,3 +117,11 @@ def test_a_vcd_without_a_node_or_with_an_unread_line_fails(tmp_path):
     path.write_text(VCD + "b101 !\n")
     with pytest.raises(WaveformError):
         read_vcd(path, ["n1"])
+
+
+def test_a_run_cut_short_is_read_without_rest_and_says_so(tmp_path):
+    taken = tracking.record(run([14, 15, 16, 17, 18], stop_us=11.0, ramp_us=5.0), VDD / 2)
+    found = tracking.write(taken, tmp_path / "tracking", "a test run", rest=False)
+    assert found["windows_held"] == 0
+    assert "does not show the code at rest" in (tmp_path / "tracking.rst").read_text()
+    assert (tmp_path / "tracking.png").is_file()
