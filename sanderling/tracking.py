@@ -26,6 +26,7 @@ COUNT_LINES = [f"n{bit}" for bit in range(8, 0, -1)]
 READINGS_S = (1.13e-6, 2.33e-6)   # the middle of each closed period of the check deck
 CODE_PINS = post.CODE_PINS
 WINDOW_S = 200e-9           # 80 divided cycles, a tenth of a count's resolution at 800 MHz
+BAND_HZ = (776e6, 824e6)     # the tracked clock's band, 800 MHz within 3%
 RAMP_V = 1e-3               # the supply has begun its ramp once it is this far below its start
 
 
@@ -79,8 +80,12 @@ def figures(taken, rest=True):
     held = int(np.sum(decisions > last + WINDOW_S))
     if rest and held < 1:
         raise MeasureError(f"no window was decided after the code's last move at {last * 1e6:.2f} us")
+    clock = np.array([value for _, value, _, _ in rows])
+    outside = (clock < BAND_HZ[0]) | (clock > BAND_HZ[1])
     return {"done_us": taken["done"] * 1e6, "n0_learned_us": learned * 1e6, "ramp_start_us": ramp * 1e6,
             "calibrated_code": codes[0], "calibrated_mhz": rows[0][1] / 1e6,
+            "lowest_mhz": clock.min() / 1e6, "highest_mhz": clock.max() / 1e6,
+            "outside_band_us": outside.sum() * WINDOW_S * 1e6,
             "settled_code": codes[-1], "settled_mhz": rows[-1][1] / 1e6, "code_changes": len(changes),
             "last_change_us": last * 1e6, "windows_held": held, "settled_vdd": rows[-1][3]}
 
@@ -89,18 +94,20 @@ def write(taken, stem, run_words, rest=True):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     found = figures(taken, rest)
     rows = taken["rows"]
     times = np.array([row[0] for row in rows]) * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(times, [row[1] / 1e6 for row in rows])
-    top.axhspan(776, 824, color="0.9")
+    top.axhspan(BAND_HZ[0] / 1e6, BAND_HZ[1] / 1e6, color="0.9")
     top.set_ylabel("CLKOUT (MHz)")
     for decision in taken["decisions"]:
         bottom.axvline(decision * 1e6, color="0.85", linewidth=0.8)
     bottom.step(times, [row[2] for row in rows], where="post", label="code")
     bottom.set_ylabel("code")
+    bottom.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     supply = bottom.twinx()
     supply.plot(times, [row[3] for row in rows], color="0.5")
     supply.set_ylabel("VDD (V)")
@@ -118,6 +125,9 @@ def write(taken, stem, run_words, rest=True):
              f"{found['settled_mhz']:.1f} MHz with VDD at {found['settled_vdd']:.3f} V at the end of the run; "
              f"{found['windows_held']} window(s) decided after the last move held the code"
              + ("." if found["windows_held"] else ", so the run does not show the code at rest."), "",
+             f"After DONE the clock read from {found['lowest_mhz']:.1f} to {found['highest_mhz']:.1f} MHz in its "
+             f"windows, and {found['outside_band_us']:.1f} us of windows lay outside {BAND_HZ[0] / 1e6:.0f} to "
+             f"{BAND_HZ[1] / 1e6:.0f} MHz.", "",
              f"The count gate rose, deciding a window, at {decided} us (the first rise opens the first "
              "window, the second learns N0).", "",
              "=========  =========  ====  =======", "Time (us)  f (MHz)    Code  VDD (V)",

@@ -45,6 +45,13 @@ def test_record_follows_the_code_and_the_clock():
     assert found["windows_held"] == 2
 
 
+def test_record_gives_the_clock_s_span_and_its_time_outside_the_band():
+    found = tracking.figures(tracking.record(run([1, 2, 3, 3, 3], base_hz=770e6, per_code_hz=4e6), VDD / 2))
+    assert found["lowest_mhz"] == pytest.approx(774, abs=0.5)
+    assert found["highest_mhz"] == pytest.approx(782, abs=0.5)
+    assert found["outside_band_us"] == pytest.approx(4.0, abs=0.3)   # code 1 from DONE to the third rise
+
+
 def test_record_follows_a_code_moving_down():
     found = tracking.figures(tracking.record(run([16, 15, 14, 14, 14], ramp_us=5.0), VDD / 2))
     assert found["settled_code"] == 14 and found["calibrated_code"] == 16

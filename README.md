@@ -200,6 +200,8 @@ CPU time of each bench in the run of `.ci/run` on a clean clone of commit e08701
 
 The whole `.ci/run` took 45.0 minutes of wall time and 162.6 CPU minutes (161.4 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 180 CPU minutes. On a machine with two cores that is about 85 minutes, inside CI's limit of 120.
 
+The run of `.ci/run` on a clean clone of commit 34a1e93, whose CI benches simulate the same decks as e08701f's (what changed since is comments, a shared naming helper and the tracking run's own files), with an empty HOME and held to two cores with taskset, took 96.0 minutes of wall time and 188.9 CPU minutes (187.7 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring): inside CI's 120 minutes, but over the plan's 180 CPU minutes. The tracking run ran on a third core throughout, and the counter check on a fourth for the run's first 32 minutes. The run of commit c8de235 on six cores beside the tracking run took 186.4 CPU minutes. No run of this commit was made on a quiet machine, so whether the 26 CPU minutes above e08701f's 162.6 come from the machine's load is not known, and signoff/pending holds the figure under ci_cpu.
+
 The tracker adds to every calibrate run: the oscillator (27 rppd segments, 27 transistors of its own and three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage`, took 119.8 CPU seconds before the tracker (commit fc04673), 141.4 s with the tracker but no oscillator, 163.6 s with the oscillator on ideal resistors in place of its rppd segments, and 166.1 s as built. The oscillator's resistors add 2.5 s, 2.1% of the bench, inside the plan's 10%. Its transistors and capacitors add 22 s, and the rest of the tracker 22 s. The whole CI run's calibrate bench went from 63.7 to 71.0 CPU minutes (+11%). The number of Newton iterations stays within 1.4%, so the extra time is the evaluation of the added devices.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.
