@@ -123,7 +123,7 @@ def write(taken, stem, run_words, rest=True):
              f"supply began to fall at {found['ramp_start_us']:.2f} us. The code moved {found['code_changes']} "
              f"times, last at {found['last_change_us']:.2f} us, and is on code {found['settled_code']} at "
              f"{found['settled_mhz']:.1f} MHz with VDD at {found['settled_vdd']:.3f} V at the end of the run; "
-             f"{found['windows_held']} window(s) decided after the last move held the code"
+             f"{found['windows_held']} window{'' if found['windows_held'] == 1 else 's'} decided after the last move held the code"
              + ("." if found["windows_held"] else ", so the run does not show the code at rest."), "",
              f"After DONE the clock read from {found['lowest_mhz']:.1f} to {found['highest_mhz']:.1f} MHz in its "
              f"windows, and {found['outside_band_us']:.1f} us of windows lay outside {BAND_HZ[0] / 1e6:.0f} to "

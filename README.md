@@ -79,7 +79,7 @@ Other targets:
 - `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 - `make model` runs the model bench at tt, slow and fast with the analog chain at all 64 codes beside it, and writes doc/model.rst (the model's code, error and jitter, every step at every corner, the table error and a 10,000-run sweep of the reference phase) and doc/model_vs_code.png. It takes about 13 minutes on three cores.
-- `make tracking` runs the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. It needs about 34 us of simulated time, about 12 CPU hours on one core (its first 300 ns took 375 CPU seconds), and has not been run yet.
+- `make tracking` runs, outside CI, the counter check and then the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. The counter's nine flops are XSPICE flops with the kit flop's pin loads and delay (bench/counter_stand_in.spice). The counter check first counts one gated clock with the kit flops and then with these, and stops if the two counts differ. The deck simulates 26.2 us and writes its waveforms at 3 us and then at every microsecond. At commit 34a1e93 the counter check took about 26 minutes and the tracking run 4.3 hours, each on one core of a machine running other simulations. With the kit flops as transistors the run would need about 9 CPU hours, an estimate from its first 300 ns.
 - `make plots` redraws the trim curve and the calibration transient from the last signoff run, and `make datasheet RUN="..."` fills doc/datasheet.md from doc/datasheet.in.md with the figures of the last signoff run and the last `make model`.
 
 The project needs these tools:
@@ -146,6 +146,8 @@ With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND D
 
 The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
 
+The loop was run once through the whole circuit (the commands of `make tracking` on the circuits and decks of commit 34a1e93: the schematic with the extracted ring and DAC at tt, the logic in d_cosim, and the counter's flops as XSPICE flops that the counter check matched to the kit flops' count; doc/tracking.rst). DONE rose at 2.22 us on code 14 at 795.3 MHz. N0 was learned at 10.11 us, and the supply fell from 1.20 to 1.08 V over 0.4 us from 10.30 us. The code moved three times, to code 17, the last move read in the window from 22.67 us. At the end of the run the clock was at 796.3 MHz, +0.13% from its calibrated frequency. During the ramp the clock fell to 772.8 MHz, and 2.6 us of windows lay outside 776 to 824 MHz before the first move: the tracker moves the code by one at each window's decision, one every three oscillator periods, about 3.15 us, so a step of the supply is followed within a few windows, and the 2% row judges the steady state. The code went from 14 to 15 and 16 in the first two windows after the ramp. At code 16 the count lay within a count of N0 - 8, where a reading's floor or ceiling decides: the next window held the code and the one after moved it to 17, the code at which the envelope bench's walk at 1.08 V and 27 C rests too. That move was decided at 22.69 us, and the window decided at 25.84 us held code 17.
+
 The power table below is one transient of the track_power bench in the CI run (row track_power) at tt, at the trimmed code, with a supply for every block: 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
@@ -166,11 +168,11 @@ The counter draws its most while the gate is open, and the window reads that who
 
 ## Open items
 
-signoff/pending holds one key, tracking_record: `make tracking`, the loop on the whole circuit with the tracker in d_cosim, has not been run, because it needs about 34 us of simulated time, about 12 CPU hours on one core. Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names. What the project leaves out:
+signoff/pending holds one key, ci_cpu: the one run of `.ci/run` on this commit's circuits, made on a loaded machine, took 188.9 CPU minutes, over the plan's 180 (Cost, below). Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names, and `make tracking` has been run (doc/tracking.rst). What the project leaves out:
 
 - The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
 - The calibrate bench leaves the counter's nine flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and nine idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
-- No run closes the tracking loop through transistors: the envelope bench applies the logic's rule to block runs, and the logic bench runs the logic against a behavioural ring, counter and oscillator. The counter and the oscillator are run as transistors in the track_power bench, and the counter's read bridge into the logic has been checked only for a netlist that loads and runs.
+- The tracking loop was run through the whole circuit once, at tt, with a falling supply, and read as the record says. It was not run at slow or fast, at other temperatures, with mismatch or with a rising supply; those come from the envelope bench's block runs and the logic bench. Its counter's flops are XSPICE flops, which the counter check matches to the kit flops at two readings of one gated clock (141 and 27, at tt). The deck stops and resumes at each checkpoint, and no run without the stops was made to compare.
 - The oscillator was not run with mismatch. Its comparators' offsets move its frequency, which the tracker does not mind, but not its drift to first order.
 - The model's tracked code is within one code of the block runs' at every corner, the limit itself, because the chain's frozen ratio changes with the code by 0.35 to 0.56% over the codes of a walk, and the model scales its table by the ratio at the trim code.
 - The jitter estimate uses the schematic stage, with the kit's pre-layout estimate, on the extracted bias, and not the drawn stage.

@@ -58,7 +58,7 @@ With TRACK low the code stays frozen after DONE and the clock follows the supply
 | Model's tracked code against the block runs' (codes) | {model_track_code@tt:.0f} | {model_track_code@slow:.0f} | {model_track_code@fast:.0f} | 1 | CI, envelope |
 | Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim is the target of make tracking, outside CI, which has not been run yet.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst).
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
