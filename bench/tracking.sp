@@ -15,6 +15,10 @@ Sanderling-clock tracking after calibration through a supply ramp, whole circuit
 * a move at each window from the second on, the fifth window, decided at
 * about 22.7 us, is the first that holds the code, and the run goes on to
 * the sixth, at about 25.9 us, in case the second window does not move it.
+* In the run of the tracking record the second and third windows moved the
+* code to 16, the fourth held it there (its count inside the dead band), the
+* fifth moved it to 17 and the sixth held it: the sixth window, not the
+* fifth, was the first to hold the code at rest.
 .param ramp_at=10.3u ramp=0.4u stop=26.2u
 
 * SUPPLY AND REFERENCE
