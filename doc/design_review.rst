@@ -260,4 +260,6 @@ and Liberty. Its five findings and what now covers each are below.
      - the README's cost table, which gives the calibrate bench's CPU time
        with and without the oscillator: its 27 segments add 2.1% to the
        first 300 ns of the tt run, and the calibrate bench went from 63.7 to
-       71.0 CPU minutes in CI with the whole tracker
+       71.0 CPU minutes in CI with the whole tracker; the whole .ci/run on
+       a clean clone of b02dc78, held to two cores on a quiet machine, took
+       172.5 CPU minutes against the plan's 180

@@ -168,7 +168,7 @@ The counter draws its most while the gate is open, and the window reads that who
 
 ## Open items
 
-signoff/pending holds one key, ci_cpu: the one run of `.ci/run` on this commit's circuits, made on a loaded machine, took 188.9 CPU minutes, over the plan's 180 (Cost, below). Every row of the specification and every project row of the tracker has its bench and is met at every corner that it names, and `make tracking` has been run (doc/tracking.rst). What the project leaves out:
+signoff/pending holds no key: every row of the specification and every project row of the tracker has its bench and is met at every corner that it names, `make tracking` has been run (doc/tracking.rst), and the quiet run of `.ci/run` on two cores took 172.5 CPU minutes, inside the plan's 180 (Cost, below). What the project leaves out:
 
 - The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
 - The calibrate bench leaves the counter's nine flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and nine idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
@@ -202,7 +202,7 @@ CPU time of each bench in the run of `.ci/run` on a clean clone of commit e08701
 
 The whole `.ci/run` took 45.0 minutes of wall time and 162.6 CPU minutes (161.4 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 180 CPU minutes. On a machine with two cores that is about 85 minutes, inside CI's limit of 120.
 
-The run of `.ci/run` on a clean clone of commit 34a1e93, whose CI benches simulate the same decks as e08701f's (what changed since is comments, a shared naming helper and the tracking run's own files), with an empty HOME and held to two cores with taskset, took 96.0 minutes of wall time and 188.9 CPU minutes (187.7 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring): inside CI's 120 minutes, but over the plan's 180 CPU minutes. The tracking run ran on a third core throughout, and the counter check on a fourth for the run's first 32 minutes. The run of commit c8de235 on six cores beside the tracking run took 186.4 CPU minutes. No run of this commit was made on a quiet machine, so whether the 26 CPU minutes above e08701f's 162.6 come from the machine's load is not known, and signoff/pending holds the figure under ci_cpu.
+The run of `.ci/run` on a clean clone of commit 34a1e93, whose CI benches simulate the same decks as e08701f's (what changed since is comments, a shared naming helper and the tracking run's own files), with an empty HOME and held to two cores with taskset, took 96.0 minutes of wall time and 188.9 CPU minutes (exit 0; SIGNOFF PASS for the clock, the DAC and the ring), with the tracking run on a third core throughout and the counter check on a fourth for its first 32 minutes. The run on a clean clone of commit b02dc78, whose CI benches simulate the same decks again (what changed since 34a1e93 is the tracking record's own files, the documents and the band of a plot), with an empty HOME, held to two cores with taskset and with no other simulation or build running on the machine, took 87.9 minutes of wall time and 172.5 CPU minutes (171.3 user and 1.2 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring, 5 of 5 faults of the clock caught): inside CI's 120 minutes and the plan's 180 CPU minutes. The worst figure of each row in its reports (build/signoff/*/report.json) is the one in the table of results, to the table's precision; the figures at the other corners were not compared. The same decks take about 10 CPU minutes more on two cores than on eight (162.6 at e08701f), and the loaded run of 34a1e93 about 16 more again, so the margin to the ceiling is about 7.5 CPU minutes on a quiet two-core machine and is used up by a busy one.
 
 The tracker adds to every calibrate run: the oscillator (27 rppd segments, 27 transistors of its own and three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage`, took 119.8 CPU seconds before the tracker (commit fc04673), 141.4 s with the tracker but no oscillator, 163.6 s with the oscillator on ideal resistors in place of its rppd segments, and 166.1 s as built. The oscillator's resistors add 2.5 s, 2.1% of the bench, inside the plan's 10%. Its transistors and capacitors add 22 s, and the rest of the tracker 22 s. The whole CI run's calibrate bench went from 63.7 to 71.0 CPU minutes (+11%). The number of Newton iterations stays within 1.4%, so the extra time is the evaluation of the added devices.
 
