@@ -247,9 +247,9 @@ and Liberty. Its five findings and what now covers each are below.
      - the logic bench's case that raises TRACK after DONE (row
        logic_bench), and its case that drops and raises TRACK again;
        make tracking at commit 34a1e93 (doc/tracking.rst), where N0 is
-       learned at 10.11 us, before the supply's ramp at 10.30 us, the
-       code holds 14 until then; its first move reads in the window from
-       13.07 us
+       learned at 10.11 us, before the supply's ramp at 10.30 us; the
+       code holds 14 until then, and its first move reads in the window
+       from 13.07 us
    * - T5
      - A timing resistor of 115 to 480 kohm in segments that null rppd's
        temperature coefficient would put hundreds of r3_cmc instances into

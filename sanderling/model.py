@@ -12,6 +12,7 @@ DIVIDE = 2
 TARGET_COUNT = 128
 DECISION = TARGET_COUNT + 0.5                 # middle of the count's phase band
 TARGET_HZ = DIVIDE * TARGET_COUNT / WINDOW_S  # 800 MHz
+BAND_HZ = (0.97 * TARGET_HZ, 1.03 * TARGET_HZ)  # 776 to 824 MHz, the calibrated clock's band
 BITS = 6
 CODES = range(2 ** BITS)
 

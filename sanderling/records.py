@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import CODES, TARGET_HZ, Model, ModelError
+from .model import BAND_HZ, CODES, TARGET_HZ, Model, ModelError
 
 CORNERS = ("tt", "slow", "fast")
 PHASE_RUNS = 10000
@@ -132,7 +132,7 @@ def plot(tables, measured, path):
         axes.plot(list(CODES), np.array(tables[corner]) / 1e6, color=colour, label=f"{corner}, model")
         axes.plot(list(CODES), np.array([measured[corner][code] for code in CODES]) / 1e6, ".", color=colour,
                   markersize=3, label=f"{corner}, chain run")
-    axes.axhspan(0.97 * TARGET_HZ / 1e6, 1.03 * TARGET_HZ / 1e6, color="0.9", label="776 to 824 MHz")
+    axes.axhspan(BAND_HZ[0] / 1e6, BAND_HZ[1] / 1e6, color="0.9", label="776 to 824 MHz")
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
     axes.set_xlim(0, 63)

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import blocks, post
 from .measure import MeasureError, code_at, crossings, frequency
-from .model import TARGET_HZ
+from .model import BAND_HZ
 from .trim import SimulationError, environment, run
 from .waveform import WaveformError, bit_at, read_vcd, read_wrdata
 
@@ -27,7 +27,6 @@ COUNT_LINES = [f"n{bit}" for bit in range(8, 0, -1)]
 READINGS_S = (1.13e-6, 2.33e-6)   # the middle of each closed period of the check deck
 CODE_PINS = post.CODE_PINS
 WINDOW_S = 200e-9           # 80 divided cycles, a tenth of a count's resolution at 800 MHz
-BAND_HZ = (0.97 * TARGET_HZ, 1.03 * TARGET_HZ)   # the tracked clock's band, 800 MHz within 3%
 RAMP_V = 1e-3               # the supply has begun its ramp once it is this far below its start
 
 
