@@ -107,6 +107,26 @@ crossings: logic
 crossings-tracker: setup logic extract
 	$(PYTHON) -m sanderling.crossings --tracker --jobs $(CROSSING_JOBS)
 
+# The envelope bench under the kit's mismatch at tt, slow and fast, outside CI:
+# 10 draws and the nominal run at each corner, 33 runs of 4 to 5 CPU minutes,
+# about 2.5 CPU hours or 50 minutes on three cores. The note is written even
+# when a draw fails or misses, since it lists those, and the target then fails.
+# ENVELOPE_CORNERS=tt with ENVELOPE_SAMPLES=2 makes a short trial, 3 runs.
+ENVELOPE_JOBS ?= 3
+ENVELOPE_SAMPLES ?= 10
+ENVELOPE_CORNERS ?=
+ENVELOPE_OUT := build/envelope_mismatch
+
+.PHONY: envelope-mismatch
+envelope-mismatch: setup logic extract
+	@commit=$$(git describe --always --dirty); status=0; \
+	$(SIGNOFF) sim bench/envelope_mismatch.toml envelope --samples $(ENVELOPE_SAMPLES) -j $(ENVELOPE_JOBS) \
+		$(if $(ENVELOPE_CORNERS),--corner $(ENVELOPE_CORNERS)) --out $(ENVELOPE_OUT) || status=1; \
+	$(PYTHON) -m sanderling.envelope_record $(ENVELOPE_OUT) doc/envelope_mismatch.rst \
+		--samples $(ENVELOPE_SAMPLES) $(if $(ENVELOPE_CORNERS),--corners $(ENVELOPE_CORNERS)) \
+		--run "make envelope-mismatch at commit $$commit" || status=1; \
+	exit $$status
+
 # CHECKS
 pytest: logic
 	$(PYTHON) -m pytest -q tests

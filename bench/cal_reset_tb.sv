@@ -1,4 +1,4 @@
-// Unknown outputs of the trim logic from power-up through one calibration and tracking.
+// Unknown outputs of the trim logic from power-up through one calibration, tracking, a TRACK drop and its return.
 
 `timescale 1ps / 1fs
 
@@ -11,6 +11,7 @@ module cal_reset_tb;
   localparam realtime RELEASE = 200000.0;
   localparam realtime TIMEOUT = 4.0e6;
   localparam realtime TRACKING = 14.0e6;        // two windows after N0
+  localparam realtime DROPPED = 3.0e6;          // TRACK low, N0 kept
 
   wire [5:0] code;
   wire       done;
@@ -27,7 +28,7 @@ module cal_reset_tb;
   logic       en = 1'b1;
   logic       track = 1'b1;
   logic       rcclk = 1'b0;
-  logic [7:0] count = '0;
+  logic [10:0] count = '0;
 
   sanderling_logic dut (.clk, .refclk, .rst_n, .en, .track, .rcclk, .count, .code, .done, .rc_on, .gate, .clr_n);
 
@@ -60,9 +61,9 @@ module cal_reset_tb;
   // An unknown GATE or CLR_N makes the count unknown, so that it shows in
   // the code.
   always @(posedge clk or negedge clr_n) begin
-    if (clr_n !== 1'b1) count <= (clr_n === 1'b0) ? 8'd0 : 8'bx;
-    else if (gate === 1'b1) count <= count + 8'd1;
-    else if (gate !== 1'b0) count <= 8'bx;
+    if (clr_n !== 1'b1) count <= (clr_n === 1'b0) ? 11'd0 : 11'bx;
+    else if (gate === 1'b1) count <= count + 11'd1;
+    else if (gate !== 1'b0) count <= 11'bx;
   end
 
   // CHECKPOINTS
@@ -99,6 +100,12 @@ module cal_reset_tb;
       checkpoint("calibrated");
       #(TRACKING);
       checkpoint("tracking");
+      track = 1'b0;
+      #(DROPPED);
+      checkpoint("dropped");
+      track = 1'b1;
+      #(TRACKING);
+      checkpoint("resumed");
     end else begin
       $display("no DONE %0.1f us after the release", TIMEOUT / 1.0e6);
     end

@@ -32,7 +32,7 @@ module cal_tb;
   real        law [64];                             // ring frequency at each code, Hz
 
   // TRACK stays low and the oscillator absent, so the search alone drives the pins.
-  sanderling_logic dut (.clk, .refclk, .rst_n, .en, .track(1'b0), .rcclk(1'b0), .count(8'd0), .code, .done, .rc_on,
+  sanderling_logic dut (.clk, .refclk, .rst_n, .en, .track(1'b0), .rcclk(1'b0), .count(11'd0), .code, .done, .rc_on,
                         .gate, .clr_n);
 
   // RING AND REFERENCE

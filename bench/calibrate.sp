@@ -4,11 +4,14 @@ Sanderling-clock calibration from reset release to done, whole circuit
 
 * IDLE COUNTER
 * TRACK is low, so the tracker's counter is held cleared behind its closed
-* clock gate, and its nine flops neither switch nor load anything that the
+* clock gate, and its twelve flops neither switch nor load anything that the
 * calibration sees. They are left out here, because idle flops as transistors
 * would about triple this run's CPU time, and the count inputs are held at
 * zero in their place. The clock gate itself is simulated.
-.subckt sanderling_counter VDD VSS GCLK CLR_N N8 N7 N6 N5 N4 N3 N2 N1
+.subckt sanderling_counter VDD VSS GCLK CLR_N N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1
+aidle11 N11 idle_count
+aidle10 N10 idle_count
+aidle9 N9 idle_count
 aidle8 N8 idle_count
 aidle7 N7 idle_count
 aidle6 N6 idle_count

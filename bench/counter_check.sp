@@ -3,6 +3,9 @@ Sanderling-clock counter check, kit flops against the tracking run's XSPICE flop
 * The tracking run counts with bench/counter_stand_in.spice. This deck runs
 * as it is, with the kit flops, and again with that include line changed to
 * the stand-in; the two runs read the same count at every closed period.
+* With the eleven ripple stages both read 397 and 795 at tt, in a hand run
+* through sanderling.tracking check (39 CPU minutes for both), so the lines
+* above the eighth count too.
 
 * SUPPLY
 VDD vdd 0 {vdd}
@@ -27,12 +30,12 @@ RCLR clr_src clr_n 500
 * The count lines are digital nodes in both runs and are written as they are.
 * A bridge back to analog lines made the stand-in's run stop with 'timestep
 * too small' at 482 ns.
-XCOUNTER vdd 0 count_clk clr_n n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
+XCOUNTER vdd 0 count_clk clr_n n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
 
 .tran 10p 2.4u 0 10p
 .control
 save v(gate)
 run
-eprvcd n8 n7 n6 n5 n4 n3 n2 n1 > counter.vcd
+eprvcd n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 > counter.vcd
 .endc
 .end

@@ -1,16 +1,16 @@
 * sanderling_counter as XSPICE flops, for the tracking run alone
 * The same ports and count as circuit/sanderling_counter.spice: a toggle flop
-* on the gated clock and eight ripple stages that count its falling edges. The
-* nine kit flops as transistors double the whole circuit's cost a simulated
+* on the gated clock and eleven ripple stages that count its falling edges.
+* The kit flops as transistors double the whole circuit's cost a simulated
 * microsecond, so the tracking run counts with these, and the counter check
 * runs both on one gated clock and compares their counts.
-.subckt sanderling_counter VDD VSS GCLK CLR_N N8 N7 N6 N5 N4 N3 N2 N1
+.subckt sanderling_counter VDD VSS GCLK CLR_N N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1
 
 * PIN LOADS
-* The kit flop's CLK pin (2.8 fF) and nine RESET_B pins (5.1 fF each) in the
-* typical Liberty, so the clock gate and the clear line see the same load.
+* The kit flop's CLK pin (2.8 fF) and twelve RESET_B pins (5.1 fF each) in
+* the typical Liberty, so the clock gate and the clear line see the same load.
 CGCLK GCLK VSS 2.8f
-CCLR CLR_N VSS 46f
+CCLR CLR_N VSS 61f
 
 * INPUT BRIDGE
 ain [GCLK CLR_N] [clock cleared_n] stand_in_adc
@@ -31,6 +31,9 @@ aq5 q5n q4n null cleared N5 q5n stand_in_flop
 aq6 q6n q5n null cleared N6 q6n stand_in_flop
 aq7 q7n q6n null cleared N7 q7n stand_in_flop
 aq8 q8n q7n null cleared N8 q8n stand_in_flop
+aq9 q9n q8n null cleared N9 q9n stand_in_flop
+aq10 q10n q9n null cleared N10 q10n stand_in_flop
+aq11 q11n q10n null cleared N11 q11n stand_in_flop
 .model stand_in_flop d_dff clk_delay=200p reset_delay=200p rise_delay=10p fall_delay=10p ic=0
 
 .ends sanderling_counter

@@ -7,7 +7,8 @@ module track_tb;
   localparam realtime REF_HALF = 10000.0;           // 50 MHz
   localparam realtime TIMEOUT = 4.0e6;
   localparam realtime QUIET = 40000.0;
-  localparam realtime FIRST_EDGE = 300000.0;        // oscillator start after RC_ON
+  localparam real     FIRST_EDGE_PERIODS = 1.0;     // oscillator's first rise after RC_ON, as the model's
+  localparam real     PULSE_GAP_PERIODS = 3.0;      // TRACK low after a pulse, with the code watched
   localparam realtime HOLD = 1.0e6;                 // EN or RST_N held low
   localparam int      MAX_STEPS = 32;
   localparam int      RELEASE_EDGES = 3;            // two synchroniser edges, then CLR_N
@@ -20,7 +21,7 @@ module track_tb;
   logic       en = 1'b1;
   logic       track = 1'b0;
   logic       rcclk = 1'b0;
-  logic [7:0] count;
+  logic [10:0] count;
   logic [5:0] code;
   logic       done;
   logic       rc_on;
@@ -42,7 +43,7 @@ module track_tb;
   // The search's divider is reset by EN AND NOT DONE, so its clock stops at
   // DONE, while the counter keeps counting the divided ring behind GATE.
   assign clk = divided & en & ~done;
-  assign count = counted[7:0];
+  assign count = counted[10:0];
 
   initial begin
     wait (loaded);
@@ -68,15 +69,24 @@ module track_tb;
     return 0.5e12 / (oscillator_hz * oscillator_drift);
   endfunction
 
+  // The oscillator's first rising edge comes one period after RC_ON, while
+  // its bias line settles, and it stops at once when RC_ON falls.
   initial forever begin
     wait (rc_on && present);
-    #(FIRST_EDGE);
-    while (rc_on && present) begin
-      rcclk = 1'b1;
-      #(oscillator_half());
-      rcclk = 1'b0;
-      #(oscillator_half());
-    end
+    fork
+      begin
+        #(2.0 * FIRST_EDGE_PERIODS * oscillator_half());
+        forever begin
+          rcclk = 1'b1;
+          #(oscillator_half());
+          rcclk = 1'b0;
+          #(oscillator_half());
+        end
+      end
+      wait (!(rc_on && present));
+    join_any
+    disable fork;
+    rcclk = 1'b0;
   end
 
   // MONITORS
@@ -228,16 +238,20 @@ module track_tb;
     check_enable(step);
   endtask
 
-  task automatic run_windows(int step, int windows, int expected, int expected_moves);
-    watch();
-    #(6.0 * windows * oscillator_half());
-    watching = 1'b0;
+  function automatic void check_walk(int step, int expected, int expected_moves);
     if (int'(code) != expected) fail(step, $sformatf("code %0d, the model's code is %0d", code, expected));
     if (moves != expected_moves) fail(step, $sformatf("%0d code changes, the model walks %0d", moves, expected_moves));
     if (jumps != 0 || reversals != 0) fail(step, $sformatf("%0d jumps and %0d reversals of the code", jumps, reversals));
     if (!done || rises != 1) fail(step, $sformatf("DONE %0d after %0d rises", done, rises));
     check_enable(step);
     check_schedule(step);
+  endfunction
+
+  task automatic run_windows(int step, int windows, int expected, int expected_moves);
+    watch();
+    #(6.0 * windows * oscillator_half());
+    watching = 1'b0;
+    check_walk(step, expected, expected_moves);
   endtask
 
   task automatic set_track(int step, bit tracking);
@@ -249,6 +263,25 @@ module track_tb;
     check_enable(step);
     if (!tracking && (gate || clr_n)) fail(step, $sformatf("GATE %0d and CLR_N %0d after TRACK fell", gate, clr_n));
     if (code != held) fail(step, $sformatf("code moved from %0d to %0d with TRACK", held, code));
+  endtask
+
+  // TRACK high for a number of oscillator periods, then low for the gap, with
+  // the code watched throughout.
+  task automatic pulse(int step, real periods, int expected, int expected_moves);
+    if (track) begin
+      fail(step, "TRACK is already high");
+      return;
+    end
+    watch();
+    track = 1'b1;
+    #(2.0 * periods * oscillator_half());
+    track = 1'b0;
+    #(1.0);
+    if (rc_on || gate || clr_n) fail(step, $sformatf("RC_ON %0d, GATE %0d and CLR_N %0d after TRACK fell",
+                                                     rc_on, gate, clr_n));
+    #(2.0 * PULSE_GAP_PERIODS * oscillator_half());
+    watching = 1'b0;
+    check_walk(step, expected, expected_moves);
   endtask
 
   task automatic drop(int step, bit by_enable);
@@ -290,6 +323,7 @@ module track_tb;
             oscillator_drift = second[step];
           end
           "track":      set_track(step, first[step] != 0.0);
+          "pulse":      pulse(step, first[step], int'(second[step]), int'(third[step]));
           "enable":     drop(step, 1'b1);
           "reset":      drop(step, 1'b0);
           "oscillator": present = first[step] != 0.0;

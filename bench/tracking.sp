@@ -1,7 +1,7 @@
 Sanderling-clock tracking after calibration through a supply ramp, whole circuit
 .include ../circuit/sanderling_chain.spice
 .include ../circuit/sanderling_clock.spice
-* The counter's nine flops are XSPICE flops here (the counter check compares
+* The counter's twelve flops are XSPICE flops here (the counter check compares
 * their count with the kit flops'); everything else is the circuit's own.
 .include ../bench/counter_stand_in.spice
 
@@ -18,7 +18,10 @@ Sanderling-clock tracking after calibration through a supply ramp, whole circuit
 * In the run of the tracking record the second and third windows moved the
 * code to 16, the fourth held it there (its count inside the dead band), the
 * fifth moved it to 17 and the sixth held it: the sixth window, not the
-* fifth, was the first to hold the code at rest.
+* fifth, was the first to hold the code at rest. That run had the 8-bit
+* counter and a fixed H of 8; this deck has not been run since the counter
+* holds the whole count. TRACK stays high throughout, so the kept N0 changes
+* nothing here, and N0 near 836 gives H = (836 >> 7) + 2 = 8 as before.
 .param ramp_at=10.3u ramp=0.4u stop=26.2u
 
 * SUPPLY AND REFERENCE

@@ -17,7 +17,7 @@ XCWDIV div VSS cparasitic c=2f
 
 * LOGIC
 * The code and done pins are driven by the logic's own kit buffers.
-XLOGIC VDD VSS div REFCLK RST_N EN TRACK rcclk n8 n7 n6 n5 n4 n3 n2 n1
+XLOGIC VDD VSS div REFCLK RST_N EN TRACK rcclk n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DONE rc_on count_gate count_clr_n sanderling_logic
 
 * DRIFT TRACKER
@@ -27,7 +27,7 @@ XLOGIC VDD VSS div REFCLK RST_N EN TRACK rcclk n8 n7 n6 n5 n4 n3 n2 n1
 XRCOSC VDD VSS rc_on IREF rcclk sanderling_rcosc
 XCWIREF IREF VSS cparasitic c=10f   ; the gate line's run from the DAC to the oscillator
 XCOUNTGATE count_clk clkdiv count_gate VDD VSS sg13g2_lgcp_1
-XCOUNTER VDD VSS count_clk count_clr_n n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
+XCOUNTER VDD VSS count_clk count_clr_n n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
 XCWCOUNT count_clk VSS cparasitic c=2f
 
 .ends sanderling_clock

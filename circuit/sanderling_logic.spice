@@ -1,4 +1,4 @@
-.subckt sanderling_logic VDD VSS CLKDIV REFCLK RST_N EN TRACK RCCLK N8 N7 N6 N5 N4 N3 N2 N1
+.subckt sanderling_logic VDD VSS CLKDIV REFCLK RST_N EN TRACK RCCLK N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1
 + B5 B4 B3 B2 B1 B0 DONE RC_ON GATE CLR_N
 
 * INPUT BUFFERS
@@ -17,10 +17,10 @@ ain [clkdiv_buf refclk_buf rst_n_buf en_buf track_buf rcclk_buf]
 * LOGIC
 * sanderling_logic_cosim is a d_cosim model defined at the top level. vlnggen
 * puts d_cosim index 0 on the most significant bit of each vector:
-*   inputs[13:0]  CLKDIV REFCLK RST_N EN TRACK RCCLK N8 N7 N6 N5 N4 N3 N2 N1
+*   inputs[16:0]  CLKDIV REFCLK RST_N EN TRACK RCCLK N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1
 *   outputs[9:0]  B5 B4 B3 B2 B1 B0 DONE RC_ON GATE CLR_N
-* N8 to N1 are digital nodes already, driven by the counter's own bridge.
-alogic [clkdiv_d refclk_d rst_n_d en_d track_d rcclk_d N8 N7 N6 N5 N4 N3 N2 N1]
+* N11 to N1 are digital nodes already, driven by the counter's own bridge.
+alogic [clkdiv_d refclk_d rst_n_d en_d track_d rcclk_d N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1]
 + [b5_d b4_d b3_d b2_d b1_d b0_d done_d rc_on_d gate_d clr_n_d] sanderling_logic_cosim
 
 * OUTPUT BRIDGES

@@ -6,8 +6,18 @@
 * at tt). Every copy on IREFG conducts steadily while ON is high, and all
 * switching is done at or above its drain.
 
+* LOCAL BIAS
+* The threshold and charging copies sit on a gate line of their own, so they
+* can be long and wide for matching without loading the DAC's gate line. An
+* error in this line's current moves both copies alike and leaves the period.
+XNL lsource IREFG VSS VSS sg13_lv_nmos w=1u l=4u          ; two DAC reference units, 1.33 uA
+XSL lcut ON lsource VSS sg13_lv_nmos w=0.5u l=0.13u       ; drain cut, off with ON
+XPL lcut lcut VDD VDD sg13_lv_pmos w=1u l=4u             ; diode at 1.33 uA, XPC's length
+XPC local lcut VDD VDD sg13_lv_pmos w=4u l=4u             ; four times the diode, 5.33 uA, long so the comparators' tails hold over supply
+XND local local VSS VSS sg13_lv_nmos w=2u l=20u m=4      ; four charging-copy units, so the line settles within the first period
+
 * THRESHOLD
-XNT tdrain IREFG VSS VSS sg13_lv_nmos w=0.5u l=4u m=30   ; the DAC reference diode's unit and count, all 20 uA of IREF
+XNT tdrain local VSS VSS sg13_lv_nmos w=2u l=20u m=15     ; fifteen charging copies, 20 uA, 600 um2, the copy's own length so the ratio holds over temperature
 XST vth ON tdrain VSS sg13_lv_nmos w=0.15u l=2u m=15     ; drain cut, the steering switch at its current density, so both copies sit at one drain voltage
 
 * 27 segments of 902 ohm (24.4 kohm, 0.51 V at 20 uA). Each has 1.5 um of
@@ -41,7 +51,7 @@ XR26 t25 t26 VSS rppd w=0.5u l=1.5u
 XR27 t26 vth VSS rppd w=0.5u l=1.5u
 
 * CHARGING CURRENT
-XNC cdrain IREFG VSS VSS sg13_lv_nmos w=0.5u l=4u m=2    ; 1.33 uA, a fifteenth of the threshold copy
+XNC cdrain local VSS VSS sg13_lv_nmos w=2u l=20u          ; 1.33 uA, 40 um2, the copy ratio drawn within about 0.5% (one sigma)
 XSC common ON cdrain VSS sg13_lv_nmos w=4u l=0.13u       ; drain cut, a few mV at 1.33 uA
 XNA rampa qb common VSS sg13_lv_nmos w=0.15u l=2u        ; steering, about 0.7 V of VGS, so saturated down to the threshold
 XPA rampa qb VDD VDD sg13_lv_pmos w=1u l=0.13u           ; reset to VDD well inside the other half period
@@ -52,7 +62,7 @@ XCB rampb VDD cap_cmim w=30.74u l=30.74u                 ; as XCA
 XPUA rampa ON VDD VDD sg13_lv_pmos w=0.15u l=0.13u       ; holds A at VDD while ON is low, so the first half period is a whole one
 
 * COMPARATOR A
-XTA tailda IREFG VSS VSS sg13_lv_nmos w=0.5u l=4u m=4    ; 2.67 uA tail, the period about 120 times the delay
+XTA tailda local VSS VSS sg13_lv_nmos w=2u l=20u m=2     ; 2.67 uA tail, the period about 120 times the delay, off the DAC's gate line so a ramp's reset does not kick it
 XSTA taila ON tailda VSS sg13_lv_nmos w=0.5u l=0.13u     ; drain cut, a few mV at 2.67 uA
 XM1A da rampa taila VSS sg13_lv_nmos w=1u l=0.5u         ; weak inversion at 1.33 uA, tail about 0.25 V at 1.08 V, ss, -20 C
 XM2A oa vth taila VSS sg13_lv_nmos w=1u l=0.5u           ; as XM1A
@@ -63,7 +73,7 @@ XM6A sa VDD VSS VSS sg13_lv_nmos w=0.15u l=20u           ; 0.5 to 0.8 uA pull-do
 XPUO oa ON VDD VDD sg13_lv_pmos w=0.15u l=0.13u          ; keeps XM5A off while ON is low, minimum size
 
 * COMPARATOR B
-XTB taildb IREFG VSS VSS sg13_lv_nmos w=0.5u l=4u m=4    ; as XTA
+XTB taildb local VSS VSS sg13_lv_nmos w=2u l=20u m=2     ; as XTA
 XSTB tailb ON taildb VSS sg13_lv_nmos w=0.5u l=0.13u     ; as XSTA
 XM1B db rampb tailb VSS sg13_lv_nmos w=1u l=0.5u         ; as XM1A
 XM2B ob vth tailb VSS sg13_lv_nmos w=1u l=0.5u           ; as XM2A
@@ -72,6 +82,10 @@ XM4B ob db VDD VDD sg13_lv_pmos w=0.5u l=0.5u            ; as XM4A
 XM5B rb ob VDD VDD sg13_lv_pmos w=0.5u l=0.5u            ; as XM5A
 XM6B rb ON VSS VSS sg13_lv_nmos w=0.15u l=20u            ; as XM6A, but cut while ON is low, so XPUR can hold R high
 XPUR rb ON VDD VDD sg13_lv_pmos w=0.15u l=0.13u          ; holds R high while ON is low, minimum size
+
+* WIRE LOADS
+XCWL local VSS cparasitic c=10f                          ; bias line across both comparators and copies
+XCWC common VSS cparasitic c=2f                          ; short joint of the steering pair and its drain cut
 
 * LATCH AND OUTPUT
 * A NOR latch, so both comparators tripped at once reset both capacitors and

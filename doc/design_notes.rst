@@ -531,3 +531,162 @@ lowest count line, and again with the bridge's edges at 20 ps.
 Fix: the check writes the count lines as they are, digital nodes in both runs,
 with eprvcd, and reads the VCD file. The tracking run has no such bridge: its
 count lines go straight into the logic's d_cosim inputs.
+
+Reference oscillator's drift under mismatch
+-------------------------------------------
+
+Ten fixed-seed mismatch draws of the first oscillator at tt (rcosc bench,
+rcosc_drift_mismatch) gave drifts up to 1.17%, against 0.35% without
+mismatch. Five of the ten runs gave no figure: three stopped in the delay
+measure, and two stopped with a collapsed time step at the gate line.
+
+The period follows the ratio of the threshold copy to the charging copy. Both
+sat on the DAC's gate line, at its weak-inversion bias (gm/Id about 10 per
+volt), and the charging copy was two 0.5u/4u units, so its threshold draw (2
+mV) moved the ratio by about 2% at one sigma. That error goes with gm/Id,
+which falls from 11.7 to 8.6 per volt from -20 to 85 C, so a draw turns into
+drift. The kit scales the threshold draw of an m-device by the root of its
+whole area, but the width draw (4 nm) is one per instance and is not averaged.
+
+Fix: both copies are 2u/20u units on a local gate line of their own, set by a
+diode of four such units, fed 5.33 uA through a PMOS mirror from two DAC
+reference units. The line's own error moves both copies alike. The charging
+copy is 40 um2 and the threshold copy fifteen units, so the ratio's draw is
+about 0.5%. The comparators' tails are copies on the same line, and the PMOS
+mirror is 4 um long, so the tails' current holds over supply. Over the same
+ten draws the drift is 0.13 to 0.43% at tt (0.20% without mismatch), 0.22 to
+0.55% at slow and 0.20 to 0.54% at fast (signoff sim
+signoff/sanderling.toml rcosc --corner tt,slow,fast, 10 samples at each).
+
+Two tries failed on the way:
+
+- A threshold copy of one 15u/10u device against 2u/20u charging units
+  carried 24% more than the width ratio and moved the period by 7% from -20
+  to 85 C. Copies of different lengths do not track over temperature in this
+  kit, even at 10 um and more, so every copy is now the same unit.
+- A threshold of 0.36 V (20 segments, 1.92 pF) gave the copies more drain
+  voltage, but the comparators' share of the period grew and the drift
+  without mismatch rose to 0.54%. The 0.51 V threshold was kept. The copies
+  then sit at 0.38 to 0.5 V of drain voltage at 1.08 V, where a 2u/20u unit is
+  just saturated, and the threshold copy's drain cut holds both drains within
+  15 mV of each other.
+- With the tails on the local line and a 1 um PMOS mirror, the local current
+  followed the supply through the mirror's output conductance, and the drift
+  at slow rose from 0.18 to 0.39% without mismatch. The mirror is now 4 um
+  long (0.28%).
+
+The delay measure assumed that every ramp crosses the threshold before its
+comparator trips. A comparator with an offset above the threshold resets its
+ramp first, so that side has no delay. The delay is now read only where a
+pass precedes the edge, and a run with none prints no delay.
+
+About one run in fifty stopped with a collapsed time step as the latch
+flipped, reported at the gate line. Any small change of the circuit or the
+settings (a shunt on every node, a tighter reltol, trapezoidal integration,
+ideal resistors, a wire load) cleared the failing runs and made others fail
+instead: 7, 4 and 5 of the same 297 runs failed without a change, with a 1
+Tohm shunt on every node and with ideal resistors, and 20 of the first 197 at
+a reltol of 1e-5. Each failing run passed with a step ceiling of 0.8 or 0.6
+ns. The bench now repeats such a run with those ceilings in turn, which are
+tighter runs, and prints repeated_runs. The bench also loads the gate line
+with the 119 DAC unit gates that load it in the chip.
+
+Envelope record's test runs left out of the repository
+------------------------------------------------------
+
+The envelope record's writer is tested on a small run kept in tests/cases, as
+signoff leaves it: a command.log in each run folder. The project ignores every
+.log file, so git left these logs out without a word, and the tests would have
+passed in the working tree and failed on a fresh clone.
+
+Fix: the case keeps each run's log as command.txt, and the tests copy the
+run folders and name those files command.log, so no log is committed.
+
+Search bench stopped by the wider count bus
+-------------------------------------------
+
+With the count bus at 11 bits, Verilator's lint stopped the search's bench
+(WIDTHEXPAND), because its tie-off of the count inputs was still 8'd0 and
+Verilator's -Wall turns the warning into an error.
+
+Fix: the tie-off is 11'd0.
+
+Code-order fault no longer applied
+----------------------------------
+
+The planted fault that reverses the code bits of the logic's output vector
+carries the index comment and the input vector of the logic's netlist as its
+context. With the count lines N11 to N1 in both, ``patch --dry-run`` refused
+it.
+
+Fix: the patch is made again against the new netlist, with the same change.
+Applied to a copy of the tree, it still fails the cosim test's search
+(test_search_finds_code).
+
+Fixed H passed every first case
+-------------------------------
+
+A copy of the tracker with H held at 8 in place of (N0 >> 7) + 2 passed every
+tracker case of the first set, because their N0 lay near 800, where the rule
+gives 8 too, and the limit-cycle case at N0 near 1,100 walked to a code whose
+count lay inside both bands.
+
+Fix: a dead band case at N0 of 1,091 or 1,092 (H = 10) puts the count 7.5
+counts above and then below the middle of N0's two readings. The rule holds
+the code; the copy with H = 8 moves it and limit-cycles (4 failures). The
+copies that relearn N0 at every rise of TRACK (30 failures) and that read
+N - N0 modulo 256 (4 failures, both wide cases) are caught by the first set.
+
+Wide cases refused by the case generator
+----------------------------------------
+
+The cases at N - N0 of +150 and -150 need N0 near 1,000, where H = 9 and the
+band is 16 counts, and a walk of about ten codes with the ring 15% off. The
+search's cases need a landing step of at least 12.5 MHz, so that every trial
+lies more than a count from 128.5, and 12.5 MHz is 15.6 counts at N0 of 1,000,
+which the 15% drift raises to 17.9, above the band. The generator refused the
+first laws.
+
+Fix: a bent law keeps 13 MHz between the landing code and the next one, for
+the search, and 9.5 MHz a code elsewhere, for the walk, with the oscillator at
+0.83 MHz (N0 of 959 or 960). The law's own landing step, 15.7 counts, stays
+within the band.
+
+Pulses through a slow drift met the thresholds
+----------------------------------------------
+
+With the ring stepped by a fixed 0.4% to 0.7% between pulses, some pulse's
+count always came within a count of a threshold, where the reading's floor or
+ceiling decides the move and the model cannot give one expected code.
+
+Fix: each pulse's drift is the first from 0.4% above the last, in steps of
+0.05%, whose count lies more than a count from both thresholds.
+
+Case check on the drifted steps
+-------------------------------
+
+A first check that no case walks a step above 2H - 2 took each step at the
+drift in force during the walk. It failed on five cases of the first set: the
+down case at 1.1 MHz, where N0 of 724 gives H = 7 and its 13 MHz steps drifted
+3% are 12.2 counts against a band of 12, and the limit, floor, drop and reset
+cases, whose drifted steps of 14.0 to 14.5 counts already exceeded 14 with the
+fixed H of 8. None of them limit-cycles: the model's walk turns back nowhere
+and every count of each walk lies more than a count from a threshold, which
+the case generator checks.
+
+Fix: the check stays on the law's own steps over the codes each case visits,
+as before, now against H of the case's N0. The cases are unchanged.
+
+Tracker power read before the oscillator ran
+--------------------------------------------
+
+With the resized oscillator the CI run of ac6296a gave track_power 0.701 mW,
+0.022 mW below the first oscillator's figure, and the oscillator's share fell
+from 33 to 8.2 uW. Its local bias line takes about 1 us to settle after RC_ON,
+and the bench's TRACK-high window, 70 to 220 ns after RC_ON, read only the
+start of that. A longer transient of the whole chain with the counter running
+would have cost four times the bench.
+
+Fix: the bench reads the oscillator's TRACK-high power from its own run at
+the same corner over whole periods (37.0 uW), and prints the window's figure
+beside it. track_power is 0.730 mW.

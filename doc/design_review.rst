@@ -202,7 +202,7 @@ and Liberty. Its five findings and what now covers each are below.
        transient never shows, because d_cosim draws no supply current.
      - misses the power row with TRACK high, unseen
      - The search's divider stays stopped after DONE. The ring is counted by
-       a ripple counter of nine kit flops at transistor level behind the
+       a ripple counter of kit flops (nine, twelve since U3) at transistor level behind the
        kit's clock gate (sg13g2_lgcp_1), with a divider of its own, read by
        the logic only while the gate is closed. The tracker runs on RCCLK.
        The logic's power comes from the flow's power report and is added to
@@ -229,7 +229,8 @@ and Liberty. Its five findings and what now covers each are below.
        counts any step above 9.4 MHz limit-cycles the code.
      - limit cycle, budget error
      - N0 of about 800 counts over two oscillator periods, and H = 8, above
-       ceil(s/2) + 1 for the largest count step s at any reachable code.
+       ceil(s/2) + 1 for the largest count step s at any reachable code. H
+       now follows N0 (U4).
      - the logic bench's limit-cycle case at the largest step (row
        logic_bench); the envelope bench, which applies the tracker's rule to
        the chain's runs, fails on a limit cycle and prints the H that the
@@ -243,7 +244,8 @@ and Liberty. Its five findings and what now covers each are below.
      - drives the clock far off target
      - No correction before N0 is learned. N0 is learned at the first window
        after tracking starts, at DONE or at TRACK's later rise, and is
-       cleared by reset and by TRACK falling.
+       cleared by reset and by TRACK falling. Since U2, TRACK falling keeps
+       it.
      - the logic bench's case that raises TRACK after DONE (row
        logic_bench), and its case that drops and raises TRACK again;
        make tracking at commit 34a1e93 (doc/tracking.rst), where N0 is
@@ -263,3 +265,95 @@ and Liberty. Its five findings and what now covers each are below.
        71.0 CPU minutes in CI with the whole tracker; the whole .ci/run on
        a clean clone of b02dc78, held to two cores on a quiet machine, took
        172.5 CPU minutes against the plan's 180
+
+Drift tracker as built
+----------------------
+
+The built tracker was reviewed again, with runs of the oscillator under the
+kit's mismatch, the envelope bench with mismatch draws and the oscillator
+switched on and off. Its seven findings, U1 to U7, and what now covers each
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 26 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With the kit's mismatch the first oscillator drifted up to 1.17% at
+       tt, 1.10% at slow and 1.15% at fast, against 0.35% without. Its
+       charging copy, two weak-inversion units on the DAC's gate line, set
+       the period's ratio, and the copy's error goes with gm/Id, which falls
+       with temperature. The bench also stopped on a draw whose comparator
+       tripped before its ramp reached the threshold.
+     - misses the oscillator row with mismatch
+     - Threshold and charging copies of one 2u/20u unit on a local gate line
+       near gm/Id of 7 per volt, 40 um2 in the charging copy and fifteen
+       units in the threshold copy. The comparators' tails on the same line
+       and a 4 um PMOS mirror. The delay is read only where a ramp passes
+       its threshold.
+     - row rcosc_drift_mismatch, 10 samples at tt in CI (0.13 to 0.43% in the CI run of ac6296a); design
+       runs with 10 samples at slow (0.22 to 0.55%) and fast (0.20 to
+       0.54%) at commit 596fed1; tests/test_rcosc.py, whose early-trip
+       case has no delay
+   * - U2
+     - N0 was relearned at every rise of TRACK, so a host that drops TRACK,
+       lets the ring drift and raises it again holds the drifted clock.
+     - holds a drifted clock
+     - N0 is learned once a calibration and cleared only through DONE, by
+       EN or RST_N.
+     - logic bench cases return (TRACK dropped, the ring 4% fast, TRACK
+       raised: the code returns to the trimmed count), drop and pulse (row
+       logic_bench); the reset test's checkpoints with TRACK dropped and
+       raised (row logic_reset)
+   * - U3
+     - With N0 kept, N - N0 can reach about +-144 counts, which an 8-bit
+       difference reads with the wrong sign.
+     - runs the clock away
+     - The counter holds the whole count in eleven ripple flops, and N - N0
+       is taken unwrapped in 12 bits.
+     - logic bench cases wide_fast and wide_slow at N - N0 of +150 and -150
+       (row logic_bench); the counter check by hand on the twelve-flop
+       counter (397 and 795 counts from both counters)
+   * - U4
+     - H = 8 left no count to spare at ff with worst passives, and the
+       ring's mismatch raises the largest step by up to 14%.
+     - limit cycle
+     - H = (N0 >> 7) + 2 in the RTL, the model and the envelope bench's
+       check.
+     - logic bench cases limit_slow (a step of 1.6% of N0 at N0 near 1,100)
+       and dead_slow (row logic_bench); the envelope bench, which stops if a
+       count step needs more than H of its corner's N0 (tracked_envelope at
+       tt, slow and fast); make envelope-mismatch (doc/envelope_mismatch.rst)
+   * - U5
+     - A pulse sized at tt reaches no decision at slow, so N0 is never
+       learned.
+     - pulsed mode does nothing at slow
+     - The shortest pulse is 8.5 oscillator periods, the first edge coming
+       about one period after RC_ON, stated at the slowest draw found at slow
+       (769.4 kHz).
+     - logic bench cases pulse (the shortest pulse at 769 kHz learns N0 and
+       then decides), pulsed and cut (row logic_bench); the oscillator
+       bench's start figure (start_max_ns); the track_power bench's pulse_us
+       and pulsed_power_mw
+   * - U6
+     - The tracked rows were judged only without mismatch, and the paper's
+       worst case of the tracked clock does not close.
+     - may miss the tracked rows with mismatch
+     - The oscillator's drift with mismatch is held under its 0.6% budget
+       at tt (U1), and a record of the envelope bench with mismatch is kept.
+     - make envelope-mismatch, 10 draws at each of tt, slow and fast
+       (doc/envelope_mismatch.rst: 30 of 30 draws met, tracked departure at
+       most 1.23%, tracked clock within 1.78% of 800 MHz, at commit 6b5cf21)
+   * - U7
+     - CI's margin was about 7.5 CPU minutes on two cores, and the
+       oscillator costs part of every whole-circuit run.
+     - CI over its time
+     - The copies are a few large devices rather than many units. Each
+       bench's cost is measured again.
+     - the README's cost table, from the run of .ci/run on a clean clone
+       (233.1 CPU minutes at ac6296a and 245.4 at 88a9b61, on a host that ran the unchanged benches 1.33 times slower than at e08701f, over the plan's 180, so ci_cpu stands in signoff/pending); the drawn blocks' cost is measured when they are drawn

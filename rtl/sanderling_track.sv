@@ -1,20 +1,23 @@
 // Drift tracker that holds the divided ring's count over two reference-oscillator periods.
 
 module sanderling_track (
-    input  logic       rcclk,        // reference oscillator, running while rc_on is high
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       track,
-    input  logic       done,
-    input  logic [5:0] search_code,  // frozen from DONE on
-    input  logic [7:0] count,        // divided cycles modulo 256, still while the gate is low
-    output logic [5:0] code,
-    output logic       rc_on,
-    output logic       gate,
-    output logic       clr_n
+    input  logic        rcclk,       // reference oscillator, running while rc_on is high
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        track,
+    input  logic        done,
+    input  logic [5:0]  search_code, // frozen from DONE on
+    input  logic [10:0] count,       // divided cycles modulo 2048, still while the gate is low
+    output logic [5:0]  code,
+    output logic        rc_on,
+    output logic        gate,
+    output logic        clr_n
 );
 
-  localparam logic signed [7:0] HYSTERESIS = 8'sd8;
+  // H = (N0 >> 7) + 2 follows N0, so that it stays above half the largest
+  // count step, about 1.6% of N0, at every N0 from about 640 to 1,100.
+  localparam int unsigned HYSTERESIS_SHIFT = 7;
+  localparam int unsigned HYSTERESIS_BASE = 2;
 
   // Every state below must be all zero in reset, and the zero state keeps
   // the gate low and the counter cleared.
@@ -32,7 +35,9 @@ module sanderling_track (
   assign rc_on = rst_n & en & done & track;
 
   // RELEASE SYNCHRONISER
-  // The tracker's flops are cleared through DONE, which the search's reset
+  // The sequencer is cleared by DONE AND TRACK, so TRACK falling stops the
+  // windows at once, and a window cut short makes no decision. N0 and the
+  // tracked code are cleared through DONE alone, which the search's reset
   // synchroniser clears as soon as EN or RST_N falls. DONE is a flop, so a
   // reset held from power-up reaches them in a four-state simulation too,
   // where a reset pin low from time 0 shows no edge.
@@ -54,8 +59,8 @@ module sanderling_track (
   // period, when it has been still for half a period. The arithmetic then
   // works from this register, because the count lines move at the divided
   // ring's rate through every window and would keep the whole cone switching.
-  state_t     state;
-  logic [7:0] held_count;
+  state_t      state;
+  logic [10:0] held_count;
 
   always_ff @(negedge rcclk or negedge running) begin
     if (!running)             held_count <= '0;
@@ -63,20 +68,27 @@ module sanderling_track (
   end
 
   // WINDOW ARITHMETIC
-  logic              learned;
-  logic [7:0]        learned_count;   // N0
-  logic [7:0]        last_count;      // count at the previous reading
-  logic [7:0]        window_count;    // N, modulo 256
-  logic signed [7:0] offset;          // N - N0, modulo 256
-  logic              sample;
-  logic              fast;
-  logic              slow;
+  // The counter holds the whole count modulo 2048, and a window is about 640
+  // to 1,100 counts, so the difference of two readings modulo 2048 is the
+  // window's count exactly. N - N0 is taken unwrapped, one bit wider than
+  // the count, so that a ring that moved by the whole frozen swing while
+  // TRACK was low still reads with its sign.
+  logic               learned;
+  logic [10:0]        learned_count;  // N0
+  logic [10:0]        last_count;     // count at the previous reading
+  logic [10:0]        window_count;   // N
+  logic signed [11:0] offset;         // N - N0
+  logic signed [11:0] hysteresis;     // H
+  logic               sample;
+  logic               fast;
+  logic               slow;
 
   assign window_count = held_count - last_count;
-  assign offset       = $signed(window_count - learned_count);
+  assign offset       = $signed({1'b0, window_count}) - $signed({1'b0, learned_count});
+  assign hysteresis   = $signed(12'(learned_count >> HYSTERESIS_SHIFT) + 12'(HYSTERESIS_BASE));
   assign sample       = state == CLOSED;
-  assign fast         = sample & learned & (offset >= HYSTERESIS);
-  assign slow         = sample & learned & (offset <= -HYSTERESIS);
+  assign fast         = sample & learned & (offset >= hysteresis);
+  assign slow         = sample & learned & (offset <= -hysteresis);
 
   // SEQUENCER
   // Each window is decided at the edge that ends the closed period, and the
@@ -84,12 +96,10 @@ module sanderling_track (
   // code.
   always_ff @(posedge rcclk or negedge running) begin
     if (!running) begin
-      state         <= IDLE;
-      gate          <= 1'b0;
-      clr_n         <= 1'b0;
-      learned       <= 1'b0;
-      learned_count <= '0;
-      last_count    <= '0;
+      state      <= IDLE;
+      gate       <= 1'b0;
+      clr_n      <= 1'b0;
+      last_count <= '0;
     end else begin
       clr_n <= 1'b1;
 
@@ -107,15 +117,25 @@ module sanderling_track (
         end
         CLOSED:  begin
           last_count <= held_count;
-          if (!learned) begin
-            learned_count <= window_count;
-            learned       <= 1'b1;
-          end
-          gate  <= 1'b1;
-          state <= OPEN;
+          gate       <= 1'b1;
+          state      <= OPEN;
         end
         default: state <= IDLE;
       endcase
+    end
+  end
+
+  // LEARNED COUNT
+  // N0 is the first whole window after TRACK is first high with DONE. It is
+  // kept while TRACK is low, so each later rise of TRACK resumes the windows
+  // against it, and it is cleared only through DONE, with the tracked code.
+  always_ff @(posedge rcclk or negedge done) begin
+    if (!done) begin
+      learned       <= 1'b0;
+      learned_count <= '0;
+    end else if (sample && !learned) begin
+      learned_count <= window_count;
+      learned       <= 1'b1;
     end
   end
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import blocks, model, post, rcosc, trim
-from .model import HYSTERESIS, TARGET_HZ, ModelError
+from .model import TARGET_HZ, ModelError
 from .trim import Chain, SimulationError, environment
 
 TRIM_POINT = (1.20, 27.0)
@@ -51,10 +51,13 @@ class Point:
 # end of the walk moves the same way. The end is the first code that does not
 # move on, and it is read from its own run and the run of the code before it.
 
-def settle(point, code, learned, oscillator_hz, guess, hysteresis=HYSTERESIS):
-    """The tracker's resting code from the trim code, running the chain near the guess only."""
+def settle(point, code, learned, oscillator_hz, guess):
+    """The tracker's resting code from the trim code, running the chain near the guess only.
+
+    The dead band is the logic's, H = model.hysteresis(N0) for the learned count.
+    """
     def step(trial):
-        return model.track_step(model.track_count(point.frequency(trial), oscillator_hz), trial, learned, hysteresis)
+        return model.track_step(model.track_count(point.frequency(trial), oscillator_hz), trial, learned)
 
     direction = step(code)
     if direction == 0:
@@ -87,13 +90,15 @@ def nominal_header(text, supply, temperature):
     return moved
 
 
-def envelope(measure, oscillator, table, known=None, hysteresis=HYSTERESIS):
+def envelope(measure, oscillator, table, known=None):
     """The frozen and tracked clock at every envelope point, with the model's tracked code beside it.
 
     measure(code, supply, temperature) and oscillator(supply, temperature)
     give Hz, table is the model at the trim point and known holds chain
     frequencies already read there. Returns the figures and the lines to
     print before them, with the trim's trials and the codes run at each point.
+    The figure hysteresis is the logic's H at this corner's N0, the smaller of
+    the two where N0's two readings give two.
     """
     figures, lines = {}, []
 
@@ -108,7 +113,8 @@ def envelope(measure, oscillator, table, known=None, hysteresis=HYSTERESIS):
     reference = oscillator(*TRIM_POINT)
     counted = model.track_count(trimmed, reference)
     readings = sorted({math.floor(counted), math.ceil(counted)})
-    figures.update({"code": code, "trim_mhz": trimmed / 1e6, "rc_khz": reference / 1e3, "n0": counted})
+    figures.update({"code": code, "trim_mhz": trimmed / 1e6, "rc_khz": reference / 1e3, "n0": counted,
+                    "hysteresis": min(model.hysteresis(reading) for reading in readings)})
 
     # POINTS
     frozen_worst = tracked_worst = code_error = frequency_error = 0.0
@@ -122,8 +128,8 @@ def envelope(measure, oscillator, table, known=None, hysteresis=HYSTERESIS):
 
         outcomes = []
         for learned in readings:
-            predicted, _ = table.tracked(code, frozen, learned, rc, hysteresis)
-            rest = settle(point, code, learned, rc, predicted, hysteresis)
+            predicted, _ = table.tracked(code, frozen, learned, rc)
+            rest = settle(point, code, learned, rc, predicted)
             outcomes.append((abs(point.frequency(rest) / trimmed - 1), rest, predicted, learned))
             code_error = max(code_error, abs(predicted - rest))
         point.check_rising()
@@ -200,9 +206,9 @@ def main():
     for line in lines:
         print(line)
     post.show(figures)
-    if figures["hysteresis_needed"] > HYSTERESIS:
+    if figures["hysteresis_needed"] > figures["hysteresis"]:
         print(f"envelope: a count step needs H = {figures['hysteresis_needed']}, above the logic's "
-              f"{HYSTERESIS}, so the code can limit-cycle", file=sys.stderr)
+              f"{figures['hysteresis']} at N0 {figures['n0']:.2f}, so the code can limit-cycle", file=sys.stderr)
         return 1
     return 0
 

@@ -21,10 +21,10 @@ RING_EXPONENT = 0.72
 UNIT_A = 0.667e-6       # DAC unit current
 GOLDEN = (math.sqrt(5) - 1) / 2
 
-TRACK_LEARN_WINDOWS = 4     # from TRACK high to N0 learned, with a window to spare
+TRACK_LEARN_WINDOWS = 4     # from TRACK high to N0 learned and the first decision, with half a window to spare
+TRACK_RESUME_WINDOWS = 3    # from TRACK high again to its first decision against the kept N0, with half to spare
 TRACK_REST_WINDOWS = 6      # held at rest after every walk
-TRACK_THRESHOLDS = (model.HYSTERESIS - 1, 1 - model.HYSTERESIS)
-TRACK_REACH = 120           # largest |N - N0| that 8 bits modulo 256 still read, with room
+PULSE_MARGIN_PERIODS = 0.25 # least time between a pulse's end and an RCCLK rising edge
 
 SUMMARY = {name: re.compile(rf"^{name}: (\d+) cases, (\d+) failures$", re.M) for name in ("cal_tb", "track_tb")}
 FAILURE = re.compile(r"^FAIL case ", re.M)
@@ -125,12 +125,27 @@ def linear_law(landing, step_hz):
     return [DECISION_HZ + (code - landing - 0.5) * step_hz for code in model.CODES]
 
 
+def bent_law(landing, step_hz, walk_hz):
+    """A fixed step a code, as linear_law, with step_hz between the landing code and the one above and walk_hz elsewhere.
+
+    The search needs a step of at least 12.5 MHz at the landing code to keep
+    its trials a count from 128.5, while a long walk at a large N0 needs
+    smaller steps than that to stay clear of a limit cycle.
+    """
+    low, high = DECISION_HZ - step_hz / 2, DECISION_HZ + step_hz / 2
+    return [low - (landing - code) * walk_hz if code <= landing else high + (code - landing - 1) * walk_hz
+            for code in model.CODES]
+
+
 class Tracking:
     """A tracker case: the testbench's steps, with the codes that the model's rule gives after each.
 
     Each step is a name and three numbers. N0 is the whole count of the first
-    window, so both of its readings must give the same walk, and every count
-    of a walk must lie more than a count from the thresholds N0 +- (H - 1).
+    window after TRACK is first high with DONE, so both of its readings must
+    give the same walk, and every count of a walk must lie more than a count
+    from the thresholds N0 +- (H - 1), with H = model.hysteresis(N0). N0 is
+    kept while TRACK is low and cleared only by EN or RST_N (drop) and the
+    calibration that follows it (release).
     """
 
     def __init__(self, kind, law, oscillator_hz):
@@ -139,6 +154,7 @@ class Tracking:
         self.ring = self.oscillator = 1.0       # drift factors
         self.code = 0
         self.track = False
+        self.resumed = False                    # TRACK raised since the last windows
         self.present = True
         self.learned = None                     # both readings of N0, once learned
 
@@ -148,6 +164,20 @@ class Tracking:
     def counted(self, code):
         return model.track_count(self.frequency(code), self.oscillator_hz * self.oscillator)
 
+    def learned_count(self):
+        """The first window's count at the present code: both readings of N0."""
+        start = math.floor(self.counted(self.code))
+        return (start, start + 1)
+
+    def check_count(self, code, learned):
+        """A count of the walk must not lie within a count of either threshold."""
+        offset = self.counted(code) - learned
+        band = model.hysteresis(learned) - 1
+        if any(abs(offset - threshold) <= 1 for threshold in (band, -band)):
+            raise ValueError(f"{self.kind}: code {code} counts {offset:.2f} from N0 {learned}, within one of a "
+                             f"threshold")
+        return offset
+
     # STEPS
 
     def release(self, track):
@@ -155,7 +185,7 @@ class Tracking:
         if margin(drifted) <= 1:
             raise ValueError(f"{self.kind}: a search trial lies within one count of 128.5")
         self.code = model.search(drifted.__getitem__)[0]
-        self.track, self.learned = track, None
+        self.track, self.resumed, self.learned = track, track, None
         self.steps.append(("release", int(track), self.code, 0))
         return self
 
@@ -165,13 +195,15 @@ class Tracking:
         return self
 
     def set_track(self, track):
-        self.track, self.learned = track, None
+        """TRACK alone: N0 and the code are kept either way."""
+        self.resumed = track and not self.track
+        self.track = track
         self.steps.append(("track", int(track), 0, 0))
         return self
 
     def drop(self, pin):
-        """EN or RST_N low for a while: everything resets, and a release must follow."""
-        self.code, self.learned = 0, None
+        """EN or RST_N low for a while: everything resets, N0 included, and a release must follow."""
+        self.code, self.learned, self.track, self.resumed = 0, None, False, False
         self.steps.append((pin, 0, 0, 0))
         return self
 
@@ -186,19 +218,17 @@ class Tracking:
             self.steps.append(("windows", rest, self.code, 0))
             return self
         if self.learned is None:
-            start = math.floor(self.counted(self.code))
-            self.learned = (start, start + 1)
+            self.learned = self.learned_count()
             rest += TRACK_LEARN_WINDOWS
+        elif self.resumed:
+            rest += TRACK_RESUME_WINDOWS
+        self.resumed = False
 
         walks = set()
         for learned in self.learned:
             code, path = model.track(self.frequency, self.code, learned, self.oscillator_hz * self.oscillator)
             for visited in path + [code]:
-                offset = self.counted(visited) - learned
-                if abs(offset) > TRACK_REACH:
-                    raise ValueError(f"{self.kind}: code {visited} counts {offset:.1f} from N0")
-                if any(abs(offset - threshold) <= 1 for threshold in TRACK_THRESHOLDS):
-                    raise ValueError(f"{self.kind}: code {visited} counts {offset:.2f} from N0, within one of a threshold")
+                self.check_count(visited, learned)
             walks.add((code, len(path)))
         if len(walks) != 1:
             raise ValueError(f"{self.kind}: the two readings of N0 walk to {sorted(walks)}")
@@ -207,16 +237,70 @@ class Tracking:
         self.code = code
         return self
 
+    def pulse(self, periods):
+        """TRACK high from low for `periods` RCCLK periods, then low for the testbench's gap.
+
+        The pulse's first deciding edge learns N0 if it is not learned yet,
+        and every other one moves the code by the model's step at most.
+        """
+        if self.track:
+            raise ValueError(f"{self.kind}: a pulse starts with TRACK low")
+        edges = model.deciding_edges(periods)
+        rising = [index + model.TRACK_FIRST_EDGE_PERIODS for index in range(math.ceil(periods) + 1)]
+        if any(abs(periods - edge) < PULSE_MARGIN_PERIODS for edge in rising):
+            raise ValueError(f"{self.kind}: a pulse of {periods} periods ends within "
+                             f"{PULSE_MARGIN_PERIODS} periods of an RCCLK rising edge")
+        moves = 0
+        for _ in edges if self.present else []:
+            if self.learned is None:
+                self.learned = self.learned_count()
+                continue
+            steps = set()
+            for learned in self.learned:
+                steps.add(model.track_step(self.counted(self.code), self.code, learned))
+                self.check_count(self.code, learned)
+            if len(steps) != 1:
+                raise ValueError(f"{self.kind}: the two readings of N0 step by {sorted(steps)}")
+            step, = steps
+            self.code += step
+            moves += abs(step)
+        self.steps.append(("pulse", periods, self.code, moves))
+        return self
+
     def line(self):
         frequencies = " ".join(f"{frequency:.6f}" for frequency in self.law)
         steps = " ".join(f"{name} {first:.6f} {second:.6f} {third}" for name, first, second, third in self.steps)
         return f"{self.kind} {self.oscillator_hz:.3f} {len(self.steps)} {frequencies} {steps}"
 
 
+def offset_drift(case, offset):
+    """The ring drift that puts a window at the case's code offset counts from the middle of N0's two readings."""
+    learned = (case.learned or case.learned_count())[0] + 0.5
+    undrifted = model.track_count(case.law[case.code], case.oscillator_hz * case.oscillator)
+    return round((learned + offset) / undrifted, 6)
+
+
+def clear_drift(case, ring, nudge=0.0005):
+    """The first ring drift from `ring` up, in steps of `nudge`, whose count at the case's code lies clear of both thresholds.
+
+    A slow drift sweeps the count through a threshold now and then, where the
+    reading's floor or ceiling decides the move, so each pulse's drift is
+    nudged to where the rule gives one answer.
+    """
+    oscillator_hz = case.oscillator_hz * case.oscillator
+    while True:
+        counted = model.track_count(case.law[case.code] * ring, oscillator_hz)
+        if all(abs(counted - learned - threshold) > 1 for learned in case.learned
+               for threshold in (model.hysteresis(learned) - 1, 1 - model.hysteresis(learned))):
+            return round(ring, 6)
+        ring += nudge
+
+
 def track_cases():
     # Steps of 13 to 14 MHz a code keep every search trial more than a count
     # from 128.5, and with the oscillator at 1 to 1.1 MHz they are 11.8 to 14
-    # counts of a tracking window, so never more than 2H - 2.
+    # counts of a tracking window, so never more than 2H - 2 (N0 near 796 and
+    # H = 8 at 1 MHz, N0 near 724 and H = 7 at 1.1 MHz).
     found = []
 
     # Dead band on both sides
@@ -232,7 +316,8 @@ def track_cases():
                  .drift(1.0, 1.03).windows().drift(0.98, 1.03).windows())
 
     # A step of 2H - 2 counts, which the band holds without a limit cycle
-    step = (2 * model.HYSTERESIS - 2) * 1.0e6
+    band = model.hysteresis(math.floor(model.track_count(DECISION_HZ, 1.0e6)))
+    step = (2 * band - 2) * 1.0e6
     found.append(Tracking("limit", linear_law(25, step), 1.0e6).release(True).windows()
                  .drift(1.03).windows().drift(1.0, 1.03).windows())
 
@@ -246,7 +331,8 @@ def track_cases():
     found.append(Tracking("late", linear_law(30, 13e6), 1.1e6).release(False).windows()
                  .drift(1.03).windows().set_track(True).windows().drift(1.0).windows())
 
-    # TRACK dropped while tracking, then raised again
+    # TRACK dropped while tracking, the ring back while it is low, then TRACK
+    # raised again: N0 is kept, so the code walks back to the trim code.
     found.append(Tracking("drop", linear_law(25, 14e6), 1.0e6).release(True).windows()
                  .drift(1.03).windows().set_track(False).drift(1.0).windows()
                  .set_track(True).windows().drift(1.02).windows())
@@ -259,6 +345,55 @@ def track_cases():
     # No oscillator
     found.append(Tracking("absent", linear_law(30, 13e6), 1.0e6).absent().release(True).windows()
                  .drift(1.03).windows())
+
+    # TRACK dropped, the ring 4% fast while it is low, TRACK raised: the code
+    # walks back to the count of the trim, inside the dead band of N0.
+    found.append(Tracking("return", bent_law(30, 13.5e6, 11e6), 1.0e6).release(True).windows()
+                 .set_track(False).drift(1.04).windows().set_track(True).windows())
+
+    # N - N0 of +150 and -150 counts in the first window after TRACK rises
+    # again, at N0 near 1,000 (a slow oscillator), which 8 bits modulo 256
+    # would read as -106 and +106.
+    for kind, landing, offset in (("wide_fast", 45, 150), ("wide_slow", 15, -150)):
+        case = Tracking(kind, bent_law(landing, 13e6, 9.5e6), 0.83e6).release(True).windows().set_track(False)
+        found.append(case.drift(offset_drift(case, offset)).windows().set_track(True).windows())
+
+    # Limit cycle at the largest N0, about 1,100 counts: steps of 1.6% of N0
+    # against a band of 2H - 2 = 18 counts.
+    oscillator_hz = round(DECISION_HZ / 1100, 3)
+    step = 0.016 * model.track_count(DECISION_HZ, oscillator_hz) * oscillator_hz
+    found.append(Tracking("limit_slow", linear_law(25, step), oscillator_hz).release(True).windows()
+                 .drift(0.97).windows().drift(1.0).windows().drift(1.0, 1.02).windows())
+
+    # Dead band at the largest N0, H = 10: counts 7.5 above and below N0,
+    # which a fixed H of 8 would move on.
+    case = Tracking("dead_slow", linear_law(25, step), oscillator_hz).release(True).windows()
+    for offset in (7.5, -7.5):
+        case.drift(offset_drift(case, offset)).windows()
+    found.append(case)
+
+    # The shortest pulse at the slowest oscillator learns N0, and each later
+    # shortest pulse decides one window.
+    slowest_hz = 0.769e6         # slowest oscillator draw at slow, ten mismatch samples
+    found.append(Tracking("pulse", bent_law(30, 13e6, 11e6), slowest_hz).release(False).windows()
+                 .pulse(model.TRACK_PULSE_PERIODS).drift(1.03).pulse(model.TRACK_PULSE_PERIODS)
+                 .pulse(model.TRACK_PULSE_PERIODS).pulse(model.TRACK_PULSE_PERIODS)
+                 .pulse(model.TRACK_PULSE_PERIODS))
+
+    # TRACK pulsed one window at a time through a slow drift of the ring
+    case = Tracking("pulsed", bent_law(35, 13e6, 11e6), 1.0e6).release(False).windows()
+    case.pulse(model.TRACK_PULSE_PERIODS)
+    ring = 1.0
+    for _ in range(10):
+        ring = clear_drift(case, ring + 0.004)
+        case.drift(ring).pulse(model.TRACK_PULSE_PERIODS)
+    found.append(case)
+
+    # TRACK dropped mid-window, with the gate open and then with the count
+    # read but not yet decided: no decision, the code held. A longer pulse
+    # then decides two windows and is dropped in the third.
+    found.append(Tracking("cut", bent_law(30, 13.5e6, 11e6), 1.0e6).release(True).windows()
+                 .set_track(False).drift(1.03).pulse(5.5).pulse(7.75).pulse(12.5).set_track(True).windows())
     return found
 
 

@@ -146,15 +146,55 @@ def logic_search(frequency, phases, noise=None):
 # TRACKER
 # With TRACK high after DONE, the divided ring is counted over two periods of
 # the reference oscillator, and the code moves by one while the count lies H
-# or more from the count N0 learned at the start.
+# or more from N0, the count of the first window after TRACK is first high
+# with DONE. N0 is kept while TRACK is low, so every later rise of TRACK
+# tracks against it, and only EN or RST_N low clears it. H follows N0.
 
 TRACK_WINDOW_PERIODS = 2
-HYSTERESIS = 8          # H of the tracker logic
+COUNT_BITS = 11                 # ripple stages after the counter's divider
+COUNT_SPAN = 2 ** COUNT_BITS    # the counter reads the whole count modulo 2048
+HYSTERESIS_SHIFT = 7            # H = (N0 >> 7) + 2
+HYSTERESIS_BASE = 2
+
+# The shortest TRACK pulse that learns N0 or decides a window, in RCCLK
+# periods, read from the tracker's RTL. RC_ON rises with TRACK, and the
+# oscillator's first rising edge comes about one period later, while its local
+# bias line settles (0.85 to 1.03 periods in the oscillator bench's start
+# figure at tt, slow and fast, with and without mismatch). Edges 1 and 2 pass
+# the release synchroniser, CLR_N rises at edge 3, edges 3 and 4 settle, the
+# gate opens at edge 5 and closes at edge 7, the count is read at the falling
+# edge after it, and edge 8 decides the window or learns N0: 1 + 7 = 8
+# periods. A pulse of 8.5 periods leaves TRACK high for half a period after
+# that edge. Each further window in the pulse adds three periods and one more
+# decision.
+TRACK_FIRST_EDGE_PERIODS = 1.0
+TRACK_DECIDING_EDGE = 8
+TRACK_PULSE_PERIODS = 8.5
+TRACK_WINDOW_EDGES = 3          # two periods open, one closed
 
 
 def track_count(frequency_hz, oscillator_hz):
     """Divided cycles in one tracking window, unrounded."""
     return frequency_hz / DIVIDE * TRACK_WINDOW_PERIODS / oscillator_hz
+
+
+def _check_learned(learned):
+    if isinstance(learned, bool) or int(learned) != learned or not 0 <= learned < COUNT_SPAN:
+        raise ModelError(f"N0 {learned} is not a whole count from 0 to {COUNT_SPAN - 1}")
+    return int(learned)
+
+
+def hysteresis(learned):
+    """H of the tracker logic for the learned whole count N0: (N0 >> 7) + 2."""
+    return (_check_learned(learned) >> HYSTERESIS_SHIFT) + HYSTERESIS_BASE
+
+
+def window_count(previous, reading):
+    """A window's count as the logic takes it: the difference of two counter readings modulo 2048."""
+    for value in (previous, reading):
+        if isinstance(value, bool) or int(value) != value or not 0 <= value < COUNT_SPAN:
+            raise ModelError(f"counter reading {value} is not a whole count from 0 to {COUNT_SPAN - 1}")
+    return (int(reading) - int(previous)) % COUNT_SPAN
 
 
 def hysteresis_for(step_hz, oscillator_hz):
@@ -164,22 +204,26 @@ def hysteresis_for(step_hz, oscillator_hz):
     return math.ceil(track_count(step_hz, oscillator_hz) / 2) + 1
 
 
-def track_step(counted, code, learned, hysteresis=HYSTERESIS):
+def track_step(counted, code, learned):
     """The tracker's move at one code, -1, 0 or +1, from the unrounded count.
 
     A reading is the floor or the ceiling of the true count, so the code moves
     down once the count exceeds N0 + H - 1 and up once it is below N0 - H + 1,
-    and stops at 0 and 63.
+    with H = hysteresis(N0), and stops at 0 and 63. N - N0 is compared
+    unwrapped, as the logic does, so the count itself must stay below the
+    counter's 2,048.
     """
-    code = _check_code(code)
-    if counted > learned + hysteresis - 1 and code > 0:
+    code, band = _check_code(code), hysteresis(learned)
+    if not 0 <= counted < COUNT_SPAN - 1:
+        raise ModelError(f"a window of {counted:.1f} counts is outside the counter's 0 to {COUNT_SPAN - 1}")
+    if counted > learned + band - 1 and code > 0:
         return -1
-    if counted < learned - hysteresis + 1 and code < 2 ** BITS - 1:
+    if counted < learned - band + 1 and code < 2 ** BITS - 1:
         return 1
     return 0
 
 
-def track(frequency, code, learned, oscillator_hz, hysteresis=HYSTERESIS):
+def track(frequency, code, learned, oscillator_hz):
     """The code at which the tracker comes to rest, starting from code.
 
     frequency(code) gives the ring's Hz, learned is the whole count N0.
@@ -189,7 +233,7 @@ def track(frequency, code, learned, oscillator_hz, hysteresis=HYSTERESIS):
     code, path, direction = _check_code(code), [], 0
     while True:
         counted = track_count(frequency(code), oscillator_hz)
-        step = track_step(counted, code, learned, hysteresis)
+        step = track_step(counted, code, learned)
         if step == 0:
             return code, path
         if direction and step != direction:
@@ -197,6 +241,28 @@ def track(frequency, code, learned, oscillator_hz, hysteresis=HYSTERESIS):
         direction = step
         path.append(code)
         code += step
+
+
+def deciding_edges(periods):
+    """Times of the deciding edges within a TRACK pulse of `periods` RCCLK periods, in periods from its rise.
+
+    The first edge that decides (or learns N0) comes at 8 periods and each
+    later one three periods after the one before. An edge that comes as TRACK
+    falls is not counted.
+    """
+    if not periods > 0:
+        raise ModelError(f"a pulse of {periods} periods must be positive")
+    first = TRACK_FIRST_EDGE_PERIODS + TRACK_DECIDING_EDGE - 1
+    if periods <= first:
+        return []
+    return [first + TRACK_WINDOW_EDGES * index for index in range(math.ceil((periods - first) / TRACK_WINDOW_EDGES))]
+
+
+def shortest_pulse_s(oscillator_hz):
+    """The shortest TRACK pulse that learns N0 or decides a window, in seconds, at the oscillator's Hz."""
+    if not oscillator_hz > 0:
+        raise ModelError(f"oscillator {oscillator_hz} Hz must be positive")
+    return TRACK_PULSE_PERIODS / oscillator_hz
 
 
 # MODEL
@@ -229,12 +295,15 @@ class Model:
         """
         return frozen_hz * self.frequency(code) / self.frequency(trim_code)
 
-    def tracked(self, code, frozen_hz, learned, oscillator_hz, hysteresis=HYSTERESIS):
-        """The tracker's resting code from the trim code, with frequency_at; the code and its walk, as track gives."""
+    def tracked(self, code, frozen_hz, learned, oscillator_hz):
+        """The tracker's resting code from the trim code, with frequency_at; the code and its walk, as track gives.
+
+        The dead band is the logic's, H = hysteresis(N0) for the learned count.
+        """
         def frequency(trial):
             return self.frequency_at(trial, code, frozen_hz)
 
-        return track(frequency, code, learned, oscillator_hz, hysteresis)
+        return track(frequency, code, learned, oscillator_hz)
 
     def calibrate(self):
         """The code that the search lands on, its frequency and that frequency's RMS jitter over a window."""

@@ -12,7 +12,7 @@ of the same logic and is added to the tracking state's total.
 import sys
 from pathlib import Path
 
-from . import blocks, flow, post
+from . import blocks, flow, model, post, rcosc
 from .measure import MeasureError, average, crossings
 from .trim import Chain, SimulationError, environment, run, search
 from .waveform import WaveformError, read_wrdata
@@ -68,7 +68,7 @@ XGATE count_gate gate_src vdd_control 0 sg13g2_buf_1
 XRCOSC vdd_rcosc 0 rc_on iref rcclk sanderling_rcosc
 XRCIN rcclk_in rcclk vdd_control 0 sg13g2_buf_1
 XCOUNTGATE count_clk clkdiv count_gate vdd_counter 0 sg13g2_lgcp_1
-XCOUNTER vdd_counter 0 count_clk count_clr_n n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
+XCOUNTER vdd_counter 0 count_clk count_clr_n n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter
 XCWCOUNT count_clk 0 cparasitic c=2f
 
 .ic v(xring.n2)=0
@@ -106,6 +106,23 @@ def deck(code, supply, header, netlist):
                        stop=f"{HIGH_WINDOW_S[1]:g}", currents=" ".join(currents()))
 
 
+# PULSED TRACKING
+# The shortest pulse is taken at the slowest oscillator draw found: 769.4 kHz,
+# sample 1 of ten mismatch draws at slow (signoff sim signoff/sanderling.toml
+# rcosc --corner slow, 10 samples).
+SLOWEST_OSCILLATOR_HZ = 769.4e3
+PULSE_INTERVAL_S = 1e-3
+
+
+def pulsed_power(low_w, high_w, pulse_s, interval_s=PULSE_INTERVAL_S):
+    """Average power with TRACK high for pulse_s once every interval_s, from the two measured states."""
+    if not 0 < pulse_s <= interval_s:
+        raise ValueError(f"a pulse of {pulse_s} s does not fit an interval of {interval_s} s")
+    if not 0 <= low_w <= high_w:
+        raise ValueError(f"TRACK-low power {low_w} W must lie between 0 and the TRACK-high {high_w} W")
+    return low_w + (high_w - low_w) * pulse_s / interval_s
+
+
 def block_power(time, wave, supply, window):
     """Average power of each block over the window, in W."""
     return {block: supply * average(time, -wave[f"i(v{block})"], *window) for block in BLOCKS}
@@ -140,6 +157,14 @@ def bench():
     run(folder, "power", deck(code, supply, header, netlist))
     low, high = table(folder, supply)
 
+    # OSCILLATOR, SETTLED
+    # The TRACK-high window ends before the oscillator's local bias line has
+    # settled (its first edge comes about 1 us after RC_ON), so its power is
+    # read from its own run at the same corner, over whole periods.
+    window_w = high["rcosc"]
+    wave, found = rcosc.point(folder / "rcosc", header, netlist, supply, temperature)
+    high["rcosc"] = supply * average(wave["time"], -wave["i(vdd)"], found["start"], found["stop"])
+
     # LOGIC, FROM THE FLOW
     logic_mw = flow.track_logic_power(folder / "flow")
 
@@ -147,9 +172,16 @@ def bench():
     for block in BLOCKS:
         figures[f"{block}_low_uw"] = 1e6 * low[block]
         figures[f"{block}_high_uw"] = 1e6 * high[block]
+    figures["rcosc_window_uw"] = 1e6 * window_w
     figures["track_logic_uw"] = 1e3 * logic_mw
     figures["power_low_mw"] = 1e3 * sum(low.values())
     figures["power_mw"] = 1e3 * sum(high.values()) + logic_mw
+
+    # PULSED, COMPUTED FROM BOTH STATES
+    pulse = model.shortest_pulse_s(SLOWEST_OSCILLATOR_HZ)
+    figures["pulse_us"] = 1e6 * pulse
+    figures["pulsed_power_mw"] = pulsed_power(figures["power_low_mw"], figures["power_mw"], pulse)
+    figures["pulsed_extra_uw"] = 1e3 * (figures["pulsed_power_mw"] - figures["power_low_mw"])
     return figures
 
 

@@ -15,8 +15,9 @@ POINTS = (NOMINAL, (1.08, 27), (1.32, 27), (1.20, -20), (1.20, 85),
 
 ON_AT_S = 100e-9
 ON_EDGE_S = 100e-12
-STOP_S = 5e-6           # start-up and three periods at 0.8 MHz
-STEP_S = 1e-9           # frequency within 0.013% of a run at 20 ps, drift within 0.001 points
+STOP_S = 6e-6           # start-up of 1.1 us and three periods at 0.77 MHz, a slow draw at slow
+STEP_S = 1e-9           # frequency within 0.02% of a run at 0.2 ns, drift within 0.01 points; 2 ns moved the drift 0.05
+RETRY_STEPS_S = (0.8e-9, 0.6e-9)
 WHOLE_PERIODS = 2
 WAVES = ["v(rcclk)", "v(on)", "v(irefg)", "i(vdd)"]
 
@@ -26,7 +27,8 @@ PROBES = ["v(xosc.rampa)", "v(xosc.rampb)", "v(xosc.vth)"]
 
 # DECK
 # The oscillator has a supply of its own, so that i(vdd) holds no bench
-# current. IREF, the ON buffer and the load buffer run from VBENCH.
+# current. IREF, the ON buffer and the load buffer run from VBENCH. The DAC's
+# base and switched units load the gate line with their gates, as in the chip.
 
 DECK = """\
 * reference oscillator at {supply} V, {temperature} C
@@ -38,6 +40,7 @@ VDD vdd 0 {supply}
 VBENCH vbench 0 {supply}
 IREF vbench irefg 20u
 XREF irefg irefg 0 0 sg13_lv_nmos w=0.5u l=4u m=30
+XDACGATES 0 irefg 0 0 sg13_lv_nmos w=0.5u l=4u m=119
 XWIRE irefg 0 cparasitic c=10f
 VON onsource 0 pwl(0 0 {on_at:g} 0 {on_done:g} {supply})
 XONBUFFER on onsource vbench 0 sg13g2_buf_1
@@ -117,16 +120,19 @@ def kick(time, line, quiet, start, stop):
 
 
 def delays(time, ramp, threshold, clock, level, edge, start, stop):
-    """Time from each ramp falling through the threshold to the next RCCLK edge of the given sense."""
+    """Time from each ramp falling through the threshold to the RCCLK edge that ends its half period.
+
+    A comparator whose offset trips it above the threshold resets its ramp
+    before the ramp gets there, so that side has no pass and gives no delay.
+    A pass counts only where its edge comes before the ramp's next pass.
+    """
     passes = crossings(time, ramp - threshold, 0.0, "fall", start, stop)
     edges = crossings(time, clock, level, edge, start)
     found = []
-    for moment in passes:
-        later = edges[edges > moment]
+    for moment, following in zip(passes, list(passes[1:]) + [np.inf]):
+        later = edges[(edges > moment) & (edges < following)]
         if later.size:
             found.append(later[0] - moment)
-    if not found:
-        raise MeasureError(f"no threshold pass followed by an RCCLK {edge} edge")
     return np.array(found)
 
 
@@ -144,16 +150,36 @@ def measure(path, supply, probes=()):
     return wave, found
 
 
-def point(folder, header, netlist, supply, temperature, probes=()):
+# About one run in fifty stops with a collapsed time step as the latch flips,
+# at a point that moves with any small change of the circuit or the
+# settings. Such a run is repeated with a lower step ceiling, which is a
+# tighter run, and the bench counts the repeats.
+
+def collapsed(folder, name):
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "Timestep too small" in log.read_text()
+
+
+def point(folder, header, netlist, supply, temperature, probes=(), repeats=None):
     """One supply and temperature point: runs its deck in folder and returns its waveform and oscillation."""
     name = name_of(supply, temperature)
-    run(folder, name, deck(name, header, netlist, supply, temperature, probes))
+    for ceiling in (STEP_S, *RETRY_STEPS_S):
+        try:
+            run(folder, name, deck(name, header, netlist, supply, temperature, probes, step=ceiling))
+            break
+        except SimulationError:
+            if ceiling == RETRY_STEPS_S[-1] or not collapsed(folder, name):
+                raise
+            print(f"rcosc: {name} stopped with a collapsed time step at a {ceiling * 1e9:g} ns ceiling, "
+                  "run again lower", file=sys.stderr)
+            if repeats is not None:
+                repeats.append(name)
     return measure(Path(folder) / f"{name}.dat", supply, probes)
 
 
-def frequency(folder, header, netlist, supply, temperature):
+def frequency(folder, header, netlist, supply, temperature, repeats=None):
     """Frequency in Hz at one supply and temperature, from a run in folder."""
-    return point(folder, header, netlist, supply, temperature)[1]["frequency"]
+    return point(folder, header, netlist, supply, temperature, repeats=repeats)[1]["frequency"]
 
 
 def nominal_figures(wave, found, supply):
@@ -162,20 +188,24 @@ def nominal_figures(wave, found, supply):
     quiet = average(time, wave["v(irefg)"], ON_AT_S / 2, ON_AT_S)
     rising = delays(time, wave["v(xosc.rampa)"], wave["v(xosc.vth)"], wave["v(rcclk)"], level, "rise", start, stop)
     falling = delays(time, wave["v(xosc.rampb)"], wave["v(xosc.vth)"], wave["v(rcclk)"], level, "fall", start, stop)
-    return {"start_ns": (found["first"] - found["on"]) * 1e9,
-            "supply_ua": -average(time, wave["i(vdd)"], start, stop) * 1e6,
-            "off_ua": -average(time, wave["i(vdd)"], ON_AT_S / 2, ON_AT_S) * 1e6,
-            "irefg_kick_mv": kick(time, wave["v(irefg)"], quiet, start, stop) * 1e3,
-            "delay_ns": float(np.mean(np.concatenate([rising, falling]))) * 1e9}
+    figures = {"start_ns": (found["first"] - found["on"]) * 1e9,
+               "supply_ua": -average(time, wave["i(vdd)"], start, stop) * 1e6,
+               "off_ua": -average(time, wave["i(vdd)"], ON_AT_S / 2, ON_AT_S) * 1e6,
+               "irefg_kick_mv": kick(time, wave["v(irefg)"], quiet, start, stop) * 1e3,
+               "delay_passes": rising.size + falling.size}
+    if rising.size + falling.size:
+        figures["delay_ns"] = float(np.mean(np.concatenate([rising, falling]))) * 1e9
+    return figures
 
 
 def bench():
     folder, header, netlist, _, _ = environment()
     frequencies, starts = {}, {}
     figures = {}
+    repeats = []
     for supply, temperature in POINTS:
         probes = PROBES if (supply, temperature) == NOMINAL else ()
-        wave, found = point(folder, header, netlist, supply, temperature, probes)
+        wave, found = point(folder, header, netlist, supply, temperature, probes, repeats)
         frequencies[supply, temperature] = found["frequency"]
         starts[supply, temperature] = found["first"] - found["on"]
         if (supply, temperature) == NOMINAL:
@@ -192,6 +222,7 @@ def bench():
             "freq_max_khz": max(values) / 1e3,
             **figures,
             "start_max_ns": max(starts.values()) * 1e9,
+            "repeated_runs": len(repeats),
             "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime}
 
 

@@ -5,14 +5,14 @@ from pathlib import Path
 from .logic import RTL, BenchError, report, run
 
 TESTBENCH = Path(__file__).resolve().parent.parent / "bench" / "cal_reset_tb.sv"
-CHECKPOINTS = ["asserted", "reset", "released", "calibrated", "tracking"]
+CHECKPOINTS = ["asserted", "reset", "released", "calibrated", "tracking", "dropped", "resumed"]
 
 CHECKPOINT = re.compile(r"^checkpoint (\w+): .*, (\d+) unknown$", re.M)
 SUMMARY = re.compile(r"^cal_reset_tb: (\d+) unknown outputs$", re.M)
 
 
 def parse(text):
-    """Unknown output bits over the five checkpoints, checked against the testbench's own total."""
+    """Unknown output bits over the seven checkpoints, checked against the testbench's own total."""
     found = CHECKPOINT.findall(text)
     names = [name for name, _ in found]
     if names != CHECKPOINTS:

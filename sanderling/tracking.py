@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, post
+from . import blocks, model, post
 from .measure import MeasureError, code_at, crossings, frequency
 from .model import BAND_HZ
 from .trim import SimulationError, environment, run
@@ -23,7 +23,7 @@ DECK = ROOT / "bench" / "tracking.sp"
 CHECK_DECK = ROOT / "bench" / "counter_check.sp"
 KIT_COUNTER = ".include ../circuit/sanderling_counter.spice"
 STAND_IN_COUNTER = ".include ../bench/counter_stand_in.spice"
-COUNT_LINES = [f"n{bit}" for bit in range(8, 0, -1)]
+COUNT_LINES = [f"n{bit}" for bit in range(model.COUNT_BITS, 0, -1)]
 READINGS_S = (1.13e-6, 2.33e-6)   # the middle of each closed period of the check deck
 CODE_PINS = post.CODE_PINS
 WINDOW_S = 200e-9           # 80 divided cycles, a tenth of a count's resolution at 800 MHz
@@ -159,7 +159,8 @@ def counter_check():
         variant.write_text(source.replace(KIT_COUNTER, include))
         run(folder / name, "counter", blocks.command_deck(variant, header, netlist))
         lines = read_vcd(folder / name / "counter.vcd", COUNT_LINES)
-        counts[name] = [sum(bit_at(lines[line], when) << (8 - index) for index, line in enumerate(COUNT_LINES, 1))
+        counts[name] = [sum(bit_at(lines[line], when) << (len(COUNT_LINES) - index)
+                            for index, line in enumerate(COUNT_LINES, 1))
                         for when in READINGS_S]
         for index, count in enumerate(counts[name], 1):
             found[f"count_{name}_{index}"] = count

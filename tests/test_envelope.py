@@ -293,9 +293,21 @@ def test_main_fails_without_the_tool_and_on_a_failed_run(monkeypatch):
 
 
 def test_main_fails_when_a_step_needs_more_hysteresis(monkeypatch, capsys):
-    figures = {"tracked_pct": 0.5, "hysteresis_needed": model.HYSTERESIS + 1}
+    # N0 1003 at slow gives H = 9
+    figures = {"tracked_pct": 0.5, "n0": 1003.4, "hysteresis": 9, "hysteresis_needed": 10}
     monkeypatch.setattr(envelope, "bench", lambda: (figures, []))
     assert envelope.main() == 1
-    assert f"hysteresis_needed = {model.HYSTERESIS + 1}" in capsys.readouterr().out
-    figures["hysteresis_needed"] = model.HYSTERESIS
+    captured = capsys.readouterr()
+    assert "hysteresis_needed = 10" in captured.out and "above the logic's 9" in captured.err
+    figures["hysteresis_needed"] = 9
     assert envelope.main() == 0
+
+
+def test_hysteresis_figure_is_the_logic_s_at_n0():
+    # N0 800 gives H = 8
+    figures = envelope.envelope(chain_law(), steady(1e6), linear_model())[0]
+    assert figures["hysteresis"] == 8
+    # N0 of 1023.5 reads 1023 (H 9) or 1024 (H 10), and the smaller is kept
+    figures = envelope.envelope(chain_law(), steady(800e6 / 1023.5), linear_model())[0]
+    assert figures["n0"] == pytest.approx(1023.5)
+    assert figures["hysteresis"] == 9

@@ -122,10 +122,42 @@ track_tb: 11 cases, 2 failures
 """
 
 
-def test_rtl_hysteresis_is_the_model_s():
+def test_rtl_hysteresis_rule_is_the_model_s():
     text = (logic.ROOT / "rtl" / "sanderling_track.sv").read_text()
-    found = re.findall(r"localparam\s+logic\s+signed\s+\[7:0\]\s+HYSTERESIS\s*=\s*8'sd(\d+)\s*;", text)
-    assert found == [str(model.HYSTERESIS)]
+    shift = re.findall(r"localparam\s+int\s+unsigned\s+HYSTERESIS_SHIFT\s*=\s*(\d+)\s*;", text)
+    base = re.findall(r"localparam\s+int\s+unsigned\s+HYSTERESIS_BASE\s*=\s*(\d+)\s*;", text)
+    assert shift == [str(model.HYSTERESIS_SHIFT)] and base == [str(model.HYSTERESIS_BASE)]
+    assert re.search(r"learned_count\s*>>\s*HYSTERESIS_SHIFT", text)
+
+
+def test_testbench_oscillator_starts_as_the_model_s():
+    text = logic.TRACK_TESTBENCH.read_text()
+    found = re.findall(r"localparam\s+real\s+FIRST_EDGE_PERIODS\s*=\s*([0-9.]+)\s*;", text)
+    assert [float(value) for value in found] == [model.TRACK_FIRST_EDGE_PERIODS]
+
+
+def ports(path, subcircuit):
+    """The count lines N11 .. N1 on a subcircuit's first line, in order."""
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(f".subckt {subcircuit}"):
+            return [word for word in line.split() if re.fullmatch(r"N\d+", word)]
+    raise AssertionError(f"no {subcircuit} in {path}")
+
+
+def test_count_bus_has_the_model_s_width_everywhere():
+    lines = [f"N{bit}" for bit in range(model.COUNT_BITS, 0, -1)]
+    root = logic.ROOT
+    for path in (root / "circuit" / "sanderling_counter.spice", root / "bench" / "counter_stand_in.spice",
+                 root / "bench" / "calibrate.sp"):
+        assert ports(path, "sanderling_counter") == lines, path
+    assert ports(root / "circuit" / "sanderling_logic.spice", "sanderling_logic") == lines
+    wrapper = (root / "rtl" / "sanderling_logic_cosim.sv").read_text()
+    assert f"input  logic [{model.COUNT_BITS + 5}:0] inputs" in wrapper
+    assert f".count (inputs[{model.COUNT_BITS - 1}:0])" in wrapper
+    for name in ("sanderling_track", "sanderling_logic"):
+        assert f"input  logic [{model.COUNT_BITS - 1}:0] count" in (root / "rtl" / f"{name}.sv").read_text()
+    assert len(re.findall(r"^XQ\d+ ", (root / "circuit" / "sanderling_counter.spice").read_text(), re.M)) == \
+        model.COUNT_BITS + 1
 
 
 def test_linear_law_centres_the_decision():
@@ -137,7 +169,8 @@ def test_linear_law_centres_the_decision():
 
 def test_track_case_kinds_and_walks():
     kinds = [case.kind for case in TRACK_CASES]
-    assert kinds == ["dead", "down", "up", "limit", "floor", "ceiling", "late", "drop", "enable", "reset", "absent"]
+    assert kinds == ["dead", "down", "up", "limit", "floor", "ceiling", "late", "drop", "enable", "reset", "absent",
+                     "return", "wide_fast", "wide_slow", "limit_slow", "dead_slow", "pulse", "pulsed", "cut"]
     found = {case.kind: case for case in TRACK_CASES}
     walks = {kind: [step for step in case.steps if step[0] == "windows"] for kind, case in found.items()}
 
@@ -157,17 +190,102 @@ def test_track_case_kinds_and_walks():
 
 def test_limit_case_steps_by_2h_minus_2():
     case = next(case for case in TRACK_CASES if case.kind == "limit")
+    assert [model.hysteresis(learned) for learned in case.learned] == [8, 8]
     steps = [model.track_count(case.law[code + 1] - case.law[code], case.oscillator_hz)
              for code in range(20, 30)]
-    assert steps == pytest.approx([2 * model.HYSTERESIS - 2] * len(steps))
+    assert steps == pytest.approx([2 * 8 - 2] * len(steps))
+
+
+def test_slow_limit_case_steps_by_1_6_percent_of_the_largest_n0():
+    case = next(case for case in TRACK_CASES if case.kind == "limit_slow")
+    learned = case.learned[0]
+    assert 1080 <= learned <= 1100 and [model.hysteresis(value) for value in case.learned] == [10, 10]
+    steps = [model.track_count(case.law[code + 1] - case.law[code], case.oscillator_hz) for code in range(20, 30)]
+    assert steps == pytest.approx([0.016 * model.track_count(logic.DECISION_HZ, case.oscillator_hz)] * len(steps))
+    assert max(steps) < 2 * 10 - 2 and max(steps) > 2 * 8 - 2
 
 
 def test_no_walk_crosses_a_step_above_2h_minus_2():
+    # The law's own steps over the codes a case visits, against H of its N0
     for case in TRACK_CASES:
-        codes = [step[2] for step in case.steps if step[0] in ("release", "windows")]
+        codes = [step[2] for step in case.steps if step[0] in ("release", "windows", "pulse")]
+        if case.learned is None:
+            assert min(codes) == max(codes), case.kind
+            continue
+        band = min(model.hysteresis(learned) for learned in case.learned)
         for code in range(min(codes), max(codes)):
             step = model.track_count(case.law[code + 1] - case.law[code], case.oscillator_hz)
-            assert 0 < step <= 2 * model.HYSTERESIS - 2 + 1e-9, (case.kind, code)
+            assert 0 < step <= 2 * band - 2 + 1e-9, (case.kind, code)
+
+
+def test_track_dropped_keeps_n0_and_the_code_walks_back():
+    found = {case.kind: case for case in TRACK_CASES}
+    # drop: the ring returns while TRACK is low, and TRACK raised walks back to the trim code
+    walks = [step for step in found["drop"].steps if step[0] == "windows"]
+    assert walks[0][2] == 25 and walks[1][2] == 23 and walks[2][3] == 0 and walks[3][2] == 25
+    # return: the ring 4% fast while TRACK is low, and the code comes back to the trimmed count
+    case = found["return"]
+    assert case.steps[-1][3] > 0
+    for learned in case.learned:
+        band = model.hysteresis(learned)
+        assert abs(model.track_count(case.law[case.code] * 1.04, case.oscillator_hz) - learned) < band - 1
+
+
+def test_wide_cases_start_150_counts_from_n0_and_walk_the_right_way():
+    found = {case.kind: case for case in TRACK_CASES}
+    for kind, offset, direction in (("wide_fast", 150, -1), ("wide_slow", -150, 1)):
+        case = found[kind]
+        trimmed = case.steps[0][2]
+        ring = next(step[1] for step in case.steps if step[0] == "drift")
+        first = model.track_count(case.law[trimmed] * ring, case.oscillator_hz)
+        assert first - (case.learned[0] + 0.5) == pytest.approx(offset, abs=0.01)
+        assert (case.code - trimmed) * direction >= 10
+        # 8 bits modulo 256 would read this window with the wrong sign
+        wrapped = (round(first) - case.learned[0]) % 256
+        assert (wrapped - 256 if wrapped >= 128 else wrapped) * offset < 0
+
+
+def test_pulse_cases_learn_then_decide_one_window_a_pulse():
+    found = {case.kind: case for case in TRACK_CASES}
+    pulses = [step for step in found["pulse"].steps if step[0] == "pulse"]
+    assert all(step[1] == model.TRACK_PULSE_PERIODS for step in pulses)
+    assert found["pulse"].oscillator_hz == 0.769e6
+    assert [step[3] for step in pulses] == [0, 1, 1, 0, 0]
+    pulsed = [step for step in found["pulsed"].steps if step[0] == "pulse"]
+    assert all(step[3] <= 1 for step in pulsed) and sum(step[3] for step in pulsed) >= 2
+    cut = [step for step in found["cut"].steps if step[0] == "pulse"]
+    assert [(step[1], step[3]) for step in cut] == [(5.5, 0), (7.75, 0), (12.5, 2)]
+
+
+def test_pulse_model_counts_deciding_edges():
+    case = logic.Tracking("pulse", logic.bent_law(30, 13e6, 11e6), 1e6).release(False).windows()
+    case.pulse(model.TRACK_PULSE_PERIODS)
+    assert case.learned is not None and case.steps[-1] == ("pulse", 8.5, 30, 0)
+    # 14.5 periods hold three deciding edges, at 8, 11 and 14 periods: two moves, and the third finds the rest
+    case.drift(1.03).pulse(14.5)
+    assert case.steps[-1] == ("pulse", 14.5, 28, 2)
+    with pytest.raises(ValueError):
+        case.pulse(7.9)
+    case.set_track(True)
+    with pytest.raises(ValueError):
+        case.pulse(model.TRACK_PULSE_PERIODS)
+
+
+def test_enable_drop_forgets_n0_and_track_alone_keeps_it():
+    case = logic.Tracking("drop", logic.linear_law(25, 14e6), 1.0e6).release(True).windows()
+    learned = case.learned
+    case.set_track(False).set_track(True)
+    assert case.learned == learned
+    case.drop("enable")
+    assert case.learned is None and case.code == 0
+
+
+def test_bent_law_keeps_the_landing_step():
+    law = logic.bent_law(30, 13e6, 10e6)
+    assert law[31] - law[30] == pytest.approx(13e6)
+    assert law[30] - law[29] == pytest.approx(10e6) and law[40] - law[39] == pytest.approx(10e6)
+    assert (law[30] + law[31]) / 2 == pytest.approx(logic.DECISION_HZ)
+    assert logic.margin(law) > 1
 
 
 def test_walk_follows_the_model():

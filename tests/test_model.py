@@ -209,9 +209,63 @@ def test_track_step_at_both_edges_of_the_band():
     assert model.track_step(792.99, 20, 800) == 1
     assert model.track_step(900.0, 0, 800) == 0
     assert model.track_step(700.0, 63, 800) == 0
-    assert model.track_step(804.5, 20, 800, hysteresis=4) == -1
+    # N0 1003 and H 9: down above 1011, up below 995
+    assert model.track_step(1011.0, 20, 1003) == 0
+    assert model.track_step(1011.01, 20, 1003) == -1
+    assert model.track_step(995.0, 20, 1003) == 0
+    assert model.track_step(994.99, 20, 1003) == 1
     with pytest.raises(ModelError):
         model.track_step(800.0, 64, 800)
+
+
+@pytest.mark.parametrize("learned, band", [(0, 2), (127, 2), (128, 3), (640, 7), (691, 7), (800, 8), (836, 8),
+                                           (1003, 9), (1023, 9), (1024, 10), (1100, 10), (2047, 17)])
+def test_hysteresis_follows_n0(learned, band):
+    assert model.hysteresis(learned) == band
+
+
+@pytest.mark.parametrize("learned", [-1, 2048, 800.5, True, None, "800"])
+def test_hysteresis_refuses_a_count_the_logic_cannot_hold(learned):
+    with pytest.raises((ModelError, TypeError)):
+        model.hysteresis(learned)
+
+
+def test_track_step_reads_150_counts_either_side_unwrapped():
+    # N0 1003 at slow: 150 counts fast must move down and 150 slow up, where
+    # the difference modulo 256 would read -106 and +106
+    assert model.track_step(1153.0, 30, 1003) == -1
+    assert model.track_step(853.0, 30, 1003) == 1
+    assert model.track_step(1003.0 + 150, 0, 1003) == 0
+    # a window the counter cannot hold is refused
+    for counted in (2047.0, 2100.0, -1.0):
+        with pytest.raises(ModelError):
+            model.track_step(counted, 30, 1003)
+
+
+def test_window_count_is_the_difference_of_readings_modulo_2048():
+    assert model.COUNT_SPAN == 2048
+    assert model.window_count(100, 1103) == 1003
+    # the counter wrapped between the two readings
+    assert model.window_count(1500, 455) == 1003
+    assert model.window_count(2047, 0) == 1
+    for previous, reading in ((0, 2048), (-1, 5), (3.5, 5), (True, 5)):
+        with pytest.raises(ModelError):
+            model.window_count(previous, reading)
+
+
+def test_shortest_pulse_holds_the_first_decision():
+    # first edge at 1, the decision at edge 8, 8 periods after TRACK rises
+    assert model.TRACK_PULSE_PERIODS == 8.5
+    assert model.deciding_edges(model.TRACK_PULSE_PERIODS) == [8]
+    assert model.deciding_edges(8) == [] and model.deciding_edges(5) == []
+    assert model.deciding_edges(11.5) == [8, 11]
+    assert model.shortest_pulse_s(1e6) == pytest.approx(8.5e-6)
+    assert model.shortest_pulse_s(0.769e6) == pytest.approx(11.05e-6, rel=1e-3)
+    for bad in (0.0, -1e6):
+        with pytest.raises(ModelError):
+            model.shortest_pulse_s(bad)
+    with pytest.raises(ModelError):
+        model.deciding_edges(0)
 
 
 def test_track_walks_to_the_band_either_way():
@@ -228,6 +282,14 @@ def test_track_fails_on_a_limit_cycle():
     # 19.85-count steps against a 14-count band: 794 counts at 20, 813.85 at 21
     with pytest.raises(ModelError):
         model.track(lambda code: 0.9925 * (400e6 + 20e6 * code), 20, 804, 1e6)
+
+
+def test_band_follows_n0_in_the_walk():
+    # Steps of 18 counts: 1074 counts at 20 and 1092 at 21. Against N0 1082
+    # (H 10, down above 1091, up below 1073) code 21 moves down once and 20
+    # rests; with a fixed H of 8 (up below 1075) the walk would turn back at 20.
+    law = lambda code: 1e6 * (1074 + 18 * (code - 20))  # noqa: E731
+    assert model.track(law, 21, 1082, 1e6) == (20, [21])
 
 
 def test_tracked_code_scales_the_model_from_the_frozen_frequency():

@@ -80,5 +80,20 @@ def test_deck_gives_every_block_its_supply_and_the_code():
         assert f"V{block.upper()} vdd_{block} 0 1.2" in text
     assert "VB0 s0 0 1.2" in text and "VB1 s1 0 0" in text and "VB5 s5 0 1.2" in text
     assert ".subckt sanderling_counter" in text
+    assert "count_clk count_clr_n n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 sanderling_counter" in text
+    assert ".subckt sanderling_counter VDD VSS GCLK CLR_N N11 N10 N9 N8 N7 N6 N5 N4 N3 N2 N1" in text
     with pytest.raises(ValueError):
         power.deck(64, 1.2, "h.spice", "n.spice")
+
+
+def test_pulsed_power_weighs_the_two_states():
+    # 11 us a millisecond of 0.723 mW over 0.566 mW adds 1.727 uW
+    assert power.pulsed_power(0.566, 0.723, 11e-6) == pytest.approx(0.566 + 0.157 * 0.011)
+    assert power.pulsed_power(0.566, 0.723, 1e-3) == pytest.approx(0.723)
+    assert power.pulsed_power(0.5, 0.7, 2e-6, 4e-6) == pytest.approx(0.6)
+
+
+def test_pulsed_power_refuses_bad_inputs():
+    for low, high, pulse in ((0.6, 0.5, 11e-6), (-0.1, 0.7, 11e-6), (0.5, 0.7, 0.0), (0.5, 0.7, 2e-3)):
+        with pytest.raises(ValueError):
+            power.pulsed_power(low, high, pulse)

@@ -110,8 +110,20 @@ def test_delay_from_threshold_pass_to_edge():
         value[(time > fall) & (time < fall + 0.3e-6)] = 0
     found = rcosc.delays(time, ramp, threshold, value, VDD / 2, "fall", 0.1e-6, 1.9e-6)
     assert found == pytest.approx([8e-9, 8e-9], abs=2e-10)
-    with pytest.raises(MeasureError):
-        rcosc.delays(time, ramp, threshold, np.zeros_like(time), VDD / 2, "fall", 0.1e-6, 1.9e-6)
+    assert rcosc.delays(time, ramp, threshold, np.zeros_like(time), VDD / 2, "fall", 0.1e-6, 1.9e-6).size == 0
+
+
+def test_delay_left_out_where_the_comparator_trips_early():
+    # the first ramp is reset 6 mV above the threshold, the second passes it
+    time = np.linspace(0, 2e-6, 20001)
+    ramp = VDD - 1e6 * (time % 1e-6)
+    ramp[time < 1e-6] = np.maximum(ramp[time < 1e-6], VDD - 0.494)
+    threshold = np.full_like(time, VDD - 0.5)
+    value = np.full_like(time, VDD)
+    for fall in (0.494e-6 + 8e-9, 1.5e-6 + 12e-9):
+        value[(time > fall) & (time < fall + 0.3e-6)] = 0
+    found = rcosc.delays(time, ramp, threshold, value, VDD / 2, "fall", 0.1e-6, 1.9e-6)
+    assert found == pytest.approx([12e-9], abs=2e-10)
 
 
 # RUN FILES
@@ -151,3 +163,43 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert rcosc.main() == 1
+
+
+# REPEATED RUNS
+
+def fake_runs(monkeypatch, outcomes):
+    """rcosc.run stand-in: each call takes the next outcome, 'collapse', 'error' or 'ok', and notes the ceiling."""
+    ceilings = []
+
+    def run(folder, name, text):
+        ceilings.append(float(text.split(".tran ")[1].split()[0]))
+        outcome = outcomes[len(ceilings) - 1]
+        log = "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n" if outcome == "collapse" else "\n"
+        (folder / f"{name}.log").write_text(log)
+        if outcome != "ok":
+            raise SimulationError(f"ngspice failed on {name}")
+
+    monkeypatch.setattr(rcosc, "run", run)
+    monkeypatch.setattr(rcosc, "measure", lambda path, supply, probes=(): (None, {"frequency": 1e6}))
+    return ceilings
+
+
+def test_collapsed_run_repeated_lower(tmp_path, monkeypatch):
+    ceilings = fake_runs(monkeypatch, ["collapse", "collapse", "ok"])
+    repeats = []
+    assert rcosc.frequency(tmp_path, "h", "n", 1.2, 27, repeats) == 1e6
+    assert ceilings == [1e-9, 0.8e-9, 0.6e-9]
+    assert repeats == ["120_27", "120_27"]
+
+
+def test_other_failure_not_repeated(tmp_path, monkeypatch):
+    ceilings = fake_runs(monkeypatch, ["error", "ok"])
+    with pytest.raises(SimulationError):
+        rcosc.frequency(tmp_path, "h", "n", 1.2, 27)
+    assert ceilings == [1e-9]
+
+
+def test_third_collapse_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["collapse", "collapse", "collapse"])
+    with pytest.raises(SimulationError):
+        rcosc.frequency(tmp_path, "h", "n", 1.2, 27)

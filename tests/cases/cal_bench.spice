@@ -32,8 +32,11 @@ acount4 n5 count_low
 acount5 n6 count_low
 acount6 n7 count_low
 acount7 n8 count_low
+acount8 n9 count_low
+acount9 n10 count_low
+acount10 n11 count_low
 .model count_low d_pulldown load=1e-12
 
 * DEVICE UNDER TEST
-xlogic vdd 0 clkdiv refclk rst_n en track rcclk n8 n7 n6 n5 n4 n3 n2 n1
+xlogic vdd 0 clkdiv refclk rst_n en track rcclk n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1
 + b5 b4 b3 b2 b1 b0 done rc_on gate clr_n sanderling_logic

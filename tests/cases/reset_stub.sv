@@ -7,7 +7,7 @@ module sanderling_logic (
     input  logic       en,
     input  logic       track,
     input  logic       rcclk,
-    input  logic [7:0] count,
+    input  logic [10:0] count,
     output logic [5:0] code,
     output logic       done,
     output logic       rc_on,

@@ -18,7 +18,7 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit e08701f with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. It ended SIGNOFF PASS for the clock, the DAC and the ring. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit ac6296a with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. It ended SIGNOFF PASS for the clock, the DAC and the ring, with 5 of 5 faults of the clock caught. The row track_power is the exception: its bench was corrected after that run (Drift tracking, below). Its figure comes from `signoff sim signoff/sanderling.toml track_power --corner tt` at commit c370cc1, and the run of `.ci/run` on a clean clone of commit 88a9b61, with the corrected bench, gave the same 0.730 mW and every other row's figure exactly as the run of ac6296a (SIGNOFF PASS for all three configurations). doc/datasheet.md is filled from that second run. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit e0
 | Supply power after calibration, TRACK low (power) | at most 0.8 mW | 0.57 | | | 0.23 mW | calibrate |
 | Frequency at code 32 before trim (untrimmed_frequency) | reported | 944.0 | 783.6 | 993.1 | | calibrate |
 | Model's code against the transistor run's (model_code) | at most 1 code | 0 | 0 | 0 | 1 code | calibrate, model beside the whole circuit |
-| Model's frequency at the transistor run's code (model_frequency) | at most 1% | 0.019 | 0.011 | 0.009 | 0.98 points | calibrate, model beside the whole circuit |
+| Model's frequency at the transistor run's code (model_frequency) | at most 1% | 0.017 | 0.011 | 0.006 | 0.98 points | calibrate, model beside the whole circuit |
 | Model's own calibrated frequency (model_clock, project row) | 776 to 824 MHz | 795.0 (code 14) | | | 19.0 MHz | model, block runs alone |
 | Largest step, 10 mismatch samples (step_size) | at most 16 MHz | 9.58 to 10.97 | | | 5.0 MHz | steps, DAC to buffer |
 | Smallest step, 10 mismatch samples (step_inversion) | at least 0 | 4.67 to 6.56 | | | 4.67 MHz | steps |
@@ -41,27 +41,28 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit e0
 | Start-up at code 0 (startup) | at most 200 ns | 34.8 | 30.8 | 43.3 | 157 ns | startup |
 | First counting window against settled (first_trial_settling, project row) | within 1 MHz | 0.05 | | | 0.95 MHz | settle |
 | Period jitter estimate (period_jitter, stretch) | at most 3 ps | 1.62 | 1.56 | 1.63 | 1.37 ps | jitter, schematic stage on the extracted bias |
-| Logic bench failures (logic_bench) | 0 | 0 of 93 search and 11 tracker cases | | | | logic, Verilator |
+| Logic bench failures (logic_bench) | 0 | 0 of 93 search and 19 tracker cases | | | | logic, Verilator |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | | reset, Icarus |
-| Worst slack, slow Liberty, 5% derate (flow_slack_slow) | at least 0 | 0.080 ns (setup) | | | | flow, routed |
+| Worst slack, slow Liberty, 5% derate (flow_slack_slow) | at least 0 | 0.045 ns (setup) | | | | flow, routed |
 | Worst slack, fast Liberty, 5% derate (flow_slack_fast) | at least 0 | 0.111 ns (hold) | | | | flow, routed |
 | Routing violations (flow_violations) | 0 | 0 | | | | flow, routed |
 | DAC smallest current step, 20 samples (dac_monotonic) | above 0.001 uA | 0.41 to 0.66 | met | met | | dac, DAC configuration |
 | Ring at the code-32 current (ring_code32_bracket) | 680.3 to 1061.1 MHz | 923.7 | 754.9 | 971.8 | 74.6 MHz | ring, ring configuration |
 | Ring area (ring_area) | reported | 278 um2 | | | | LVS of the drawn ring |
 | DAC area (dac_area) | reported | 7378 um2 | | | | LVS of the drawn DAC |
-| Oscillator's departure over 1.08 to 1.32 V and -20 to 85 C (rcosc_drift, project row) | at most 1% | 0.35 | 0.29 | 0.35 | 0.65 points | rcosc, the oscillator alone |
+| Oscillator's departure over 1.08 to 1.32 V and -20 to 85 C (rcosc_drift, project row) | at most 1% | 0.20 | 0.28 | 0.28 | 0.72 points | rcosc, the oscillator alone |
+| Oscillator's departure, 10 mismatch samples (rcosc_drift_mismatch, project row) | at most 1% | 0.13 to 0.43 | | | 0.57 points | rcosc, the oscillator alone |
 | Clock's departure from its trim, code frozen (frozen_envelope, project row) | reported | 5.65 | 8.31 | 5.27 | | envelope, block runs |
-| Clock's departure from its trim, tracked (tracked_envelope, project row) | at most 2% | 1.07 | 0.73 | 1.21 | 0.79 points | envelope, block runs |
-| Tracked clock's distance from 800 MHz (tracked_clock, project row) | at most 3% | 1.71 | 0.80 | 1.74 | 1.26 points | envelope, block runs |
-| Model's tracked code against the block runs' (model_track_code, project row) | at most 1 code | 1 | 1 | 1 | 0 | envelope, model beside the block runs |
-| Supply power with TRACK high (track_power, project row) | at most 0.8 mW | 0.72 | | | 0.08 mW | track_power, one transient and the flow's report |
+| Clock's departure from its trim, tracked (tracked_envelope, project row) | at most 2% | 0.87 | 0.73 | 1.03 | 0.97 points | envelope, block runs |
+| Tracked clock's distance from 800 MHz (tracked_clock, project row) | at most 3% | 1.51 | 0.80 | 1.37 | 1.49 points | envelope, block runs |
+| Model's tracked code against the block runs' (model_track_code, project row) | at most 1 code | 1 | 1 | 0 | 0 | envelope, model beside the block runs |
+| Supply power with TRACK high (track_power, project row) | at most 0.8 mW | 0.73 | | | 0.07 mW | track_power, one transient, the oscillator's own run and the flow's report |
 
-The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. Every locked row is judged with TRACK low, and the figures are those of the CI run before the tracker at the table's precision, but for the power, which the counter's clock gate and the stopped oscillator raise from 0.55 to 0.57 mW. The model lands on the same codes, and its frequency at those codes is within 0.02% of the transistor run's. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py, mirror_diode_double_width (a mirror fault) by model_clock, whose model then predicts 710 MHz at code 63, done_with_last_write (the logic fault) by logic_bench, track_direction_reversed (the tracker's fault) by logic_bench with 37 failures, and rcosc_threshold_one_resistor (the oscillator's threshold resistor as one rppd) by rcosc_drift at tt (1.06%) and fast (1.18%). Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
+The calibrated codes are 14 at tt, 35 at slow and 13 at fast, so two corners land on even codes with no code change after DONE. Every locked row is judged with TRACK low, and the figures are those of the CI run before the tracker at the table's precision, but for the power, which the counter's clock gate and the stopped oscillator raise from 0.55 to 0.57 mW. The changes to the oscillator and the tracker's logic moved no locked row at the table's precision but for model_frequency (0.019 to 0.017% at tt, 0.009 to 0.006% at fast). The model lands on the same codes, and its frequency at those codes is within 0.02% of the transistor run's. The planted faults are caught: dac_bits_crossed by dac_monotonic, dac_layout_gate_drop by LVS, reversed_code_order by tests/test_cal_cosim.py, mirror_diode_double_width (a mirror fault) by model_clock, whose model then predicts 710 MHz at code 63, done_with_last_write (the logic fault) by logic_bench, track_direction_reversed (the tracker's fault) by logic_bench with 68 failures, and rcosc_threshold_one_resistor (the oscillator's threshold resistor as one rppd) by rcosc_drift at every corner (1.05 to 1.14%). Our own rule script finds no LU.b or wide-metal violation (largest tie distance 4.6 um in the DAC, 2.7 um in the ring). The jitter estimate at tt is 0.90 ps of white noise and 1.35 ps of slow bias noise. The steps bench reads every code from its own run, which puts its frequencies 0.1 to 0.2% low and leaves its steps within 0.2 MHz of a settled reading (doc/simulator_settings.rst). doc/frequency_vs_code.png plots those frequencies from the same CI run (`make plots`).
 
 At the five crossings of doc/crossings.rst (`make crossings`, outside CI) the calibrate bench lands between 797.8 and 805.0 MHz with the model within one code and 0.012%, and the startup and steps rows are met as well. `make model` (doc/model.rst) puts the model's table error against the chain at all 64 codes at 0.101, 0.129 and 0.091% at tt, slow and fast, and over 10,000 reference phases every search ends within one code of the model's.
 
-The tracker's benches were run at the same five crossings this session (`make crossings-tracker`, doc/crossings_tracker.rst, with the circuits and benches of commit bb929df). Both set their own supply and temperature, so the supply and temperature crossings repeat the slow and fast corners. With the passives against the transistors the oscillator drifts 0.39% (ss, bcs) and 0.48% (ff, wcs), the tracked departure is 0.97 and 0.78%, the tracked clock lies within 1.24% of 800 MHz, and the model's tracked code is within one code. At ff with the worst passives the oscillator is slow (N0 of 989) while the ring's steps are those of fast transistors, and the steps need H = 8, the logic's own H, with no count to spare.
+The tracker's benches were run at the same five crossings this session (`make crossings-tracker`, doc/crossings_tracker.rst, with the circuits and benches of commit bb929df). Both set their own supply and temperature, so the supply and temperature crossings repeat the slow and fast corners. With the passives against the transistors the oscillator drifts 0.39% (ss, bcs) and 0.48% (ff, wcs), the tracked departure is 0.97 and 0.78%, the tracked clock lies within 1.24% of 800 MHz, and the model's tracked code is within one code. At ff with the worst passives the oscillator is slow (N0 of 989) while the ring's steps are those of fast transistors, and the steps need H = 8, the logic's own H then, with no count to spare. H now follows N0, and gives 9 at that N0.
 
 ![Frequency against code](doc/frequency_vs_code.png)
 
@@ -69,7 +70,7 @@ The tracker's benches were run at the same five crossings this session (`make cr
 
 Two commands cover normal use:
 
-- `make sim` installs the system and Python packages (`make setup`, which then imports each Python package and stops with its name if one is missing), builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. It prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct).
+- `make sim` installs the system and Python packages (`make setup`, which then imports each Python package and stops with its name if one is missing), builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. The calibrate run is one single-threaded transient of the whole circuit followed by the model's block runs, which took 31.0 CPU minutes at tt in the CI run of ac6296a on a loaded host (21 to 26 at e08701f), after a few minutes of set-up, build and extraction, and it prints nothing until it ends. It then prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct), and the row verdicts.
 - `make test` runs what CI runs: it runs `make setup`, builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 Other targets:
@@ -79,7 +80,8 @@ Other targets:
 - `make layout` draws the ring and the DAC into build/layout/, and `make extract` adds both reduced extractions (below).
 - `make crossings` runs the calibrate, startup and steps benches at the crossing corners outside CI and writes doc/crossings.rst.
 - `make model` runs the model bench at tt, slow and fast with the analog chain at all 64 codes beside it, and writes doc/model.rst (the model's code, error and jitter, every step at every corner, the table error and a 10,000-run sweep of the reference phase) and doc/model_vs_code.png. It takes about 13 minutes on three cores.
-- `make tracking` runs, outside CI, the counter check and then the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. The counter's nine flops are XSPICE flops with the kit flop's pin loads and delay (bench/counter_stand_in.spice). The counter check first counts one gated clock with the kit flops and then with these, and stops if the two counts differ. The deck simulates 26.2 us and writes its waveforms at 3 us and then at every microsecond. At commit 34a1e93 the counter check took about 26 minutes and the tracking run 4.3 hours, each on one core of a machine running other simulations. With the kit flops as transistors the run would need about 9 CPU hours, an estimate from its first 300 ns.
+- `make tracking` runs, outside CI, the counter check and then the whole circuit at tt with the tracker in d_cosim: a calibration with TRACK high, then a supply ramp from 1.20 to 1.08 V, until the tracker has come to rest, and writes doc/tracking.rst and doc/tracking.png. The counter's twelve flops are XSPICE flops with the kit flop's pin loads and delay (bench/counter_stand_in.spice). The counter check first counts one gated clock with the kit flops and then with these, and stops if the two counts differ. The deck simulates 26.2 us and writes its waveforms at 3 us and then at every microsecond. At commit 34a1e93 the counter check took about 26 minutes and the tracking run 4.3 hours, each on one core of a machine running other simulations. With the kit flops as transistors the run would need about 9 CPU hours, an estimate from its first 300 ns.
+- `make envelope-mismatch` runs, outside CI, the envelope bench with 10 fixed-seed mismatch draws of the chain and the oscillator and the nominal run at each of tt, slow and fast (33 runs of 4 to 5 CPU minutes), and writes doc/envelope_mismatch.rst with every draw, the worst tracked departure and tracked clock, and every draw that failed or missed.
 - `make plots` redraws the trim curve and the calibration transient from the last signoff run, and `make datasheet RUN="..."` fills doc/datasheet.md from doc/datasheet.in.md with the figures of the last signoff run and the last `make model`.
 
 The project needs these tools:
@@ -111,8 +113,8 @@ The project needs these tools:
 | ring | circuit/sanderling_ring.spice | five stages of a 2.01u/4.02u switching pair at 0.13u between 4.05u/12.15u starvers at 0.3u (two fingers), PMOS hold on EN, buffer-input dummies on every node |
 | buffer | circuit/sanderling_buffer.spice | input inverter, NOR with EN, pin driver (4u/8u) and divider driver |
 | analog chain | circuit/sanderling_chain.spice | DAC, mirror, ring and buffer, the one instance that every bench and the top level use |
-| reference oscillator | circuit/sanderling_rcosc.spice | two 1.42 pF cap_cmim ramps discharged in turn by a 1.33 uA copy of IREF until they fall 20 uA times 24.4 kohm (27 rppd segments of 1.5 um, which null the temperature coefficient) below VDD, two comparators on 2.67 uA copies, a NOR latch and a kit buffer |
-| counter | circuit/sanderling_counter.spice | a divider flop and eight ripple flops (sg13g2_dfrbp_1) behind the kit's clock gate (sg13g2_lgcp_1), read through a bridge while the gate is closed |
+| reference oscillator | circuit/sanderling_rcosc.spice | two 1.42 pF cap_cmim ramps discharged in turn by a 1.33 uA charging copy until they fall 20 uA times 24.4 kohm (27 rppd segments of 1.5 um, which null the temperature coefficient) below VDD, two comparators on 2.67 uA tails, a NOR latch and a kit buffer. The charging copy (2u/20u), the threshold copy (fifteen such units) and the tails sit on a local gate line fed from two DAC reference units through a PMOS mirror, so their ratio holds under mismatch |
+| counter | circuit/sanderling_counter.spice | a divider flop and eleven ripple flops (sg13g2_dfrbp_1) behind the kit's clock gate (sg13g2_lgcp_1), read through a bridge while the gate is closed |
 | logic | rtl/sanderling_cal.sv, rtl/sanderling_track.sv, rtl/sanderling_logic.sv, rtl/sanderling_logic_cosim.sv, circuit/sanderling_logic.spice | binary search in the divided-clock domain, DONE one divided cycle after the last code write; tracker in the RCCLK domain; one d_cosim instance with kit buffers at every crossing |
 | top level | circuit/sanderling_clock.spice | the chain, the kit's sg13g2_dfrbp_1 divider reset by EN AND NOT DONE, the logic, the oscillator, the counter's clock gate and the counter |
 | model | sanderling/model.py, sanderling/blocks.py | f(code) from the ring's f(I) at nine codes, interpolated in current, applied to DAC bit currents from a DC run; the search on the unrounded count at 128.5 with the jitter estimate added to each count |
@@ -142,13 +144,19 @@ The logic bench builds every case's ring law with the model's DAC and ring class
 
 With TRACK low, the code stays frozen after DONE, as the specification asks, and the clock then follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C (row frozen_envelope, the envelope bench's block runs of the schematic chain with the extracted core in the CI run of e08701f), and it leaves 776 to 824 MHz at every corner: at 1.08 V and -20 C it runs at 749.8 MHz at tt and 734.0 MHz at slow, at 1.32 V and 85 C at 840.1 MHz at slow and 753.8 MHz at fast. Most of it is supply, because the ring follows its starving current only in part, and at the fast corner the ring slows down as the supply rises.
 
-With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF on the DAC's reference gate line, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the count on the falling RCCLK edge in the middle of the closed period and compares windows by their difference modulo 256. The first window's count is kept as N0 (about 836 at tt, 1003 at slow and 691 at fast in the same run), and no correction is made before it is learned. After that the code moves down by one when a window reads N0 + 8 or more, and up by one when it reads N0 - 8 or less, stopping at 0 and 63. H = 8 lies above ceil(s/2) + 1 for the largest count step s that the envelope bench finds at any code it runs (7 at slow), so a reading's floor or ceiling cannot make the code limit-cycle. If TRACK rises after DONE, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything, N0 included.
+With TRACK high when DONE rises, the tracker holds it. RC_ON (EN AND RST_N AND DONE AND TRACK) starts the reference oscillator. Its charging current and its threshold both come from copies of IREF, so VDD drops out of its period, and its threshold resistor is made of rppd segments whose body and heads cancel each other's temperature coefficient. The counter has a divider of its own behind the kit's clock gate, so the search's divider and clock stay stopped, and nothing of the logic runs at 400 MHz. The tracker, clocked by RCCLK, lets the oscillator settle for two periods, then opens the gate for two periods and closes it for one. It reads the whole 11-bit count on the falling RCCLK edge in the middle of the closed period, and a window's count N is the difference of two readings. The first window's count is kept as N0 (about 841 at tt, 1006 at slow and 698 at fast in the same run), and no correction is made before it is learned. After that the code moves down by one when N - N0 is H or more, and up by one when it is -H or less, stopping at 0 and 63. N - N0 is taken unwrapped, one bit wider than the count, so a ring that moved by the whole frozen swing while TRACK was low still reads with its sign.
+
+H follows N0, H = (N0 >> 7) + 2, about 0.8% of N0 plus two counts: 8 at tt, 9 at slow and 7 at fast for the nominal N0. A reading is the floor or the ceiling of the true count, so H must stay above ceil(s/2) + 1 for the largest count step s at any code the tracker reaches, or the code can limit-cycle between neighbours. The envelope bench checks that at every point it runs and stops if a step needs more.
+
+N0 is learned once a calibration and kept until EN or RST_N falls. TRACK falling freezes the code and stops the oscillator and the counter, and TRACK rising again resumes the windows against the same N0, so the code returns to the count of the trimmed frequency whatever the supply and temperature did meanwhile. TRACK dropped in the middle of a window makes no decision. If TRACK rises for the first time long after DONE, N0 is learned then, so the clock is held where it is at that moment.
+
+TRACK may therefore be pulsed to save the tracker's power. The oscillator's first rising edge comes about one period after RC_ON, while its local bias line settles, and the first window is decided on the eighth edge, so the shortest useful pulse is 8.5 oscillator periods. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw we found (769.4 kHz, sample 1 of ten mismatch draws at slow, `signoff sim signoff/sanderling.toml rcosc --corner slow` with 10 samples) that is 11.0 us. Pulsed tracking follows slow drift (temperature), one step a pulse. Continuous tracking follows the supply too, one step every three periods.
 
 The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
 
 The loop was run once through the whole circuit (the commands of `make tracking` on the circuits and decks of commit 34a1e93: the schematic with the extracted ring and DAC at tt, the logic in d_cosim, and the counter's flops as XSPICE flops that the counter check matched to the kit flops' count; doc/tracking.rst). DONE rose at 2.22 us on code 14 at 795.3 MHz. N0 was learned at 10.11 us, and the supply fell from 1.20 to 1.08 V over 0.4 us from 10.30 us. The code moved three times, to code 17, the last move read in the window from 22.67 us. At the end of the run the clock was at 796.3 MHz, +0.13% from its calibrated frequency. During the ramp the clock fell to 772.8 MHz, and 2.6 us of windows lay outside 776 to 824 MHz before the first move: the tracker moves the code by one at each window's decision, one every three oscillator periods, about 3.15 us, so a step of the supply is followed within a few windows, and the 2% row judges the steady state. The code went from 14 to 15 and 16 in the first two windows after the ramp. At code 16 the count lay within a count of N0 - 8, where a reading's floor or ceiling decides: the next window held the code and the one after moved it to 17, the code at which the envelope bench's walk at 1.08 V and 27 C rests too. That move was decided at 22.69 us, and the window decided at 25.84 us held code 17.
 
-The power table below is one transient of the track_power bench in the CI run (row track_power) at tt, at the trimmed code, with a supply for every block: 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
+The power table below is the track_power bench at tt (`signoff sim signoff/sanderling.toml track_power --corner tt` at commit c370cc1, row track_power): one transient at the trimmed code, with a supply for every block, 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The oscillator's first edge comes about 1 us after RC_ON, while its bias line settles, which is after the transient's window, so its TRACK-high power is that of its own run at the same corner over whole periods (the transient's window read 8.2 uW of its start-up). The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
@@ -158,22 +166,31 @@ The power table below is one transient of the track_power bench in the CI run (r
 | Ring | 117.3 | 117.3 |
 | Buffer and 50 fF load | 191.4 | 191.9 |
 | Search divider, stopped | 15.2 | 15.4 |
-| Counter and its clock gate | 11.2 | 111.1 |
-| Reference oscillator | 0.0 | 33.0 |
+| Counter and its clock gate | 11.2 | 111.5 |
+| Reference oscillator | 0.0 | 37.0 |
 | Logic's kit buffers | 0.0 | 0.0 |
-| Tracker logic, the flow's power report at a 1 MHz RCCLK | | 22.5 |
-| Total | 566 | 723 |
+| Tracker logic, the flow's power report at a 1 MHz RCCLK | | 26.0 |
+| Total | 566 | 730 |
 
 The counter draws its most while the gate is open, and the window reads that whole state, so the TRACK-high figure is an upper bound. In the chip the gate is open for two of every three oscillator periods.
 
+With one shortest pulse (11.0 us) every millisecond, the average supply power is 0.568 mW, 1.8 uW above the TRACK-low state. This figure is computed from the two measured states of the table above and the pulse's duty (track_power bench, figure pulsed_power_mw), not simulated over a millisecond.
+
+### Reference oscillator under mismatch
+
+The oscillator's period follows the ratio of its threshold copy to its charging copy. On the DAC's gate line, in weak inversion, a copy's current error from a threshold draw goes with gm/Id, which falls by about a quarter from -20 to 85 C, so a mismatch draw that moves the period also makes it drift with temperature. Both copies are therefore 2u/20u units on a local gate line, near gm/Id of 7 per volt, with 40 um2 in the charging copy and fifteen units in the threshold copy. The line itself is fed from two DAC reference units through a 4 um PMOS mirror into a diode of four units, and its own error moves both copies alike. The row rcosc_drift_mismatch judges the drift over 10 fixed-seed mismatch draws at tt in CI (0.13 to 0.43% in the run behind the table of results). In design runs of the same bench with 10 draws at slow and fast (`signoff sim signoff/sanderling.toml rcosc --corner tt,slow,fast`, at commit 596fed1) the drift was 0.22 to 0.55% at slow and 0.20 to 0.54% at fast. About one oscillator run in fifty stops with a collapsed time step as the latch flips, so the bench repeats such a run with a lower step ceiling and prints repeated_runs (doc/design_notes.rst).
+
+The envelope bench with 10 mismatch draws of the chain and the oscillator at each of tt, slow and fast runs outside CI (`make envelope-mismatch`, doc/envelope_mismatch.rst). In the run at commit 6b5cf21 (its working tree held uncommitted edits of the model's pulse constants and the logic bench, which the envelope bench does not use) every one of the 30 draws met both rows: the tracked departure was at most 1.23% (fast, draw 2) and the tracked clock within 1.78% of 800 MHz (fast, draw 5), and no step needed more than H = 7, against the logic's 7 to 10 at those N0. The frozen departure reached 8.49% (slow, draw 1).
+
 ## Open items
 
-signoff/pending holds no key: every row of the specification and every project row of the tracker has its bench and is met at every corner that it names, `make tracking` has been run (doc/tracking.rst), and the quiet run of `.ci/run` on two cores took 172.5 CPU minutes, inside the plan's 180 (Cost, below). What the project leaves out:
+Every row of the specification and every project row of the tracker, rcosc_drift_mismatch included, has its bench and is met at every corner that it names. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 233.1 CPU minutes and the second run 245.4, over the plan's 180, on a host that ran the unchanged benches 1.33 times slower than at e08701f (Cost, below). What the project leaves out:
 
 - The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
-- The calibrate bench leaves the counter's nine flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and nine idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
-- The tracking loop was run through the whole circuit once, at tt, with a falling supply, and read as the record says. It was not run at slow or fast, at other temperatures, with mismatch or with a rising supply; those come from the envelope bench's block runs and the logic bench. Its counter's flops are XSPICE flops, which the counter check matches to the kit flops at two readings of one gated clock (141 and 27, at tt). The deck stops and resumes at each checkpoint, and no run without the stops was made to compare.
-- The oscillator was not run with mismatch. Its comparators' offsets move its frequency, which the tracker does not mind, but not its drift to first order.
+- The calibrate bench leaves the counter's twelve flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and the idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
+- The tracking loop was run through the whole circuit once, at tt, with a falling supply, and read as the record says. That run (commit 34a1e93) predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated: with XSPICE flops it took 4.3 hours. The new behaviour is covered by the logic bench's cases and the envelope bench's block runs, and the counter check was run again on the twelve-flop counter by hand (397 and 795 counts from both counters, bench/counter_check.sp). It was not run at slow or fast, at other temperatures, with mismatch or with a rising supply; those come from the envelope bench's block runs and the logic bench. Its counter's flops are XSPICE flops, which the counter check matches to the kit flops at two readings of one gated clock (141 and 27, at tt). The deck stops and resumes at each checkpoint, and no run without the stops was made to compare.
+- The oscillator's drift with mismatch is judged in CI at tt only. The ten draws at slow and fast are design runs, and the envelope bench with mismatch is a record outside CI (doc/envelope_mismatch.rst).
+- Pulsed tracking is checked by the logic bench, whose oscillator starts one period after RC_ON as the oscillator bench's start figure shows (0.85 to 1.03 periods). No whole-circuit transient runs a pulse, and the pulsed average power is computed from the two measured states.
 - The model's tracked code is within one code of the block runs' at every corner, the limit itself, because the chain's frozen ratio changes with the code by 0.35 to 0.56% over the codes of a walk, and the model scales its table by the ratio at the trim code.
 - The jitter estimate uses the schematic stage, with the kit's pre-layout estimate, on the extracted bias, and not the drawn stage.
 - The model's supply and temperature figures are linear coefficients taken at code 32 with one step of 60 mV and 25 C from the corner. They are printed by the model bench and doc/model.rst, but the supply_span and temperature_drift rows come from the trim benches on transistors. At slow the linear figure (8.3%) lies well above the bench's 1.14 to 1.26 V span (5.3%), because the ring is more sensitive to supply near 1.08 V.
@@ -181,29 +198,27 @@ signoff/pending holds no key: every row of the specification and every project r
 
 ## Cost
 
-CPU time of each bench in the run of `.ci/run` on a clean clone of commit e08701f (wall time of each run folder, one thread a run, with at most 4 runs at a time on 8 cores):
+CPU time of each bench in the run of `.ci/run` on a clean clone of commit ac6296a with an empty HOME, on eight cores (wall time of each run folder, one thread a run, with at most 4 runs at a time), beside the same figure at e08701f:
 
-| Bench | Simulated | Runs | CPU minutes |
-|---|---|---|---|
-| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 71.0 (21.0 to 26.2 a run, about 1.5 of it the model) |
-| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 40.3 (2.7 to 3.3 a run) |
-| startup | 0.24 us | 3 | 3.4 |
-| settle | 0.62 us | 1 | 3.9 |
-| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 5.9 |
-| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.4 |
-| jitter (.noise) | | 3 | 0.2 |
-| rcosc (the oscillator alone, nine points) | 9 times about 3 us, 1 ns step ceiling | 3 | 1.6 |
-| envelope (the model's block runs, the trim, nine oscillator points and the chain at the walk's codes) | 27 to 39 chain points of 20 ns and 9 oscillator runs a corner | 3 | 13.3 (3.7 to 5.0 a run) |
-| track_power (trim, one transient by block, the flow again for the logic's power) | 6 chain points of 20 ns, then 0.3 us | 1 | 8.9 |
-| logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.3, under 0.1, 2.2 |
-| faults of the clock (mirror fault on the model bench, both logic faults on the logic bench, the oscillator's fault on the rcosc bench at three corners, code order on the cosim test) | | 5 | about 6 |
-| dac and ring configurations (DC and ring benches, faults) | | | about 3 |
-| Python tests, logic build, layout, extraction, DRC and LVS | | | about 3 |
+| Bench | Simulated | Runs | CPU minutes | At e08701f |
+|---|---|---|---|---|
+| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 93.8 (27.1 to 35.7 a run) | 71.0 |
+| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 50.5 (3.2 to 4.7 a run) | 40.3 |
+| startup | 0.24 us | 3 | 5.0 | 3.4 |
+| settle | 0.62 us | 1 | 4.4 | 3.9 |
+| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 10.1 | 5.9 |
+| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.8 | 1.4 |
+| jitter (.noise) | | 3 | 0.2 | 0.2 |
+| rcosc (the oscillator alone, nine points) | 9 times 6 us, 1 ns step ceiling | 13 (three corners, ten mismatch samples) | 14.6 (1.0 to 1.3 a run) | 1.6 (3 runs of 5 us) |
+| envelope (the model's block runs, the trim, nine oscillator points and the chain at the walk's codes) | 27 to 39 chain points of 20 ns and 9 oscillator runs a corner | 3 | 18.9 (5.9 to 6.9 a run) | 13.3 |
+| track_power (trim, one transient by block, the flow again for the logic's power) | 6 chain points of 20 ns, then 0.3 us | 1 | 14.4 | 8.9 |
+| logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.6, under 0.1, 4.0 | 0.3, under 0.1, 2.2 |
+| faults, the DAC and ring configurations, Python tests, logic build, layout, extraction, DRC and LVS | | | about 15 | about 12 |
 
-The whole `.ci/run` took 45.0 minutes of wall time and 162.6 CPU minutes (161.4 user and 1.3 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), inside the plan's 180 CPU minutes. On a machine with two cores that is about 85 minutes, inside CI's limit of 120.
+The whole `.ci/run` took 65.2 minutes of wall time and 233.1 CPU minutes (231.1 user and 2.0 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), over the plan's 180 CPU minutes. Its new costs are the oscillator's ten mismatch samples and its longer runs (about 13 CPU minutes), the counter's three added flops in track_power and the envelope's longer oscillator runs. The rest is the host: the benches whose decks this change left alone (steps, startup, settle, supply, temperature, model and flow) took 75.8 CPU minutes against 57.1 at e08701f, 1.33 times as much, and the oscillator bench's nine tt decks took 54.3 CPU seconds after the run against 39.6 s an hour and a half before it on the same machine, 1.37 times as much. At e08701f's host speed the run would be about 175 CPU minutes, an estimate from that ratio, not a measurement. On two cores 233 CPU minutes would need about 117 minutes of wall time, at CI's limit of 120, so ci_cpu stays on the pending list.
 
-The run of `.ci/run` on a clean clone of commit 34a1e93, whose CI benches simulate the same decks as e08701f's (what changed since is comments, a shared naming helper and the tracking run's own files), with an empty HOME and held to two cores with taskset, took 96.0 minutes of wall time and 188.9 CPU minutes (exit 0; SIGNOFF PASS for the clock, the DAC and the ring), with the tracking run on a third core throughout and the counter check on a fourth for its first 32 minutes. The run on a clean clone of commit b02dc78, whose CI benches simulate the same decks again (what changed since 34a1e93 is the tracking record's own files, the documents and the band of a plot), with an empty HOME, held to two cores with taskset and with no other simulation or build running on the machine, took 87.9 minutes of wall time and 172.5 CPU minutes (171.3 user and 1.2 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring, 5 of 5 faults of the clock caught): inside CI's 120 minutes and the plan's 180 CPU minutes. The worst figure of each row in its reports (build/signoff/*/report.json) is the one in the table of results, to the table's precision; the figures at the other corners were not compared. The same decks take about 10 CPU minutes more on two cores than on eight (162.6 at e08701f), and the loaded run of 34a1e93 about 16 more again, so the margin to the ceiling is about 7.5 CPU minutes on a quiet two-core machine and is used up by a busy one.
+The second run, on a clean clone of commit 88a9b61 with the corrected track_power bench, took 69.1 minutes of wall time and 245.4 CPU minutes (243.4 user and 2.0 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), with its calibrate runs slower again than the first run's (30.3 and 33.8 CPU minutes at slow and tt against 27.1 and 31.0).
 
-The tracker adds to every calibrate run: the oscillator (27 rppd segments, 27 transistors of its own and three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage`, took 119.8 CPU seconds before the tracker (commit fc04673), 141.4 s with the tracker but no oscillator, 163.6 s with the oscillator on ideal resistors in place of its rppd segments, and 166.1 s as built. The oscillator's resistors add 2.5 s, 2.1% of the bench, inside the plan's 10%. Its transistors and capacitors add 22 s, and the rest of the tracker 22 s. The whole CI run's calibrate bench went from 63.7 to 71.0 CPU minutes (+11%). The number of Newton iterations stays within 1.4%, so the extra time is the evaluation of the added devices.
+The tracker adds to every calibrate run: the oscillator (27 rppd segments and 32 transistors of its own, three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage` at commit fc04673 and again with the first oscillator, put the oscillator's resistors at 2.1% of the bench and its transistors and capacitors at about 13%; the resized oscillator was not measured alone.
 
 Design notes are in doc/design_notes.rst, the review of the plan in doc/design_review.rst, the settings comparison in doc/simulator_settings.rst and the crossing runs in doc/crossings.rst.

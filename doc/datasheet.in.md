@@ -2,7 +2,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
+Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, calibration model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
 
 ## Functions
 
@@ -11,7 +11,7 @@ Every figure below names the run that made it. "CI" is {run}, in which `signoff 
 - Trim code (CODE5 to CODE0) and DONE as outputs. The code is stable for at least one divided cycle before DONE rises, and neither moves after DONE.
 - Power-down with EN low. The DAC output, the mirrors and the ring are off, and only the reference diode keeps carrying IREF.
 - A missing REFCLK stalls the search with DONE low, which the host can see.
-- Drift tracking with TRACK high after DONE. A reference oscillator of about 1 MHz, copied from IREF, times a count of the divided clock, and the code moves by one whenever the count leaves the count learned at the start by 8 or more. REFCLK is not needed.
+- Drift tracking with TRACK high after DONE. A reference oscillator of about 1 MHz, copied from IREF, times a count of the divided clock, and the code moves by one whenever the count leaves the count N0 learned at the start by H = (N0 >> 7) + 2 or more. REFCLK is not needed. N0 is kept until EN or RST_N falls, so TRACK may be pulsed.
 
 ## Pins
 
@@ -46,19 +46,23 @@ The host raises EN, then pulses RST_N low and releases it. The logic's reset is 
 
 ## Drift tracking
 
-With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to {frozen_envelope@tt:.1f}% at tt, {frozen_envelope@slow:.1f}% at slow and {frozen_envelope@fast:.1f}% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter, and EN or RST_N low resets everything.
+With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to {frozen_envelope@tt:.1f}% at tt, {frozen_envelope@slow:.1f}% at slow and {frozen_envelope@fast:.1f}% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises for the first time later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter but keeps N0, and TRACK rising again resumes the windows against it, so the code returns to the count of the trimmed frequency. EN or RST_N low resets everything, N0 included.
+
+TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one window, because the oscillator's first edge comes about one period after TRACK rises and the first window is decided on the eighth edge. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw found (769.4 kHz, one of ten mismatch draws at slow) the shortest pulse is {track_power.pulse_us@tt:.1f} us. Pulsed tracking follows slow drift, such as temperature, one step a pulse. Continuous tracking follows the supply too.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Reference oscillator frequency at 1.20 V, 27 C (kHz) | {rcosc.freq_khz@tt:.1f} | {rcosc.freq_khz@slow:.1f} | {rcosc.freq_khz@fast:.1f} | | CI, rcosc |
 | Oscillator's largest departure over supply and temperature (%) | {rcosc_drift@tt:.2f} | {rcosc_drift@slow:.2f} | {rcosc_drift@fast:.2f} | 1 | CI, rcosc |
+| Oscillator's largest departure, worst of 10 mismatch samples (%) | {rcosc_drift_mismatch@max:.2f} | | | 1 | CI, rcosc |
 | Clock's largest departure, code frozen (%) | {frozen_envelope@tt:.2f} | {frozen_envelope@slow:.2f} | {frozen_envelope@fast:.2f} | reported | CI, envelope |
 | Clock's largest departure, tracked (%) | {tracked_envelope@tt:.2f} | {tracked_envelope@slow:.2f} | {tracked_envelope@fast:.2f} | 2 | CI, envelope |
 | Tracked clock's worst distance from 800 MHz (%) | {tracked_clock@tt:.2f} | {tracked_clock@slow:.2f} | {tracked_clock@fast:.2f} | 3 | CI, envelope |
 | Model's tracked code against the block runs' (codes) | {model_track_code@tt:.0f} | {model_track_code@slow:.0f} | {model_track_code@fast:.0f} | 1 | CI, envelope |
 | Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
+| Average supply power, one {track_power.pulse_us@tt:.1f} us pulse a millisecond (mW) | {track_power.pulsed_power_mw@tt:.3f} | | | | computed from CI's track_power states |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst).
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit 6b5cf21, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
@@ -74,7 +78,7 @@ The envelope rows come from block runs: the oscillator and the analog chain at e
 | Tracker logic, flow's power report at a 1 MHz RCCLK | | {track_power.track_logic_uw@tt:.1f} |
 | Total (mW) | {track_power.power_low_mw@tt:.3f} | {track_power.power_mw@tt:.3f} |
 
-The power table is one transient of the track_power bench at tt, at the trimmed code, with the counter counting for the whole window, which is its largest current. In the chip the gate is open for two of every three oscillator periods.
+The power table is one transient of the track_power bench at tt, at the trimmed code, with the counter counting for the whole window, which is its largest current. In the chip the gate is open for two of every three oscillator periods. The oscillator's TRACK-high power comes from its own run at the same corner over whole periods, because its bias line settles about 1 us after RC_ON, after the transient's window. The pulsed average is computed from the TRACK-low and TRACK-high totals and the pulse's duty, not simulated.
 
 ## Electrical characteristics
 
