@@ -36,7 +36,7 @@ DRAWN := dac ring
 GDS := $(addprefix build/layout/sanderling_,$(addsuffix .gds,$(DRAWN)))
 
 layout:
-	for block in $(DRAWN); do $(PYTHON) -m layout.draw $$block || exit 1; done
+	for block in $(DRAWN); do $(PYTHON) -m layout.$$block || exit 1; done
 
 # The DAC's extraction with its reference and base units merged back into the
 # schematic's m-devices and its tied-off dummies dropped, so the transient

@@ -255,7 +255,7 @@ The kit's PCell library writes preprocessed modules under fixed names in the
 temporary folder and deletes them, so two layout builds at once removed each
 other's files.
 
-Fix: layout/draw.py loads the library with a private temporary folder. The
+Fix: the drawing (now layout/common.py) loads the library with a private temporary folder. The
 layout fault is built by make layout, because the extraction refuses a layout
 that does not match its schematic, which would stop the build before LVS could
 catch the fault.

@@ -126,7 +126,7 @@ The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust A
 
 ### Drawn core
 
-The ring and the DAC's unit array are drawn by layout/draw.py with the kit's PCells and are never committed. The DAC's units sit in one common-centroid array with the reference units at its centre and a ring of dummy units, and the five ring stages are one cell, interleaved so that every node has the same wiring. Each block has a configuration of kind analog (signoff/sanderling_dac.toml, signoff/sanderling_ring.toml) with zero DRC errors in the kit's deck, an LVS match and one row, and the models configuration simulates both extracted netlists in every bench.
+The ring and the DAC's unit array are drawn by layout/dac.py and layout/ring.py, on the shared part in layout/common.py, with the kit's PCells and are never committed. The DAC's units sit in one common-centroid array with the reference units at its centre and a ring of dummy units, and the five ring stages are one cell, interleaved so that every node has the same wiring. Each block has a configuration of kind analog (signoff/sanderling_dac.toml, signoff/sanderling_ring.toml) with zero DRC errors in the kit's deck, an LVS match and one row, and the models configuration simulates both extracted netlists in every bench.
 
 Both extractions are reduced before simulation by layout/reduce.py, with every wiring capacitor kept. In the DAC the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, which keeps about 100 transistors out of every transient. In the ring the fingers of each starver are merged back into one device, which keeps 20 transistors out and moves no frequency (ring bench at tt and fast, the same to six digits). The tool matches both reduced netlists against their schematics.
 
