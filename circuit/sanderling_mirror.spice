@@ -1,12 +1,6 @@
 * sanderling_mirror, wide-swing cascoded PMOS and NMOS bias mirror
 .subckt sanderling_mirror VDD VSS EN IIN VBP VBN
 
-* WIRE LOADS
-XCWP VBP VSS cparasitic c=10f
-XCWN VBN VSS cparasitic c=10f
-XCWCP vcp VSS cparasitic c=10f
-XCWCN vcn VSS cparasitic c=10f
-
 * EN INVERTER
 XENBN enb EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u   ; static, minimum useful size
 XENBP enb EN VDD VDD sg13_lv_pmos w=0.84u l=0.13u
