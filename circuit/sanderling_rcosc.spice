@@ -83,10 +83,6 @@ XM5B rb ob VDD VDD sg13_lv_pmos w=0.5u l=0.5u            ; as XM5A
 XM6B rb ON VSS VSS sg13_lv_nmos w=0.15u l=20u            ; as XM6A, but cut while ON is low, so XPUR can hold R high
 XPUR rb ON VDD VDD sg13_lv_pmos w=0.15u l=0.13u          ; holds R high while ON is low, minimum size
 
-* WIRE LOADS
-XCWL local VSS cparasitic c=10f                          ; bias line across both comparators and copies
-XCWC common VSS cparasitic c=2f                          ; short joint of the steering pair and its drain cut
-
 * LATCH AND OUTPUT
 * A NOR latch, so both comparators tripped at once reset both capacitors and
 * cannot lock it. While ON is low, R high and S low leave q low (RCCLK low, B
