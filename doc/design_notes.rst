@@ -680,7 +680,7 @@ as before, now against H of the case's N0. The cases are unchanged.
 Tracker power read before the oscillator ran
 --------------------------------------------
 
-With the resized oscillator the CI run of ac6296a gave track_power 0.701 mW,
+With the resized oscillator the first CI run gave track_power 0.701 mW,
 0.022 mW below the first oscillator's figure, and the oscillator's share fell
 from 33 to 8.2 uW. Its local bias line takes about 1 us to settle after RC_ON,
 and the bench's TRACK-high window, 70 to 220 ns after RC_ON, read only the

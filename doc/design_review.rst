@@ -296,10 +296,10 @@ are below.
        units in the threshold copy. The comparators' tails on the same line
        and a 4 um PMOS mirror. The delay is read only where a ramp passes
        its threshold.
-     - row rcosc_drift_mismatch, 10 samples at tt in CI (0.13 to 0.43% in the CI run of ac6296a); design
-       runs with 10 samples at slow (0.22 to 0.55%) and fast (0.20 to
-       0.54%) at commit 596fed1; tests/test_rcosc.py, whose early-trip
-       case has no delay
+     - row rcosc_drift_mismatch, 10 samples at tt in CI (0.13 to 0.43% in
+       the CI run of d3f8988); design runs with 10 samples at slow (0.22 to
+       0.55%) and fast (0.20 to 0.54%) at commit d3f8988; tests/test_rcosc.py,
+       whose early-trip case has no delay
    * - U2
      - N0 was relearned at every rise of TRACK, so a host that drops TRACK,
        lets the ring drift and raises it again holds the drifted clock.
@@ -348,7 +348,7 @@ are below.
        at tt (U1), and a record of the envelope bench with mismatch is kept.
      - make envelope-mismatch, 10 draws at each of tt, slow and fast
        (doc/envelope_mismatch.rst: 30 of 30 draws met, tracked departure at
-       most 1.23%, tracked clock within 1.78% of 800 MHz, at commit 6b5cf21)
+       most 1.23%, tracked clock within 1.78% of 800 MHz, at commit d3f8988)
    * - U7
      - CI's margin was about 7.5 CPU minutes on two cores, and the
        oscillator costs part of every whole-circuit run.
@@ -356,4 +356,6 @@ are below.
      - The copies are a few large devices rather than many units. Each
        bench's cost is measured again.
      - the README's cost table, from the run of .ci/run on a clean clone
-       (233.1 CPU minutes at ac6296a and 245.4 at 88a9b61, on a host that ran the unchanged benches 1.33 times slower than at e08701f, over the plan's 180, so ci_cpu stands in signoff/pending); the drawn blocks' cost is measured when they are drawn
+       of d3f8988 (184.4 CPU minutes on a loaded host, over the plan's 180,
+       so ci_cpu stands in signoff/pending); the drawn blocks' cost is
+       measured when they are drawn

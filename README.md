@@ -18,7 +18,7 @@ The logic counts the divided ring clock over 16 reference cycles for each bit fr
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit ac6296a with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. It ended SIGNOFF PASS for the clock, the DAC and the ring, with 5 of 5 faults of the clock caught. The row track_power is the exception: its bench was corrected after that run (Drift tracking, below). Its figure comes from `signoff sim signoff/sanderling.toml track_power --corner tt` at commit c370cc1, and the run of `.ci/run` on a clean clone of commit 88a9b61, with the corrected bench, gave the same 0.730 mW and every other row's figure exactly as the run of ac6296a (SIGNOFF PASS for all three configurations). doc/datasheet.md is filled from that second run. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit d3f8988 with an empty HOME, in which `signoff run` simulates the ring and the DAC from their reduced extractions and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. It ended SIGNOFF PASS for the clock, the DAC and the ring, with 5 of 5 faults of the clock caught, and doc/datasheet.md is filled from it. Corners: tt (1.20 V, 27 C); slow (ss, 1.08 V, -20 C, resistors and capacitors worst); fast (ff, 1.32 V, 85 C, best). The model rows compare the Python model, built from block runs at the same corner, with the calibrate bench's own transistor run. The margin is the distance to the nearest limit at the worst corner. doc/datasheet.md gives the same figures with min, typical and max.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The tracker's benches were run at the same five crossings this session (`make cr
 
 Two commands cover normal use:
 
-- `make sim` installs the system and Python packages (`make setup`, which then imports each Python package and stops with its name if one is missing), builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. The calibrate run is one single-threaded transient of the whole circuit followed by the model's block runs, which took 31.0 CPU minutes at tt in the CI run of ac6296a on a loaded host (21 to 26 at e08701f), after a few minutes of set-up, build and extraction, and it prints nothing until it ends. It then prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct), and the row verdicts.
+- `make sim` installs the system and Python packages (`make setup`, which then imports each Python package and stops with its name if one is missing), builds the Verilated logic, draws and extracts the core, and runs the calibrate bench at tt. The calibrate run is one single-threaded transient of the whole circuit followed by the model's block runs, which took 27.1 minutes at tt in the CI run of d3f8988 on a loaded host (the wall time of its run folder, 21 to 26 at e08701f), after a few minutes of set-up, build and extraction, and it prints nothing until it ends. It then prints the calibrated frequency (freq_mhz), the final code, the done time (done_us) and the model's agreement with that run (model_code_error, model_freq_error_pct), and the row verdicts.
 - `make test` runs what CI runs: it runs `make setup`, builds the logic, draws the ring and the DAC, measures LU.b and the wide-metal spacing on both layouts with our own script, runs the Python tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 Other targets:
@@ -156,7 +156,7 @@ The envelope bench judges the steady state from block runs at every corner. It t
 
 The loop was run once through the whole circuit (the commands of `make tracking` on the circuits and decks of commit 34a1e93: the schematic with the extracted ring and DAC at tt, the logic in d_cosim, and the counter's flops as XSPICE flops that the counter check matched to the kit flops' count; doc/tracking.rst). DONE rose at 2.22 us on code 14 at 795.3 MHz. N0 was learned at 10.11 us, and the supply fell from 1.20 to 1.08 V over 0.4 us from 10.30 us. The code moved three times, to code 17, the last move read in the window from 22.67 us. At the end of the run the clock was at 796.3 MHz, +0.13% from its calibrated frequency. During the ramp the clock fell to 772.8 MHz, and 2.6 us of windows lay outside 776 to 824 MHz before the first move: the tracker moves the code by one at each window's decision, one every three oscillator periods, about 3.15 us, so a step of the supply is followed within a few windows, and the 2% row judges the steady state. The code went from 14 to 15 and 16 in the first two windows after the ramp. At code 16 the count lay within a count of N0 - 8, where a reading's floor or ceiling decides: the next window held the code and the one after moved it to 17, the code at which the envelope bench's walk at 1.08 V and 27 C rests too. That move was decided at 22.69 us, and the window decided at 25.84 us held code 17.
 
-The power table below is the track_power bench at tt (`signoff sim signoff/sanderling.toml track_power --corner tt` at commit c370cc1, row track_power): one transient at the trimmed code, with a supply for every block, 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The oscillator's first edge comes about 1 us after RC_ON, while its bias line settles, which is after the transient's window, so its TRACK-high power is that of its own run at the same corner over whole periods (the transient's window read 8.2 uW of its start-up). The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
+The power table below is the track_power bench at tt (the CI run of d3f8988, row track_power): one transient at the trimmed code, with a supply for every block, 100 ns in the state after DONE with TRACK low, then the oscillator on and the counter counting. The oscillator's first edge comes about 1 us after RC_ON, while its bias line settles, which is after the transient's window, so its TRACK-high power is that of its own run at the same corner over whole periods (the transient's window read 8.2 uW of its start-up). The tracker's Verilated logic draws no current in ngspice, so its power comes from the flow's power report at a 1 MHz RCCLK with the search's clock stopped.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
@@ -164,8 +164,8 @@ The power table below is the track_power bench at tt (`signoff sim signoff/sande
 | DAC | 39.8 | 39.8 |
 | Mirror | 167.6 | 167.6 |
 | Ring | 117.3 | 117.3 |
-| Buffer and 50 fF load | 191.4 | 191.9 |
-| Search divider, stopped | 15.2 | 15.4 |
+| Buffer and 50 fF load | 191.4 | 191.8 |
+| Search divider, stopped | 15.2 | 15.3 |
 | Counter and its clock gate | 11.2 | 111.5 |
 | Reference oscillator | 0.0 | 37.0 |
 | Logic's kit buffers | 0.0 | 0.0 |
@@ -178,13 +178,13 @@ With one shortest pulse (11.0 us) every millisecond, the average supply power is
 
 ### Reference oscillator under mismatch
 
-The oscillator's period follows the ratio of its threshold copy to its charging copy. On the DAC's gate line, in weak inversion, a copy's current error from a threshold draw goes with gm/Id, which falls by about a quarter from -20 to 85 C, so a mismatch draw that moves the period also makes it drift with temperature. Both copies are therefore 2u/20u units on a local gate line, near gm/Id of 7 per volt, with 40 um2 in the charging copy and fifteen units in the threshold copy. The line itself is fed from two DAC reference units through a 4 um PMOS mirror into a diode of four units, and its own error moves both copies alike. The row rcosc_drift_mismatch judges the drift over 10 fixed-seed mismatch draws at tt in CI (0.13 to 0.43% in the run behind the table of results). In design runs of the same bench with 10 draws at slow and fast (`signoff sim signoff/sanderling.toml rcosc --corner tt,slow,fast`, at commit 596fed1) the drift was 0.22 to 0.55% at slow and 0.20 to 0.54% at fast. About one oscillator run in fifty stops with a collapsed time step as the latch flips, so the bench repeats such a run with a lower step ceiling and prints repeated_runs (doc/design_notes.rst).
+The oscillator's period follows the ratio of its threshold copy to its charging copy. On the DAC's gate line, in weak inversion, a copy's current error from a threshold draw goes with gm/Id, which falls by about a quarter from -20 to 85 C, so a mismatch draw that moves the period also makes it drift with temperature. Both copies are therefore 2u/20u units on a local gate line, near gm/Id of 7 per volt, with 40 um2 in the charging copy and fifteen units in the threshold copy. The line itself is fed from two DAC reference units through a 4 um PMOS mirror into a diode of four units, and its own error moves both copies alike. The row rcosc_drift_mismatch judges the drift over 10 fixed-seed mismatch draws at tt in CI (0.13 to 0.43% in the run behind the table of results). In design runs of the same bench with 10 draws at slow and fast (`signoff sim signoff/sanderling.toml rcosc --corner slow,fast --samples 10`, at commit d3f8988) the drift was 0.22 to 0.55% at slow and 0.20 to 0.54% at fast. About one oscillator run in fifty stops with a collapsed time step as the latch flips, so the bench repeats such a run with a lower step ceiling and prints repeated_runs (doc/design_notes.rst).
 
-The envelope bench with 10 mismatch draws of the chain and the oscillator at each of tt, slow and fast runs outside CI (`make envelope-mismatch`, doc/envelope_mismatch.rst). In the run at commit 6b5cf21 (its working tree held uncommitted edits of the model's pulse constants and the logic bench, which the envelope bench does not use) every one of the 30 draws met both rows: the tracked departure was at most 1.23% (fast, draw 2) and the tracked clock within 1.78% of 800 MHz (fast, draw 5), and no step needed more than H = 7, against the logic's 7 to 10 at those N0. The frozen departure reached 8.49% (slow, draw 1).
+The envelope bench with 10 mismatch draws of the chain and the oscillator at each of tt, slow and fast runs outside CI (`make envelope-mismatch`, doc/envelope_mismatch.rst). In the run at commit d3f8988 every one of the 30 draws met both rows: the tracked departure was at most 1.23% (fast, draw 2) and the tracked clock within 1.78% of 800 MHz (fast, draw 5), and no step needed more than H = 7, against the logic's 7 to 10 at those N0. The frozen departure reached 8.49% (slow, draw 1).
 
 ## Open items
 
-Every row of the specification and every project row of the tracker, rcosc_drift_mismatch included, has its bench and is met at every corner that it names. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 233.1 CPU minutes and the second run 245.4, over the plan's 180, on a host that ran the unchanged benches 1.33 times slower than at e08701f (Cost, below). What the project leaves out:
+Every row of the specification and every project row of the tracker, rcosc_drift_mismatch included, has its bench and is met at every corner that it names. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 184.4 CPU minutes on a loaded host, over the plan's 180 (Cost, below). What the project leaves out:
 
 - The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
 - The calibrate bench leaves the counter's twelve flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and the idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
@@ -198,26 +198,24 @@ Every row of the specification and every project row of the tracker, rcosc_drift
 
 ## Cost
 
-CPU time of each bench in the run of `.ci/run` on a clean clone of commit ac6296a with an empty HOME, on eight cores (wall time of each run folder, one thread a run, with at most 4 runs at a time), beside the same figure at e08701f:
+CPU time of each bench in the run of `.ci/run` on a clean clone of commit d3f8988 with an empty HOME, on eight cores (wall time of each run folder, one thread a run, with at most 4 runs at a time), beside the same figure at e08701f. The envelope record (`make envelope-mismatch`, three runs at a time) and design runs shared the machine with it, at a load of 8 to 10 on its eight threads.
 
 | Bench | Simulated | Runs | CPU minutes | At e08701f |
 |---|---|---|---|---|
-| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 93.8 (27.1 to 35.7 a run) | 71.0 |
-| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 50.5 (3.2 to 4.7 a run) | 40.3 |
-| startup | 0.24 us | 3 | 5.0 | 3.4 |
-| settle | 0.62 us | 1 | 4.4 | 3.9 |
-| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 10.1 | 5.9 |
-| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.8 | 1.4 |
+| calibrate (whole circuit, then the model's block runs) | 2.32 us, then 9 chain points of 20 ns, a DC run and a .noise run | 3 | 81.5 (24.3 to 30.0 a run) | 71.0 |
+| steps (DAC to buffer, one run per code) | 64 times 8 ns | 13 (three corners, ten mismatch samples) | 43.5 (2.9 to 4.6 a run) | 40.3 |
+| startup | 0.24 us | 3 | 3.8 | 3.4 |
+| settle | 0.62 us | 1 | 4.1 | 3.9 |
+| supply and temperature (trim searches, a run per point) | 9 times 40 ns | 3 | 6.8 | 5.9 |
+| model (block runs alone, tt) | 11 chain points of 20 ns, a DC run and a .noise run | 1 | 1.6 | 1.4 |
 | jitter (.noise) | | 3 | 0.2 | 0.2 |
-| rcosc (the oscillator alone, nine points) | 9 times 6 us, 1 ns step ceiling | 13 (three corners, ten mismatch samples) | 14.6 (1.0 to 1.3 a run) | 1.6 (3 runs of 5 us) |
-| envelope (the model's block runs, the trim, nine oscillator points and the chain at the walk's codes) | 27 to 39 chain points of 20 ns and 9 oscillator runs a corner | 3 | 18.9 (5.9 to 6.9 a run) | 13.3 |
-| track_power (trim, one transient by block, the flow again for the logic's power) | 6 chain points of 20 ns, then 0.3 us | 1 | 14.4 | 8.9 |
-| logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.6, under 0.1, 4.0 | 0.3, under 0.1, 2.2 |
-| faults, the DAC and ring configurations, Python tests, logic build, layout, extraction, DRC and LVS | | | about 15 | about 12 |
+| rcosc (the oscillator alone, nine points) | 9 times 6 us, 1 ns step ceiling | 13 (three corners, ten mismatch samples) | 9.9 (0.7 to 0.9 a run; the bench's own cpu_s adds up to 9.6) | 1.6 (3 runs of 5 us) |
+| envelope (the model's block runs, the trim, nine oscillator points and the chain at the walk's codes) | 27 to 39 chain points of 20 ns and 9 oscillator runs a corner | 3 | 15.1 (4.5 to 5.5 a run; cpu_s adds up to 15.0) | 13.3 |
+| track_power (trim, one transient by block, the flow again for the logic's power) | 6 chain points of 20 ns, then 0.3 us | 1 | 11.5 | 8.9 |
+| logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.4, under 0.1, 2.7 | 0.3, under 0.1, 2.2 |
+| faults, the DAC and ring configurations, Python tests, logic build, layout, extraction, DRC and LVS | | | the rest of the run | about 12 |
 
-The whole `.ci/run` took 65.2 minutes of wall time and 233.1 CPU minutes (231.1 user and 2.0 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), over the plan's 180 CPU minutes. Its new costs are the oscillator's ten mismatch samples and its longer runs (about 13 CPU minutes), the counter's three added flops in track_power and the envelope's longer oscillator runs. The rest is the host: the benches whose decks this change left alone (steps, startup, settle, supply, temperature, model and flow) took 75.8 CPU minutes against 57.1 at e08701f, 1.33 times as much, and the oscillator bench's nine tt decks took 54.3 CPU seconds after the run against 39.6 s an hour and a half before it on the same machine, 1.37 times as much. At e08701f's host speed the run would be about 175 CPU minutes, an estimate from that ratio, not a measurement. On two cores 233 CPU minutes would need about 117 minutes of wall time, at CI's limit of 120, so ci_cpu stays on the pending list.
-
-The second run, on a clean clone of commit 88a9b61 with the corrected track_power bench, took 69.1 minutes of wall time and 245.4 CPU minutes (243.4 user and 2.0 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), with its calibrate runs slower again than the first run's (30.3 and 33.8 CPU minutes at slow and tt against 27.1 and 31.0).
+The whole `.ci/run` took 53.5 minutes of wall time and 184.4 CPU minutes (183.0 user and 1.4 system; exit 0; SIGNOFF PASS for the clock, the DAC and the ring), 4.4 minutes over the plan's 180. The run folders add up to 181.1 minutes, which would leave 3.3 minutes for the faults, configurations and tests that took about 12 at e08701f, so under this load some folders' wall times exceed their CPU time and the table's figures are upper bounds. On two cores 184.4 CPU minutes would take about 92 minutes of wall time, within CI's limit of 120. Two earlier runs of the same work, of commits lost with their machine before they landed, took 233.1 and 245.4 CPU minutes on a host that ran the unchanged benches 1.33 times slower than at e08701f. ci_cpu stays on the pending list with 184.4 CPU minutes as its best figure after three recorded runs.
 
 The tracker adds to every calibrate run: the oscillator (27 rppd segments and 32 transistors of its own, three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage` at commit fc04673 and again with the first oscillator, put the oscillator's resistors at 2.1% of the bench and its transistors and capacitors at about 13%; the resized oscillator was not measured alone.
 

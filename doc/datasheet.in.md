@@ -62,7 +62,7 @@ TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one wind
 | Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
 | Average supply power, one {track_power.pulse_us@tt:.1f} us pulse a millisecond (mW) | {track_power.pulsed_power_mw@tt:.3f} | | | | computed from CI's track_power states |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit 6b5cf21, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|

@@ -4,7 +4,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is the run of .ci/run on a clean clone of commit 88a9b61 with an empty HOME, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, calibration model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
+Every figure below names the run that made it. "CI" is the run of .ci/run on a clean clone of commit d3f8988 with an empty HOME, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, calibration model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
 
 ## Functions
 
@@ -64,7 +64,7 @@ TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one wind
 | Supply power with TRACK high (mW) | 0.730 | | | 0.8 | CI, track_power |
 | Average supply power, one 11.0 us pulse a millisecond (mW) | 0.568 | | | | computed from CI's track_power states |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit 6b5cf21, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
