@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sanderling.toml
 
-.PHONY: all setup sim test pytest rules signoff sizing dac layout extract plots model datasheet clean
+.PHONY: all setup sim test pytest rules signoff sizing dac layout layout-images extract plots model datasheet clean
 
 all: logic
 
@@ -32,7 +32,7 @@ dac:
 
 # LAYOUT
 # The drawn core goes to build/layout/ and is never committed.
-DRAWN := dac ring
+DRAWN := dac ring mirror buffer rcosc
 GDS := $(addprefix build/layout/sanderling_,$(addsuffix .gds,$(DRAWN)))
 
 layout:
@@ -40,9 +40,11 @@ layout:
 
 # The DAC's extraction with its reference and base units merged back into the
 # schematic's m-devices and its tied-off dummies dropped, so the transient
-# benches carry the drawn wiring without 100 more transistors. The ring's
-# starver fingers are merged back into one device each, which moves no
-# frequency and takes 20 transistors out.
+# benches carry the drawn wiring without 100 more transistors. The fingers of
+# the ring's starvers and of the mirror's and buffer's devices are merged back
+# into one device each, and the oscillator's copy units into the schematic's
+# m-devices, which moves no figure. The jitter bench takes one ring stage
+# from the reduced ring.
 extract: layout
 	$(SIGNOFF) extract layout/dac_extract.toml sanderling_dac
 	$(PYTHON) -m layout.reduce build/extracted/sanderling_dac.spice circuit/sanderling_dac.spice \
@@ -50,6 +52,18 @@ extract: layout
 	$(SIGNOFF) extract signoff/sanderling_ring.toml sanderling_ring
 	$(PYTHON) -m layout.reduce build/extracted/sanderling_ring.spice circuit/sanderling_ring.spice \
 		build/reduced/sanderling_ring.spice --cell sanderling_ring --parallel
+	$(PYTHON) -m layout.stage build/reduced/sanderling_ring.spice build/reduced/sanderling_ring_stage.spice
+	for block in mirror buffer; do \
+		$(SIGNOFF) extract signoff/sanderling_$$block.toml sanderling_$$block && \
+		$(PYTHON) -m layout.reduce build/extracted/sanderling_$$block.spice circuit/sanderling_$$block.spice \
+			build/reduced/sanderling_$$block.spice --cell sanderling_$$block --parallel || exit 1; done
+	$(SIGNOFF) extract signoff/sanderling_rcosc.toml sanderling_rcosc
+	$(PYTHON) -m layout.reduce build/extracted/sanderling_rcosc.spice circuit/sanderling_rcosc.spice \
+		build/reduced/sanderling_rcosc.spice --cell sanderling_rcosc
+
+# The layout pictures in doc/ come from the drawn GDS.
+layout-images: layout
+	for block in $(DRAWN); do $(PYTHON) doc/layout_image.py build/layout/sanderling_$$block.gds doc/layout_$$block.png || exit 1; done
 
 # LU.b and the wide-metal spacing rules, measured by our own script
 rules: layout

@@ -27,22 +27,18 @@ XMIRROR vdd 0 en iout vbp vbn sanderling_mirror
 XRING vdd 0 0 vbp vbn tap sanderling_ring
 
 * THE STAGE
-* The drawn ring is one flat cell after extraction and has no stage of its
-* own, so the stage under test is the schematic's, with the kit's pre-layout
-* estimate in place of the drawn wiring. Its file is read inside a
-* subcircuit, so that the schematic ring it also holds stays local and the
-* extracted ring above is the one on the bias lines.
-.subckt jitter_stage VDD VSS VBP VBN IN OUT
-.include ../circuit/sanderling_ring.spice
-XS VDD VSS VBP VBN IN OUT sanderling_ring_stage
-.ends jitter_stage
+* The drawn ring is one flat cell after extraction, so make extract cuts its
+* third stage out of the reduced extraction with the wiring on its output
+* and inner nodes (layout/stage.py). Its devices carry the drawn diffusions
+* and no pre-layout estimate.
+.include ../build/reduced/sanderling_ring_stage.spice
 
 * TRIP POINT
-XTRIP vdd 0 vbp vbn trip trip jitter_stage
+XTRIP vdd 0 vbp vbn trip trip sanderling_ring_stage_drawn
 
 * STAGE UNDER TEST
 VIN in 0 dc 0.6 ac 0
-XSTAGE vdd 0 vbp vbn in out jitter_stage
+XSTAGE vdd 0 vbp vbn in out sanderling_ring_stage_drawn
 VHOLD hold 0 dc 0.6
 VSENSE out hold 0
 HSENSE sense 0 VSENSE 1

@@ -690,3 +690,58 @@ would have cost four times the bench.
 Fix: the bench reads the oscillator's TRACK-high power from its own run at
 the same corner over whole periods (37.0 uW), and prints the window's figure
 beside it. track_power is 0.730 mW.
+
+Buffer's duty cycle moved by its first placement
+------------------------------------------------
+
+The buffer's first drawing placed its devices in schematic order and ran long
+Metal2 and Metal3 between them, about 170 fF of wiring with 20 to 25 fF on the
+internal nets. On its own configuration (signoff/sanderling_buffer.toml) the
+duty cycle at slow fell to 47.74%, outside the 48.5 to 51.5% that the plan's
+Budgets give the buffer.
+
+Fix: the rows follow the logic depth from the tap to the pin, each net's
+column sits beside its pins, and the input pair is mirrored about the tap.
+The wiring is 36.1 fF and the duty cycle is 50.06, 49.61 and 49.98% at tt,
+slow and fast on the extraction (signoff run signoff/sanderling_buffer.toml
+at commit ca473c5).
+
+Buffer's input pair shorted by the ring's load cell
+---------------------------------------------------
+
+The input pair is drawn from the ring's own dummy-load cell, so the tap sees
+the load of every other ring node. That cell ties its drains to the rails,
+which in the buffer would have shorted the pair's output to VDD and VSS.
+
+Fix: the buffer's copy of the cell has the drain extensions erased and a
+Metal1 drop to the pair's output added. The gate side, which the tap sees, is
+unchanged. The pair switches its drains, where the ring's loads do not, so
+the tap also sees the pair's gate-drain capacitance amplified. That share was
+not measured.
+
+Rule misses in the mirror and buffer drawings
+---------------------------------------------
+
+The first mirror and buffer drawings failed the kit's DRC deck on Metal2
+minimum area (short pieces whose column lay at their end, and a resistor head
+under its own column) and on pSD.b, where the PMOS fingers of the mirror's
+interdigitated row stood 0.4 um apart.
+
+Fix: every Metal2 piece runs at least 0.8 um past its via, and the PMOS rows
+keep 0.7 um between devices. Both blocks have zero DRC errors.
+
+Mirror's serpentines refused by LVS
+-----------------------------------
+
+Each long cascode-bias rppd is one serpentine. The first drawing kept the
+schematic's length in the stripes alone, and LVS, which reads a bent rppd's
+centre line with its bends against the straight schematic device within 1%,
+reported the resistors too long.
+
+Fix: the stripes are shortened so that the centre line with its bends has the
+schematic's length. The kit's model counts a bend for less than its centre
+line, so each serpentine simulates about 3% below the straight resistor.
+Both lines' resistors are drawn alike, so their ratio holds. The code-32 row
+on the mirror alone gives 113.79, 119.63 and 112.40 uA at tt, slow and fast on
+the extraction, against 113.86 uA on the schematic at tt (signoff run
+signoff/sanderling_mirror.toml at commit 42c6650).

@@ -10,7 +10,7 @@ from layout.common import (CUT, DEVICE_GAP, EDGE, GRID, KIT, LANDING, PAD_TOP, R
 CIRCUIT = "sanderling_rcosc"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell"
 UNIT_GAP = 400          # Activ to Activ between copy units
-COPY_ROWS = 2
+COPY_ROWS = 6
 SPINE_MARGIN = 1500     # row end to the nearest column
 CAP_MARGIN = 3000       # MIM edge to the nearest column
 BAND_GAP = 2500         # between the device rows, the resistors and the capacitors
@@ -178,14 +178,18 @@ def shared_tracks(rows):
 
 
 # COPY ARRAY
-def copy_plan(groups, columns):
-    """{(row, column): net} over two rows, every net in pairs mirrored through the centre.
+def copy_plan(groups, rows, columns):
+    """{(row, column): net} over an even number of rows, every net in pairs mirrored through the centre.
 
     Odd nets share the pair nearest the centre, the smallest first, so a lone
     charging unit sits beside the middle. The other pairs are dealt out from
     the centre in proportion to each net's size."""
-    pairs = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
-    places = [((0, column), (1, columns - 1 - column)) for column in pairs]
+    if rows % 2:
+        raise ValueError("the copy array needs an even number of rows")
+    middle = ((rows - 1) / 2, (columns - 1) / 2)
+    halves = sorted(((row, column) for row in range(rows // 2) for column in range(columns)),
+                    key=lambda place: ((place[0] - middle[0]) ** 2 + (place[1] - middle[1]) ** 2, place))
+    places = [((row, column), (rows - 1 - row, columns - 1 - column)) for row, column in halves]
     left = dict(groups)
     plan = {}
     odd = sorted((net for net in left if left[net] % 2), key=lambda net: (left[net], net))
@@ -210,16 +214,17 @@ def copy_plan(groups, columns):
 
 
 def copy_rows(units, diode):
-    """Two rows of the copy units with a dummy at each end.
+    """Rows of the copy units with a dummy at each end.
 
     The 24 units of 20 um would make a row over 500 um long, so they are
-    folded into two rows. Each net's units lie in pairs mirrored through the
-    array's centre, which keeps every copy's centroid at the middle."""
+    folded into rows about as wide as the comparators and capacitors above
+    them. Each net's units lie in pairs mirrored through the array's centre,
+    which keeps every copy's centroid at the middle."""
     groups = defaultdict(list)
     for device in units:
         groups[device.drain].append(device)
     columns = math.ceil(len(units) / COPY_ROWS)
-    plan = copy_plan({net: len(group) for net, group in groups.items()}, columns)
+    plan = copy_plan({net: len(group) for net, group in groups.items()}, COPY_ROWS, columns)
     ground = diode.source
     dummy = Device("dummy", ground, ground, ground, ground, diode.model, diode.w, diode.l)
     rows = []
@@ -490,7 +495,9 @@ def route_spine(canvas, tracks, spine, spine_end, ports):
     for net, pieces in by_net.items():
         for y, left, end in pieces:
             stop = columns.get(net, max(end, left + SHORTEST))
-            canvas.box("Metal2", min(left, stop) - CUT // 2 - 50, y - WIRE // 2, max(end, stop) + CUT // 2 + 50, y + WIRE // 2)
+            low, high = min(left, stop) - CUT // 2 - 50, max(end, stop) + CUT // 2 + 50
+            grow = max(SHORTEST - (high - low), 0) // 2
+            canvas.box("Metal2", low - grow, y - WIRE // 2, high + grow, y + WIRE // 2)
             if net in columns:
                 canvas.via2(columns[net], y)
         if net in columns:
