@@ -745,3 +745,35 @@ Both lines' resistors are drawn alike, so their ratio holds. The code-32 row
 on the mirror alone gives 113.79, 119.63 and 112.40 uA at tt, slow and fast on
 the extraction, against 113.86 uA on the schematic at tt (signoff run
 signoff/sanderling_mirror.toml at commit 42c6650).
+
+Reference oscillator slower once drawn
+--------------------------------------
+
+The first drawn oscillator (commit 372ded5) ran 899.6 kHz at tt on its own
+configuration, 4.8% below the schematic's 944.7 kHz on the same bench, and
+762.9 and 1075.4 kHz at slow and fast. We separated the cause by running the
+tt deck of that configuration with ngspice on copies of the extraction. With
+every wiring capacitor removed it ran 947.3 kHz. Removing only the wiring on
+the comparators' inner nodes gave back 28 kHz, on the two ramps 21 kHz and on
+the latch 8 kHz. The comparators run on 2.67 uA tails, so a few fF on their
+nodes nearly triple the delay (8.7 to 25.6 ns at tt on the rcosc bench).
+
+Fix: none to the circuit. The delay adds to both half periods alike, and the
+drift on the rcosc bench stays at 0.20% at tt, with 0.12 to 0.30% over the ten
+mismatch draws (signoff sim signoff/sanderling.toml rcosc --corner tt on the
+reduced extraction of the six-row drawing below, commit e4675a4). The slower
+oscillator raises N0 by about 6% (892 at tt on the envelope bench), well
+inside the 11-bit count.
+
+Reference oscillator drawn 296 um wide
+--------------------------------------
+
+The first drawing folded the 24 copy units of 2u/20u into two rows of
+twelve, which made the block 296 x 96 um (28,475 um2), most of it empty
+beside the copy rows.
+
+Fix: six rows of four, each net's units in pairs mirrored through the
+array's centre, so that every copy keeps its centroid at the middle. The
+block is 127 x 112 um (14,306 um2). That drawing first failed the kit's
+Metal2 area rule on a 0.64 um piece whose column lay inside it. Every piece
+is now at least 0.8 um long.

@@ -335,8 +335,8 @@ are below.
      - pulsed mode does nothing at slow
      - The shortest pulse is 8.5 oscillator periods, the first edge coming
        about one period after RC_ON, stated at the slowest draw found at slow
-       (769.4 kHz).
-     - logic bench cases pulse (the shortest pulse at 769 kHz learns N0 and
+       (730.7 kHz, the drawn oscillator).
+     - logic bench cases pulse (the shortest pulse at 731 kHz learns N0 and
        then decides), pulsed and cut (row logic_bench); the oscillator
        bench's start figure (start_max_ns); the track_power bench's pulse_us
        and pulsed_power_mw

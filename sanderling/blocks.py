@@ -10,7 +10,6 @@ from .trim import Chain, SimulationError, environment, run
 from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
-CIRCUIT = ROOT / "circuit"
 JITTER_DECK = ROOT / "bench" / "jitter.sp"
 
 TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
@@ -28,20 +27,23 @@ def command_deck(path, header, netlist):
     """A bench deck made to run outside the sign-off tool's deck runner.
 
     The corner's models and the bench's cells come in after the title line,
-    the deck's own includes of circuit/ and bench/ are written into it, and
-    $ROOT in an included file (the d_cosim library) is filled in.
+    the deck's own includes from the project (circuit/, bench/ and the
+    reduced extractions in build/) are written into it, and $ROOT in an
+    included file (the d_cosim library) is filled in.
     """
     lines = Path(path).read_text().splitlines()
     if not lines:
         raise SimulationError(f"{path}: empty deck")
     body = []
     for line in lines[1:]:
-        folder = next((name for name in ("circuit", "bench") if line.lower().startswith(f".include ../{name}/")), None)
-        if folder:
-            included = ROOT / folder / line.split("/")[-1]
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("../"):
+            included = ROOT / words[1][3:]
+            if not included.is_file():
+                raise SimulationError(f"{path}: no included file {included}")
             body.append(included.read_text().replace("$ROOT", str(ROOT)))
         else:
-            body.append(line.replace(".include ../circuit/", f".include {CIRCUIT}/"))
+            body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 

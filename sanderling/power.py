@@ -107,10 +107,10 @@ def deck(code, supply, header, netlist):
 
 
 # PULSED TRACKING
-# The shortest pulse is taken at the slowest oscillator draw found: 769.4 kHz,
-# sample 1 of ten mismatch draws at slow (signoff sim signoff/sanderling.toml
-# rcosc --corner slow, 10 samples).
-SLOWEST_OSCILLATOR_HZ = 769.4e3
+# The shortest pulse is taken at the slowest oscillator draw found: 730.7 kHz,
+# sample 4 of ten mismatch draws of the drawn oscillator at slow (signoff sim
+# signoff/sanderling.toml rcosc --corner slow, 10 samples).
+SLOWEST_OSCILLATOR_HZ = 730.7e3
 PULSE_INTERVAL_S = 1e-3
 
 

@@ -26,6 +26,13 @@ def test_command_deck_rejects_an_empty_deck(tmp_path):
         blocks.command_deck(tmp_path / "empty.sp", "h", "n")
 
 
+def test_command_deck_rejects_a_missing_include(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title line\n.include ../build/reduced/missing_stage.spice\n.end\n")
+    with pytest.raises(SimulationError, match="no included file"):
+        blocks.command_deck(deck, "h", "n")
+
+
 def test_dac_deck_sets_each_code():
     text = blocks.dac_deck([0, 37], 1.2, "h.spice", "n.spice")
     points = text.split("op\n")

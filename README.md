@@ -124,13 +124,27 @@ The project needs these tools:
 
 The sizing follows OPERA (Optimization with Ellipsoidal Uncertainty for Robust Analog IC Design, sections 3 and 4, with the ring-oscillator example of section 5.1). It fits monomials of ring frequency and supply current to ngspice sweeps of the ring, refitted locally around each pass's solution, takes threshold, length and width from the kit's global statistics as a confidence ellipsoid at 99.7%, with oxide thickness and junction capacitance as coefficient perturbations, adds the fit's worst error to both edges, and solves the robust program in log space with scipy. Its ring runs simulate the ring as drawn (sizing/drawn.py): every device without the kit's pre-layout estimate, the starvers split into the fingers that the extractor writes, and each node loaded with the wiring of the drawn ring. `make sizing` reports it feasible: code 0 at most 788.6 MHz at the fastest point, code 63 at least 826.6 MHz at the slowest, landing steps 4.6 to 9.4 MHz (sizing/result.txt). The ring, mirror and DAC sizes cite that file. The ring follows the starving current to the 0.72 power at tt and spreads 1.28 times at the code-32 current from ss, 1.08 V, -20 C to ff, 1.32 V, 85 C. An exponent near 1 was not reached at 800 MHz (doc/design_notes.rst).
 
-### Drawn core
+### Drawn blocks
 
-The ring and the DAC's unit array are drawn by layout/dac.py and layout/ring.py, on the shared part in layout/common.py, with the kit's PCells and are never committed. The DAC's units sit in one common-centroid array with the reference units at its centre and a ring of dummy units, and the five ring stages are one cell, interleaved so that every node has the same wiring. Each block has a configuration of kind analog (signoff/sanderling_dac.toml, signoff/sanderling_ring.toml) with zero DRC errors in the kit's deck, an LVS match and one row, and the models configuration simulates both extracted netlists in every bench.
+Every analog block is drawn with the kit's PCells by a short klayout.db script under layout/, one file a block on the shared part in layout/common.py (the kit's cells, rows of devices, the netlist reader and the routing), and its GDS is never committed. Each block has a configuration of kind analog with zero DRC errors in the kit's deck, an LVS match and one row on that block alone, and our own LU.b and wide-metal script (`make rules`) runs on every drawn block. The counter and the search's divider are kit flops and stay schematic, to be placed with the logic.
 
-Both extractions are reduced before simulation by layout/reduce.py, with every wiring capacitor kept. In the DAC the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, which keeps about 100 transistors out of every transient. In the ring the fingers of each starver are merged back into one device, which keeps 20 transistors out and moves no frequency (ring bench at tt and fast, the same to six digits). The tool matches both reduced netlists against their schematics.
+| Block | Script | Matching as drawn | Size (um) | Configuration, row |
+|---|---|---|---|---|
+| DAC | layout/dac.py | the units in one common-centroid array, the reference units at its centre, a ring of dummy units | 72.17 x 102.22 | signoff/sanderling_dac.toml, dac_monotonic |
+| ring | layout/ring.py | the five stages in one cell, interleaved so that every node has the same wiring | 20.42 x 13.59 | signoff/sanderling_ring.toml, ring_code32_bracket |
+| mirror | layout/mirror.py | the PMOS diode and its copy interdigitated with dummies at both ends, the NMOS diode on the top edge, each long rppd one serpentine, each cap_cmim filter beside its line | 36.03 x 60.28 | signoff/sanderling_mirror.toml, mirror_code32_current |
+| buffer | layout/buffer.py | the input pair from the ring's own dummy-load cell, the pin driver's fingers on both sides of CLKOUT | 14.46 x 30.50 | signoff/sanderling_buffer.toml, buffer_duty_cycle |
+| reference oscillator | layout/rcosc.py | the two ramps mirror images about one Metal3 spine, the copy units in six rows of four with each net's units in pairs mirrored through the array's centre and a dummy at each row end, the 27 rppd segments in one row with a dummy at each end | 127.34 x 112.34 | signoff/sanderling_rcosc.toml, rcosc_frequency |
 
-![DAC layout](doc/layout_dac.png) ![Ring layout](doc/layout_ring.png)
+The plan puts the oscillator's copies in one row. Twenty-four units of 20 um length made a block 296 um wide, so they are folded into six rows about the array's centre, which also cancels a gradient across the rows (doc/design_notes.rst).
+
+Every extraction is reduced before the models configuration simulates it, by layout/reduce.py, with every wiring capacitor kept, and the tool matches each reduced netlist against its schematic. In the DAC the drawn reference and base units are merged back into the schematic's two m-devices and the tied-off dummies are dropped, which keeps about 100 transistors out of every transient. The fingers that the extractor splits are merged back into one device each: 20 in the ring's starvers, 8 in the mirror and 4 in the buffer, and the mirror's 8 tied-off dummies are dropped. The oscillator's 38 copy units are merged back into the schematic's five m-devices and its 12 dummy units dropped. A merge of identical devices in parallel is exact in every run without mismatch. On the rcosc bench at tt the reduced oscillator ran 899.85 kHz and drifted 0.2047%, against 899.84 kHz and 0.2044% for the whole extraction, in 46.9 against 73.0 CPU seconds (`signoff sim signoff/sanderling.toml rcosc --corner tt --samples 0`, both at commit e4675a4). Merged units share one mismatch draw in the kit's models, as the schematic's m-devices do, so the mismatch rows judge the copies as the schematic has them, one draw a group, and not one draw a drawn unit, which would average the copies' errors.
+
+The jitter bench's stage is the drawn ring's third stage, cut from the reduced extraction by layout/stage.py with the wiring on its output and inner nodes, and with the drawn diffusions in place of the kit's pre-layout estimate.
+
+![DAC layout](doc/layout_dac.png) ![Ring layout](doc/layout_ring.png) ![Mirror layout](doc/layout_mirror.png) ![Buffer layout](doc/layout_buffer.png) ![Oscillator layout](doc/layout_rcosc.png)
+
+The pictures come from the drawn GDS by doc/layout_image.py (`make layout-images`), with the device, wiring and MIM layers up to Metal3 shown.
 
 ### Model
 
@@ -150,7 +164,7 @@ H follows N0, H = (N0 >> 7) + 2, about 0.8% of N0 plus two counts: 8 at tt, 9 at
 
 N0 is learned once a calibration and kept until EN or RST_N falls. TRACK falling freezes the code and stops the oscillator and the counter, and TRACK rising again resumes the windows against the same N0, so the code returns to the count of the trimmed frequency whatever the supply and temperature did meanwhile. TRACK dropped in the middle of a window makes no decision. If TRACK rises for the first time long after DONE, N0 is learned then, so the clock is held where it is at that moment.
 
-TRACK may therefore be pulsed to save the tracker's power. The oscillator's first rising edge comes about one period after RC_ON, while its local bias line settles, and the first window is decided on the eighth edge, so the shortest useful pulse is 8.5 oscillator periods. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw we found (769.4 kHz, sample 1 of ten mismatch draws at slow, `signoff sim signoff/sanderling.toml rcosc --corner slow` with 10 samples) that is 11.0 us. Pulsed tracking follows slow drift (temperature), one step a pulse. Continuous tracking follows the supply too, one step every three periods.
+TRACK may therefore be pulsed to save the tracker's power. The oscillator's first rising edge comes about one period after RC_ON, while its local bias line settles, and the first window is decided on the eighth edge, so the shortest useful pulse is 8.5 oscillator periods. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw we found (730.7 kHz, sample 4 of ten mismatch draws of the drawn oscillator at slow, `signoff sim signoff/sanderling.toml rcosc --corner slow` with 10 samples, at commit e4675a4) that is 11.6 us. Pulsed tracking follows slow drift (temperature), one step a pulse. Continuous tracking follows the supply too, one step every three periods.
 
 The envelope bench judges the steady state from block runs at every corner. It trims the chain at 1.20 V and 27 C with the model's search, takes the oscillator there for N0, and at each of the four supply and temperature ends and their four combinations runs the oscillator and the chain at the codes of the tracker's walk. The walk applies the logic's rule to the unrounded count, with N0 as either reading of the learned count, and the worse reading is kept. The model predicts the resting code from its own table, scaled to each point by the chain's frozen ratio at the trim code, and with the oscillator's frequency there.
 
@@ -186,13 +200,14 @@ The envelope bench with 10 mismatch draws of the chain and the oscillator at eac
 
 Every row of the specification and every project row of the tracker, rcosc_drift_mismatch included, has its bench and is met at every corner that it names. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 184.4 CPU minutes on a loaded host, over the plan's 180 (Cost, below). What the project leaves out:
 
-- The mirror, the buffer, the reference oscillator and the counter are not drawn. They are simulated from their schematics with the estimated wire loads.
+- The counter and the search's divider are kit flops and are not drawn. They are simulated from the kit's schematics, to be placed with the logic.
+- The oscillator's mismatch rows judge its copies merged back into the schematic's m-devices, one draw a group (Drawn blocks, above). The drawn units' own draws were run only on the whole extraction at tt before the redraw into six rows.
 - The calibrate bench leaves the counter's twelve flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and the idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
 - The tracking loop was run through the whole circuit once, at tt, with a falling supply, and read as the record says. That run (commit 34a1e93) predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated: with XSPICE flops it took 4.3 hours. The new behaviour is covered by the logic bench's cases and the envelope bench's block runs, and the counter check was run again on the twelve-flop counter by hand (397 and 795 counts from both counters, bench/counter_check.sp). It was not run at slow or fast, at other temperatures, with mismatch or with a rising supply; those come from the envelope bench's block runs and the logic bench. Its counter's flops are XSPICE flops, which the counter check matches to the kit flops at two readings of one gated clock (141 and 27, at tt). The deck stops and resumes at each checkpoint, and no run without the stops was made to compare.
 - The oscillator's drift with mismatch is judged in CI at tt only. The ten draws at slow and fast are design runs, and the envelope bench with mismatch is a record outside CI (doc/envelope_mismatch.rst).
 - Pulsed tracking is checked by the logic bench, whose oscillator starts one period after RC_ON as the oscillator bench's start figure shows (0.85 to 1.03 periods). No whole-circuit transient runs a pulse, and the pulsed average power is computed from the two measured states.
 - The model's tracked code is within one code of the block runs' at every corner, the limit itself, because the chain's frozen ratio changes with the code by 0.35 to 0.56% over the codes of a walk, and the model scales its table by the ratio at the trim code.
-- The jitter estimate uses the schematic stage, with the kit's pre-layout estimate, on the extracted bias, and not the drawn stage.
+- The jitter estimate is a .noise run of one drawn stage held at its trip point, not a transient noise run of the drawn ring.
 - The model's supply and temperature figures are linear coefficients taken at code 32 with one step of 60 mV and 25 C from the corner. They are printed by the model bench and doc/model.rst, but the supply_span and temperature_drift rows come from the trim benches on transistors. At slow the linear figure (8.3%) lies well above the bench's 1.14 to 1.26 V span (5.3%), because the ring is more sensitive to supply near 1.08 V.
 - The steps bench reads each code statically, so the mirror's settling tail after a carry (about 40 ns to 0.05 MHz) is covered only by the calibrate bench's landing and the code-32 settle bench.
 

@@ -48,7 +48,7 @@ The host raises EN, then pulses RST_N low and releases it. The logic's reset is 
 
 With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to {frozen_envelope@tt:.1f}% at tt, {frozen_envelope@slow:.1f}% at slow and {frozen_envelope@fast:.1f}% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises for the first time later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter but keeps N0, and TRACK rising again resumes the windows against it, so the code returns to the count of the trimmed frequency. EN or RST_N low resets everything, N0 included.
 
-TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one window, because the oscillator's first edge comes about one period after TRACK rises and the first window is decided on the eighth edge. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw found (769.4 kHz, one of ten mismatch draws at slow) the shortest pulse is {track_power.pulse_us@tt:.1f} us. Pulsed tracking follows slow drift, such as temperature, one step a pulse. Continuous tracking follows the supply too.
+TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one window, because the oscillator's first edge comes about one period after TRACK rises and the first window is decided on the eighth edge. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw found (730.7 kHz, one of ten mismatch draws of the drawn oscillator at slow) the shortest pulse is {track_power.pulse_us@tt:.1f} us. Pulsed tracking follows slow drift, such as temperature, one step a pulse. Continuous tracking follows the supply too.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
