@@ -777,3 +777,14 @@ array's centre, so that every copy keeps its centroid at the middle. The
 block is 127 x 112 um (14,306 um2). That drawing first failed the kit's
 Metal2 area rule on a 0.64 um piece whose column lay inside it. Every piece
 is now at least 0.8 um long.
+
+Drawn jitter stage missing from the model's decks
+-------------------------------------------------
+
+The jitter bench now includes the ring stage that make extract cuts from the
+drawn ring's extraction. The model bench, which runs the same deck through its
+own command, wrote only includes of circuit/ and bench/ into the deck, so
+ngspice stopped on the missing file.
+
+Fix: the model's command decks write in any include from the project and stop
+with the file's name when it does not exist.

@@ -354,8 +354,12 @@ are below.
        oscillator costs part of every whole-circuit run.
      - CI over its time
      - The copies are a few large devices rather than many units. Each
-       bench's cost is measured again.
-     - the README's cost table, from the run of .ci/run on a clean clone
-       of d3f8988 (184.4 CPU minutes on a loaded host, over the plan's 180,
-       so ci_cpu stands in signoff/pending); the drawn blocks' cost is
-       measured when they are drawn
+       bench's cost is measured again. Every drawn block is simulated from
+       a reduced extraction, its units and fingers merged back and its
+       wiring kept.
+     - the README's cost table, from the runs of .ci/run on clean clones
+       of d3f8988 (184.4 CPU minutes on a loaded host) and of 7390dec with
+       all five blocks drawn (193.4 on a quiet host), both over the plan's
+       180, so ci_cpu stands in signoff/pending; the rcosc bench at tt on
+       the reduced and the whole extraction (46.9 and 73.0 CPU seconds,
+       the same figures)

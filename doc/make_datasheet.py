@@ -7,10 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sanderling.crossings import printed  # noqa: E402
 
-# {row@tt}, {row@min}, {row@max} read a row of spec/values.csv; {bench.figure@tt}
-# reads a figure that a CI bench printed; {record.figure@tt} one that the model
-# bench printed under make model; {run} is the run's description.
-TOKEN = re.compile(r"\{(?:(\w+)\.)?(\w+)@(\w+)(?::([^}]*))?\}")
+# {row@tt}, {row@min}, {row@max} read a row of spec/values.csv, and
+# {row+row@min} adds rows; {bench.figure@tt} reads a figure that a CI bench
+# printed; {record.figure@tt} one that the model bench printed under make
+# model; {run} is the run's description.
+TOKEN = re.compile(r"\{(?:(\w+)\.)?(\w+(?:\+\w+)*)@(\w+)(?::([^}]*))?\}")
 LOGS = ("command.log", "run.log", "post.log")
 
 
@@ -43,6 +44,10 @@ def fill(template, signoff, records, run):
 
     def value(match):
         source, name, where, form = match.groups()
+        if "+" in name:
+            if source:
+                raise DatasheetError(f"only rows add up, not {source}.{name}")
+            return format(sum(float(value(TOKEN.match(f"{{{part}@{where}}}"))) for part in name.split("+")), form or "g")
         if source == "record":
             number = figure(Path(records) / where / "spec" / "model" / where, name)
         elif source:

@@ -37,8 +37,13 @@ def test_rows_figures_and_records(run):
     assert fill("{record.f0_mhz@tt:.1f} in {run}", run) == "666.4 in the test run"
 
 
+def test_rows_add_up(run):
+    assert fill("{clock+clock@tt:.1f}", run) == "1589.6"
+
+
 @pytest.mark.parametrize("text", ["{power@tt}", "{clock@typical}", "{calibrate.power_mw@slow}",
-                                  "{calibrate.code@tt}", "{record.f63_mhz@tt}"])
+                                  "{calibrate.code@tt}", "{record.f63_mhz@tt}", "{clock+power@tt}",
+                                  "{calibrate.code+freq_mhz@slow}"])
 def test_missing_values_fail(run, text):
     with pytest.raises(make_datasheet.DatasheetError):
         fill(text, run)

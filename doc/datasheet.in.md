@@ -2,7 +2,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, calibration model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
+Every figure below names the run that made it. "CI" is {run}, in which `signoff run` simulates the five drawn analog blocks (DAC, mirror, ring, buffer and reference oscillator) from their reduced extractions and the divider, counter and logic from the kit's cell netlists and the RTL. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit 7390dec, the commit of the CI run, with all five blocks drawn.
 
 ## Functions
 
@@ -62,7 +62,7 @@ TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one wind
 | Supply power with TRACK high (mW) | {track_power@tt:.3f} | | | 0.8 | CI, track_power |
 | Average supply power, one {track_power.pulse_us@tt:.1f} us pulse a millisecond (mW) | {track_power.pulsed_power_mw@tt:.3f} | | | | computed from CI's track_power states |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, with only the ring and the DAC drawn, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
@@ -103,7 +103,7 @@ Min, typical and max are taken over the corners that each row names: tt (1.20 V,
 | RMS period jitter, estimate from .noise of one stage (ps) | all | {period_jitter@min:.2f} | {period_jitter@tt:.2f} | {period_jitter@max:.2f} | 3 (stretch) | CI, jitter |
 | First counting window against settled, code 32 (MHz) | tt | | {first_trial_settling@tt:.2f} | | within 1 | CI, settle |
 
-The jitter figure is an estimate. ngspice has no periodic noise analysis, so the bench holds one schematic stage at its trip point on the extracted bias and integrates the noise of each edge's current over one stage delay (white part), and adds the slow noise of the bias lines as if every edge of a period moved together.
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the bench holds one drawn stage, cut from the ring's extraction, at its trip point on the extracted bias and integrates the noise of each edge's current over one stage delay (white part), and adds the slow noise of the bias lines as if every edge of a period moved together.
 
 ## Uncalibrated spread and trim range
 
@@ -149,9 +149,13 @@ The search runs on the divided clock and is constrained at 1.7 ns, which covers 
 |---|---|---|
 | Ring, drawn | {ring_area@min:.0f} | CI, LVS of the drawn ring |
 | DAC unit array, drawn | {dac_area@min:.0f} | CI, LVS of the drawn DAC |
+| Mirror, drawn | {mirror_area@min:.0f} | CI, LVS of the drawn mirror |
+| Buffer, drawn | {buffer_area@min:.0f} | CI, LVS of the drawn buffer |
+| Reference oscillator, drawn | {rcosc_area@min:.0f} | CI, LVS of the drawn oscillator |
+| Analog macro, the five drawn blocks | {ring_area+dac_area+mirror_area+buffer_area+rcosc_area@min:.0f} | CI, the sum of the rows above |
 | Logic, routed core | {flow.core_area_um2@tt:.0f} ({flow.cells@tt:.0f} cells) | CI, flow |
 
-The mirror, the buffer, the reference oscillator and the counter are not drawn, so their area is not given.
+The counter and the search's divider are kit flops, to be placed with the logic, and are in neither figure.
 
 ## Plots
 

@@ -4,7 +4,7 @@
 
 Sanderling-clock is an 800 MHz clock macro for IHP SG13G2. A five-stage current-starved ring oscillator sets the frequency, and a 6-bit binary-weighted current DAC fed by a 20 uA reference sets the ring's starving current through a cascoded PMOS and NMOS mirror. At every wake-up a binary search counts the ring, divided by two, over 16 cycles of a 50 MHz reference and trims it to within 3% of 800 MHz. DONE then rises once, the code stays frozen and the reference can be switched off.
 
-Every figure below names the run that made it. "CI" is the run of .ci/run on a clean clone of commit d3f8988 with an empty HOME, in which `signoff run` simulates the ring and the DAC from their extracted layouts and the mirror, buffer, divider, reference oscillator, counter and logic from their schematics. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit d6c710b, whose analog chain, calibration model and benches are those of the CI run. It wrote doc/model.rst and its plot byte for byte as its first run before commit b43507f had.
+Every figure below names the run that made it. "CI" is the run of .ci/run on a clean clone of commit 7390dec with an empty HOME, in which `signoff run` simulates the five drawn analog blocks (DAC, mirror, ring, buffer and reference oscillator) from their reduced extractions and the divider, counter and logic from the kit's cell netlists and the RTL. "Model" is the Python model built from block runs at the same corner. "make model" is the record run of that model against the analog chain at all 64 codes, made outside CI on commit 7390dec, the commit of the CI run, with all five blocks drawn.
 
 ## Functions
 
@@ -48,37 +48,37 @@ The host raises EN, then pulses RST_N low and releases it. The logic's reset is 
 
 ## Drift tracking
 
-With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.3% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises for the first time later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter but keeps N0, and TRACK rising again resumes the windows against it, so the code returns to the count of the trimmed frequency. EN or RST_N low resets everything, N0 included.
+With TRACK low the code stays frozen after DONE and the clock follows the supply and temperature. Trimmed at 1.20 V and 27 C and then held, it departs from its trimmed frequency by up to 5.7% at tt, 8.4% at slow and 5.3% at fast over 1.08 to 1.32 V and -20 to 85 C, and can leave 776 to 824 MHz. With TRACK high when DONE rises, the tracker learns N0 from the first window and then holds the clock within the rows below. If TRACK rises for the first time later, N0 is learned then, so the clock is held where it is at that moment. TRACK falling freezes the code and stops the oscillator and the counter but keeps N0, and TRACK rising again resumes the windows against it, so the code returns to the count of the trimmed frequency. EN or RST_N low resets everything, N0 included.
 
-TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one window, because the oscillator's first edge comes about one period after TRACK rises and the first window is decided on the eighth edge. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw found (769.4 kHz, one of ten mismatch draws at slow) the shortest pulse is 11.0 us. Pulsed tracking follows slow drift, such as temperature, one step a pulse. Continuous tracking follows the supply too.
+TRACK may be pulsed. A pulse must last 8.5 oscillator periods to decide one window, because the oscillator's first edge comes about one period after TRACK rises and the first window is decided on the eighth edge. Each further window in a pulse adds three periods and at most one more step. At the slowest oscillator draw found (730.7 kHz, one of ten mismatch draws of the drawn oscillator at slow) the shortest pulse is 11.6 us. Pulsed tracking follows slow drift, such as temperature, one step a pulse. Continuous tracking follows the supply too.
 
 | Parameter | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Reference oscillator frequency at 1.20 V, 27 C (kHz) | 944.8 | 795.5 | 1139.8 | | CI, rcosc |
-| Oscillator's largest departure over supply and temperature (%) | 0.20 | 0.28 | 0.28 | 1 | CI, rcosc |
-| Oscillator's largest departure, worst of 10 mismatch samples (%) | 0.43 | | | 1 | CI, rcosc |
-| Clock's largest departure, code frozen (%) | 5.65 | 8.31 | 5.27 | reported | CI, envelope |
-| Clock's largest departure, tracked (%) | 0.87 | 0.73 | 1.03 | 2 | CI, envelope |
-| Tracked clock's worst distance from 800 MHz (%) | 1.51 | 0.80 | 1.37 | 3 | CI, envelope |
+| Reference oscillator frequency at 1.20 V, 27 C (kHz) | 899.9 | 761.5 | 1078.5 | | CI, rcosc |
+| Oscillator's largest departure over supply and temperature (%) | 0.20 | 0.27 | 0.21 | 1 | CI, rcosc |
+| Oscillator's largest departure, worst of 10 mismatch samples (%) | 0.30 | | | 1 | CI, rcosc |
+| Clock's largest departure, code frozen (%) | 5.69 | 8.38 | 5.25 | reported | CI, envelope |
+| Clock's largest departure, tracked (%) | 0.40 | 0.67 | 0.84 | 2 | CI, envelope |
+| Tracked clock's worst distance from 800 MHz (%) | 0.76 | 0.67 | 1.36 | 3 | CI, envelope |
 | Model's tracked code against the block runs' (codes) | 1 | 1 | 0 | 1 | CI, envelope |
-| Supply power with TRACK high (mW) | 0.730 | | | 0.8 | CI, track_power |
-| Average supply power, one 11.0 us pulse a millisecond (mW) | 0.568 | | | | computed from CI's track_power states |
+| Supply power with TRACK high (mW) | 0.726 | | | 0.8 | CI, track_power |
+| Average supply power, one 11.6 us pulse a millisecond (mW) | 0.565 | | | | computed from CI's track_power states |
 
-The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
+The envelope rows come from block runs: the oscillator and the analog chain at each supply and temperature end and their four combinations, with the tracker's rule applied to the counts. With the kit's mismatch, 10 draws of the chain and the oscillator at each of tt, slow and fast (make envelope-mismatch at commit d3f8988, outside CI, with only the ring and the DAC drawn, doc/envelope_mismatch.rst) all met both rows: the tracked departure was at most 1.23% and the tracked clock within 1.78% of 800 MHz. The loop with the logic in d_cosim was run once at tt, outside CI (the commands of `make tracking` on the circuits and decks of commit 34a1e93, the counter's flops as XSPICE flops that the counter check matches to the kit flops): after the supply fell from 1.20 to 1.08 V, the clock read 772.8 MHz until the code's first move, and the code moved from 14 to 17 and rested there at 796.3 MHz, +0.13% from its calibrated frequency (doc/tracking.rst). That run predates the kept N0, the 11-bit count, H from N0 and the resized oscillator, and was not repeated. The logic bench checks those, with cases for TRACK dropped and raised, N - N0 of +150 and -150, the largest N0 and pulses.
 
 | Block | TRACK low (uW) | TRACK high (uW) |
 |---|---|---|
 | Reference current (IREF at VDD) | 24.0 | 24.0 |
-| DAC | 39.8 | 39.8 |
-| Mirror | 167.6 | 167.6 |
-| Ring | 117.3 | 117.3 |
-| Buffer and 50 fF load | 191.4 | 191.8 |
-| Search divider | 15.2 | 15.3 |
-| Counter and its clock gate | 11.2 | 111.5 |
-| Reference oscillator | 0.0 | 37.0 |
+| DAC | 39.0 | 39.0 |
+| Mirror | 170.0 | 170.0 |
+| Ring | 118.2 | 118.2 |
+| Buffer and 50 fF load | 184.8 | 183.3 |
+| Search divider | 15.6 | 15.5 |
+| Counter and its clock gate | 11.5 | 113.0 |
+| Reference oscillator | 0.0 | 37.1 |
 | Logic's kit buffers | 0.0 | 0.0 |
 | Tracker logic, flow's power report at a 1 MHz RCCLK | | 26.0 |
-| Total (mW) | 0.566 | 0.730 |
+| Total (mW) | 0.563 | 0.726 |
 
 The power table is one transient of the track_power bench at tt, at the trimmed code, with the counter counting for the whole window, which is its largest current. In the chip the gate is open for two of every three oscillator periods. The oscillator's TRACK-high power comes from its own run at the same corner over whole periods, because its bias line settles about 1 us after RC_ON, after the transient's window. The pulsed average is computed from the TRACK-low and TRACK-high totals and the pulse's duty, not simulated.
 
@@ -88,34 +88,34 @@ Min, typical and max are taken over the corners that each row names: tt (1.20 V,
 
 | Parameter | Corners | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| Calibrated frequency (MHz) | all | 794.9 | 794.9 | 801.4 | 776 to 824 | CI, calibrate |
+| Calibrated frequency (MHz) | all | 794.2 | 794.2 | 800.2 | 776 to 824 | CI, calibrate |
 | Final code at slow, tt and fast | all | 35 | 14 | 13 | | CI, calibrate |
-| Calibration time from RST_N release (us) | all | 2.193 | 2.194 | 2.194 | 3 | CI, calibrate |
+| Calibration time from RST_N release (us) | all | 2.194 | 2.194 | 2.195 | 3 | CI, calibrate |
 | Rising edges of DONE | all | 1 | 1 | 1 | exactly 1 | CI, calibrate |
 | Code changes after DONE | all | 0 | 0 | 0 | 0 | CI, calibrate |
-| Output duty cycle (%) | all | 49.3 | 51.3 | 51.9 | 45 to 55 | CI, calibrate |
-| Supply power after DONE (mW) | tt | | 0.57 | | 0.8 | CI, calibrate |
-| Largest step between adjacent codes (MHz) | tt, 10 samples | 9.58 | | 10.97 | 16 | CI, steps |
-| Smallest step between adjacent codes (MHz) | tt, 10 samples | 4.67 | | 6.56 | above 0 | CI, steps |
-| Largest step, no mismatch (MHz) | all | 7.57 | 9.63 | 11.36 | 16 | CI, steps |
-| Smallest step, no mismatch (MHz) | all | 4.79 | 6.74 | 8.71 | above 0 | CI, steps |
-| Supply span, 1.14 to 1.26 V, code held (%) | slow, fast | 4.34 | | 5.33 | 15 | CI, supply |
-| Temperature drift, -20 to 85 C, code frozen at its 27 C value (%) | tt | | 1.91 | | 10 | CI, temperature |
-| Start-up after EN at code 0 (ns) | all | 30.8 | 34.8 | 43.3 | 200 | CI, startup |
+| Output duty cycle (%) | all | 49.1 | 51.0 | 51.6 | 45 to 55 | CI, calibrate |
+| Supply power after DONE (mW) | tt | | 0.56 | | 0.8 | CI, calibrate |
+| Largest step between adjacent codes (MHz) | tt, 10 samples | 9.61 | | 10.98 | 16 | CI, steps |
+| Smallest step between adjacent codes (MHz) | tt, 10 samples | 4.68 | | 6.60 | above 0 | CI, steps |
+| Largest step, no mismatch (MHz) | all | 7.56 | 9.70 | 11.31 | 16 | CI, steps |
+| Smallest step, no mismatch (MHz) | all | 4.78 | 6.67 | 8.68 | above 0 | CI, steps |
+| Supply span, 1.14 to 1.26 V, code held (%) | slow, fast | 4.31 | | 5.35 | 15 | CI, supply |
+| Temperature drift, -20 to 85 C, code frozen at its 27 C value (%) | tt | | 1.93 | | 10 | CI, temperature |
+| Start-up after EN at code 0 (ns) | all | 29.5 | 35.2 | 43.7 | 200 | CI, startup |
 | RMS period jitter, estimate from .noise of one stage (ps) | all | 1.56 | 1.62 | 1.63 | 3 (stretch) | CI, jitter |
 | First counting window against settled, code 32 (MHz) | tt | | 0.05 | | within 1 | CI, settle |
 
-The jitter figure is an estimate. ngspice has no periodic noise analysis, so the bench holds one schematic stage at its trip point on the extracted bias and integrates the noise of each edge's current over one stage delay (white part), and adds the slow noise of the bias lines as if every edge of a period moved together.
+The jitter figure is an estimate. ngspice has no periodic noise analysis, so the bench holds one drawn stage, cut from the ring's extraction, at its trip point on the extracted bias and integrates the noise of each edge's current over one stage delay (white part), and adds the slow noise of the bias lines as if every edge of a period moved together.
 
 ## Uncalibrated spread and trim range
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Frequency at code 32, before trim (MHz) | 944.0 | 783.6 | 993.1 | CI, calibrate |
-| Frequency at code 0 (MHz) | 666.4 | 568.5 | 654.1 | make model, the model's chain run at the code |
-| Frequency at code 63 (MHz) | 1169.9 | 949.2 | 1280.7 | make model, the model's chain run at the code |
+| Frequency at code 32, before trim (MHz) | 943.9 | 782.4 | 993.5 | CI, calibrate |
+| Frequency at code 0 (MHz) | 666.2 | 567.9 | 654.4 | make model, the model's chain run at the code |
+| Frequency at code 63 (MHz) | 1168.7 | 947.5 | 1280.8 | make model, the model's chain run at the code |
 
-The untrimmed frequency spreads from 783.6 MHz at slow to 993.1 MHz at fast, and the trim range covers 800 MHz at every corner with codes to spare at both ends.
+The untrimmed frequency spreads from 782.4 MHz at slow to 993.5 MHz at fast, and the trim range covers 800 MHz at every corner with codes to spare at both ends.
 
 ## Model
 
@@ -124,9 +124,9 @@ The model builds f(code) from the ring's frequency measured at nine codes and in
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Model's final code against the transistor run's (codes) | 0 | 0 | 0 | 1 | CI, calibrate |
-| Model's frequency at the transistor run's code against it (%) | 0.017 | 0.011 | 0.006 | 1 | CI, calibrate |
-| Calibrated frequency that the model predicts (MHz) | 795.0 | | | 776 to 824 | CI, model |
-| Table error against the chain at all 64 codes (%) | 0.101 | 0.129 | 0.091 | 0.15 (design) | make model |
+| Model's frequency at the transistor run's code against it (%) | 0.011 | 0.008 | 0.014 | 1 | CI, calibrate |
+| Calibrated frequency that the model predicts (MHz) | 794.3 | | | 776 to 824 | CI, model |
+| Table error against the chain at all 64 codes (%) | 0.101 | 0.130 | 0.093 | 0.15 (design) | make model |
 | Searches within one code of the model's, over 10,000 reference phases | 100% | 100% | 100% | | make model |
 
 doc/model.rst holds the model's full record at every corner: every step, the jitter carried into the count and the final frequency, and the final codes over the reference phases.
@@ -151,9 +151,13 @@ The search runs on the divided clock and is constrained at 1.7 ns, which covers 
 |---|---|---|
 | Ring, drawn | 278 | CI, LVS of the drawn ring |
 | DAC unit array, drawn | 7378 | CI, LVS of the drawn DAC |
+| Mirror, drawn | 2172 | CI, LVS of the drawn mirror |
+| Buffer, drawn | 441 | CI, LVS of the drawn buffer |
+| Reference oscillator, drawn | 14306 | CI, LVS of the drawn oscillator |
+| Analog macro, the five drawn blocks | 24574 | CI, the sum of the rows above |
 | Logic, routed core | 21167 (756 cells) | CI, flow |
 
-The mirror, the buffer, the reference oscillator and the counter are not drawn, so their area is not given.
+The counter and the search's divider are kit flops, to be placed with the logic, and are in neither figure.
 
 ## Plots
 
