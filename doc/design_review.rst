@@ -358,8 +358,8 @@ are below.
        a reduced extraction, its units and fingers merged back and its
        wiring kept.
      - the README's cost table, from the runs of .ci/run on clean clones
-       of d3f8988 (184.4 CPU minutes on a loaded host) and of 7390dec with
-       all five blocks drawn (193.4 on a quiet host), both over the plan's
-       180, so ci_cpu stands in signoff/pending; the rcosc bench at tt on
+       of d3f8988 (184.4 CPU minutes on a loaded host) and of 7390dec and
+       f1267f6 with all five blocks drawn (193.4 and 190.1 on a quiet
+       host), all over the plan's 180, so ci_cpu stands in signoff/pending; the rcosc bench at tt on
        the reduced and the whole extraction (46.9 and 73.0 CPU seconds,
        the same figures)

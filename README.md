@@ -204,7 +204,7 @@ The envelope bench with 10 mismatch draws of the chain and the oscillator at eac
 
 ## Open items
 
-Every row of the specification, every project row of the tracker, rcosc_drift_mismatch included, and every drawn block's own row has its bench and is met at every corner that it names, on the extractions of all five drawn blocks. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 193.4 CPU minutes with nothing else running, over the plan's 180 (Cost, below). What the project leaves out:
+Every row of the specification, every project row of the tracker, rcosc_drift_mismatch included, and every drawn block's own row has its bench and is met at every corner that it names, on the extractions of all five drawn blocks. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 193.4 CPU minutes with nothing else running, and a second run of the same design 190.1, over the plan's 180 (Cost, below). What the project leaves out:
 
 - The crossing runs (doc/crossings.rst, doc/crossings_tracker.rst), the envelope record with mismatch (doc/envelope_mismatch.rst) and the tracking record (doc/tracking.rst) were made before the mirror, buffer and oscillator were drawn, on the extracted ring and DAC only, and were not repeated on the five extractions.
 - The counter and the search's divider are kit flops and are not drawn. They are simulated from the kit's schematics, to be placed with the logic.
@@ -237,7 +237,7 @@ CPU time of each bench in the run of `.ci/run` on a clean clone of commit 7390de
 | logic (Verilator build and run of both testbenches), reset (Icarus), flow (OpenROAD) | | 1 each | 0.3, under 0.1, 2.5 | 0.4, under 0.1, 2.7 |
 | faults, the five block configurations, Python tests, logic build, layout, extraction, DRC and LVS | | | 12.7, the rest of the run | the rest of the run |
 
-The whole `.ci/run` took 53.5 minutes of wall time and 193.4 CPU minutes (191.9 user and 1.6 system; exit 0; SIGNOFF PASS for the clock and all five block configurations), 13.4 minutes over the plan's 180. On two cores that would take about 97 minutes of wall time, within CI's limit of 120. Against the run of d3f8988 the calibrate runs took 3% more and the oscillator runs 15% more, and most other benches less, so these two runs cannot separate the extractions' cost from that host's load. The reduced extractions keep most of the drawn devices out: on the rcosc bench at tt the reduced oscillator took 46.9 CPU seconds against 73.0 for its whole extraction, with the same figures (Drawn blocks, above), and the calibrate run at tt took 27.6 CPU minutes with the reduced extractions and 30.6 with the whole ones, the latter partly beside another CI run, so that comparison is rough. ci_cpu stays on the pending list: the run of d3f8988 took 184.4 CPU minutes on a loaded host and two earlier runs, of commits lost with their machine before they landed, 233.1 and 245.4.
+The whole `.ci/run` took 53.5 minutes of wall time and 193.4 CPU minutes (191.9 user and 1.6 system; exit 0; SIGNOFF PASS for the clock and all five block configurations), 13.4 minutes over the plan's 180. On two cores that would take about 97 minutes of wall time, within CI's limit of 120. Against the run of d3f8988 the calibrate runs took 3% more and the oscillator runs 15% more, and most other benches less, so these two runs cannot separate the extractions' cost from that host's load. The reduced extractions keep most of the drawn devices out: on the rcosc bench at tt the reduced oscillator took 46.9 CPU seconds against 73.0 for its whole extraction, with the same figures (Drawn blocks, above), and the calibrate run at tt took 27.6 CPU minutes with the reduced extractions and 30.6 with the whole ones, the latter partly beside another CI run, so that comparison is rough. A second run, on a clean clone of f1267f6, which changed only documentation and the datasheet's generator, took 190.1 CPU minutes (188.5 user and 1.6 system) and 53.1 minutes of wall time, again with SIGNOFF PASS for all six configurations. ci_cpu stays on the pending list: the run of d3f8988 took 184.4 CPU minutes on a loaded host and two earlier runs, of commits lost with their machine before they landed, 233.1 and 245.4.
 
 The tracker adds to every calibrate run: the oscillator (27 rppd segments and 32 transistors of its own, three kit cells), the counter's clock gate, clocked at the ring's rate, five more kit buffers at the logic's crossings and the tracker's inputs and outputs of the d_cosim instance. The first 300 ns of the calibrate deck at tt, run alone on a quiet machine with `rusage` at commit fc04673 and again with the first oscillator, put the oscillator's resistors at 2.1% of the bench and its transistors and capacitors at about 13%; the resized oscillator was not measured alone.
 
