@@ -18,6 +18,8 @@ LAYERS = {
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
+UPPER_LAYERS = {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+                "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 
 # ROUTING GRID (nm)
 TRACK = 420         # Metal2 rows and Metal3 columns, 0.2 um wide
@@ -290,16 +292,25 @@ def route(canvas, tracks, right, ports, inner=(), beside=()):
             columns[net] = max(max(end for _, _, end in pieces) + TRACK, max(left for _, left, _ in pieces) + SHORTEST)
             if columns[net] > right + BUS_MARGIN - TRACK:
                 raise ValueError(f"{net} has no room for a column of its own beside the rows")
+    draw_columns(canvas, by_net, columns, ports)
+
+
+def draw_columns(canvas, by_net, columns, ports):
+    """Each net's Metal2 pieces run to its Metal3 column, if it has one; every piece and column is at least
+    SHORTEST long for the Metal2 and Metal3 area rules."""
     for net, pieces in by_net.items():
         for y, left, end in pieces:
             stop = columns.get(net, max(end, left + SHORTEST))
-            canvas.box("Metal2", min(left, stop) - CUT // 2 - 50, y - WIRE // 2, max(end, stop) + CUT // 2 + 50, y + WIRE // 2)
+            low, high = min(left, stop) - CUT // 2 - 50, max(end, stop) + CUT // 2 + 50
+            grow = max(SHORTEST - (high - low), 0) // 2
+            canvas.box("Metal2", low - grow, y - WIRE // 2, high + grow, y + WIRE // 2)
             if net in columns:
                 canvas.via2(columns[net], y)
         if net in columns:
             ys = [y for y, _, _ in pieces]
             low, high = min(ys) - CUT // 2 - 50, max(ys) + CUT // 2 + 50
-            canvas.box("Metal3", columns[net] - WIRE // 2, low, columns[net] + WIRE // 2, high)
+            grow = max(SHORTEST - (high - low), 0) // 2
+            canvas.box("Metal3", columns[net] - WIRE // 2, low - grow, columns[net] + WIRE // 2, high + grow)
             if net in ports:
                 canvas.label("Metal3", net, columns[net], ys[len(ys) // 2])
         elif net in ports:

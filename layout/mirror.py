@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from layout.common import (BUS_MARGIN, CUT, DEVICE_GAP, LANDING, LAYERS, SHORTEST, TRACK, WIRE, Canvas, Device, Row, Slot,
-                           main, new_layout, read_circuits, route, size_nm, stack)
+from layout.common import (BUS_MARGIN, CUT, DEVICE_GAP, LANDING, LAYERS, SHORTEST, TRACK, UPPER_LAYERS, WIRE, Canvas,
+                           Device, Row, Slot, main, new_layout, read_circuits, route, size_nm, stack)
 
 MATCHED_GAP = 400   # Activ to Activ inside a matched NMOS row; PMOS rows keep DEVICE_GAP for pSD.b
 STRIPE = 15000      # longest serpentine stripe
@@ -25,8 +25,6 @@ TOP_ENCLOSURE = 420  # TopMetal1 past a TopVia1
 TOP_WIDTH = 1640    # TopMetal1's least width
 STRAP_PITCH = 1600  # the two Metal4 straps of one filter
 
-EXTRA_LAYERS = {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-                "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 
 
 @dataclass
@@ -234,7 +232,7 @@ def draw_mirror(netlist, output, show_map=False):
     layout, kit = new_layout()
     top = layout.create_cell("sanderling_mirror")
     canvas = Canvas(layout, top)
-    for name, number in EXTRA_LAYERS.items():
+    for name, number in UPPER_LAYERS.items():
         canvas.index[name] = layout.layer(*number)
 
     ports, devices, resistors, capacitors = mirror_netlist(netlist)

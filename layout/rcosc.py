@@ -3,9 +3,9 @@ from collections import defaultdict
 
 import klayout.db as db
 
-from layout.common import (CUT, DEVICE_GAP, EDGE, GRID, KIT, LANDING, PAD_TOP, ROW_GAP, SHORTEST, TRACK, WELL_ROW_GAP,
-                           WIRE, Canvas, Device, Row, Slot, activ_width, draw_row, main, new_layout, read_circuits,
-                           read_subcircuit, row_width, size_nm)
+from layout.common import (CUT, DEVICE_GAP, EDGE, GRID, KIT, LANDING, PAD_TOP, ROW_GAP, SHORTEST, TRACK, UPPER_LAYERS,
+                           WELL_ROW_GAP, WIRE, Canvas, Device, Row, Slot, activ_width, draw_columns, draw_row, main,
+                           new_layout, read_circuits, read_subcircuit, row_width, size_nm)
 
 CIRCUIT = "sanderling_rcosc"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell"
@@ -22,8 +22,6 @@ COLUMN_PITCH = 2 * TRACK
 RAIL = 440              # kit cell rails
 RAIL_HEIGHT = 3780
 
-EXTRA_LAYERS = {"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-                "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 RESISTOR_LAYERS = {"pSD": (14, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0)}
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1"]
 PAD = 500               # Metal2 to Metal5 around a stacked via
@@ -125,7 +123,7 @@ def stdcell_pins(layout, cell):
 
 # DRAWING HELPERS
 def extend(canvas):
-    for name, number in {**EXTRA_LAYERS, **RESISTOR_LAYERS}.items():
+    for name, number in {**UPPER_LAYERS, **RESISTOR_LAYERS}.items():
         canvas.index[name] = canvas.layout.layer(*number)
 
 
@@ -491,25 +489,7 @@ def route_spine(canvas, tracks, spine, spine_end, ports):
     order = (sorted(net for net in bussed if side(net) < 0) + shared
              + sorted((net for net in bussed if side(net) > 0), reverse=True))
     columns = {net: spine + COLUMN_PITCH * index for index, net in enumerate(order)}
-
-    for net, pieces in by_net.items():
-        for y, left, end in pieces:
-            stop = columns.get(net, max(end, left + SHORTEST))
-            low, high = min(left, stop) - CUT // 2 - 50, max(end, stop) + CUT // 2 + 50
-            grow = max(SHORTEST - (high - low), 0) // 2
-            canvas.box("Metal2", low - grow, y - WIRE // 2, high + grow, y + WIRE // 2)
-            if net in columns:
-                canvas.via2(columns[net], y)
-        if net in columns:
-            ys = [y for y, _, _ in pieces]
-            low, high = min(ys) - CUT // 2 - 50, max(ys) + CUT // 2 + 50
-            grow = max(SHORTEST - (high - low), 0) // 2
-            canvas.box("Metal3", columns[net] - WIRE // 2, low - grow, columns[net] + WIRE // 2, high + grow)
-            if net in ports:
-                canvas.label("Metal3", net, columns[net], ys[len(ys) // 2])
-        elif net in ports:
-            y, left, end = pieces[0]
-            canvas.label("Metal2", net, (left + end) // 2, y)
+    draw_columns(canvas, by_net, columns, ports)
 
 
 def bussed(tracks):

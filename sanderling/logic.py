@@ -374,8 +374,7 @@ def track_cases():
 
     # The shortest pulse at the slowest oscillator learns N0, and each later
     # shortest pulse decides one window.
-    slowest_hz = 0.731e6         # slowest drawn oscillator draw at slow, ten mismatch samples
-    found.append(Tracking("pulse", bent_law(30, 13e6, 11e6), slowest_hz).release(False).windows()
+    found.append(Tracking("pulse", bent_law(30, 13e6, 11e6), model.SLOWEST_OSCILLATOR_HZ).release(False).windows()
                  .pulse(model.TRACK_PULSE_PERIODS).drift(1.03).pulse(model.TRACK_PULSE_PERIODS)
                  .pulse(model.TRACK_PULSE_PERIODS).pulse(model.TRACK_PULSE_PERIODS)
                  .pulse(model.TRACK_PULSE_PERIODS))

@@ -172,6 +172,11 @@ TRACK_DECIDING_EDGE = 8
 TRACK_PULSE_PERIODS = 8.5
 TRACK_WINDOW_EDGES = 3          # two periods open, one closed
 
+# The shortest pulse is taken at the slowest oscillator draw found: 730.7 kHz,
+# sample 4 of ten mismatch draws of the drawn oscillator at slow (signoff sim
+# signoff/sanderling.toml rcosc --corner slow, 10 samples).
+SLOWEST_OSCILLATOR_HZ = 730.7e3
+
 
 def track_count(frequency_hz, oscillator_hz):
     """Divided cycles in one tracking window, unrounded."""

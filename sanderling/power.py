@@ -107,10 +107,6 @@ def deck(code, supply, header, netlist):
 
 
 # PULSED TRACKING
-# The shortest pulse is taken at the slowest oscillator draw found: 730.7 kHz,
-# sample 4 of ten mismatch draws of the drawn oscillator at slow (signoff sim
-# signoff/sanderling.toml rcosc --corner slow, 10 samples).
-SLOWEST_OSCILLATOR_HZ = 730.7e3
 PULSE_INTERVAL_S = 1e-3
 
 
@@ -178,7 +174,7 @@ def bench():
     figures["power_mw"] = 1e3 * sum(high.values()) + logic_mw
 
     # PULSED, COMPUTED FROM BOTH STATES
-    pulse = model.shortest_pulse_s(SLOWEST_OSCILLATOR_HZ)
+    pulse = model.shortest_pulse_s(model.SLOWEST_OSCILLATOR_HZ)
     figures["pulse_us"] = 1e6 * pulse
     figures["pulsed_power_mw"] = pulsed_power(figures["power_low_mw"], figures["power_mw"], pulse)
     figures["pulsed_extra_uw"] = 1e3 * (figures["pulsed_power_mw"] - figures["power_low_mw"])

@@ -249,7 +249,7 @@ def test_pulse_cases_learn_then_decide_one_window_a_pulse():
     found = {case.kind: case for case in TRACK_CASES}
     pulses = [step for step in found["pulse"].steps if step[0] == "pulse"]
     assert all(step[1] == model.TRACK_PULSE_PERIODS for step in pulses)
-    assert found["pulse"].oscillator_hz == 0.731e6
+    assert found["pulse"].oscillator_hz == model.SLOWEST_OSCILLATOR_HZ
     assert [step[3] for step in pulses] == [0, 1, 1, 0, 0]
     pulsed = [step for step in found["pulsed"].steps if step[0] == "pulse"]
     assert all(step[3] <= 1 for step in pulsed) and sum(step[3] for step in pulsed) >= 2
