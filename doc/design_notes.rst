@@ -788,3 +788,19 @@ ngspice stopped on the missing file.
 
 Fix: the model's command decks write in any include from the project and stop
 with the file's name when it does not exist.
+
+Mirror copy at its row's floor under mismatch
+---------------------------------------------
+
+The mirror's row on the block alone (113.79 uA at tt against 110.8 to 144.5
+uA) was judged only without mismatch. Ten fixed-seed mismatch draws of the
+drawn mirror at tt gave 110.70 to 117.07 uA (signoff sim
+signoff/sanderling_mirror.toml mirror --corner tt --samples 10, at commit
+8ba3f28), so one draw lies 0.10 uA under the floor. The floor is only 2.6%
+under the nominal copy, and the copy's spread is about 1.7% one sigma.
+
+Fix: not made yet. The draw stands in signoff/pending with its figure. The
+whole chain's step rows with mismatch are met, so the floor is the budget's
+bound rather than a failing step. A larger diode and copy, or a nominal copy
+nearer the middle of the range, would restore the margin.
+

@@ -207,6 +207,7 @@ The envelope bench with 10 mismatch draws of the chain and the oscillator at eac
 Every row of the specification, every project row of the tracker, rcosc_drift_mismatch included, and every drawn block's own row has its bench and is met at every corner that it names, on the extractions of all five drawn blocks. signoff/pending holds one key, ci_cpu: the run of `.ci/run` behind the table of results took 193.4 CPU minutes with nothing else running, and a second run of the same design 190.1, over the plan's 180 (Cost, below). What the project leaves out:
 
 - The crossing runs (doc/crossings.rst, doc/crossings_tracker.rst), the envelope record with mismatch (doc/envelope_mismatch.rst) and the tracking record (doc/tracking.rst) were made before the mirror, buffer and oscillator were drawn, on the extracted ring and DAC only, and were not repeated on the five extractions.
+- The mirror's own row is judged without mismatch. With 10 mismatch draws of the drawn mirror at tt the code-32 current spread from 110.70 to 117.07 uA, and one draw lies 0.10 uA under the row's 110.8 uA floor (`signoff sim signoff/sanderling_mirror.toml mirror --corner tt --samples 10`, at commit 8ba3f28), so it stands in signoff/pending as mirror_mismatch. The step rows of the whole chain with mismatch (step_size, step_inversion) are met. The buffer's duty cycle over the same ten draws stays within 49.49 to 50.76%.
 - The counter and the search's divider are kit flops and are not drawn. They are simulated from the kit's schematics, to be placed with the logic.
 - The oscillator's mismatch rows judge its copies merged back into the schematic's m-devices, one draw a group (Drawn blocks, above). The drawn units' own draws were run only on the whole extraction at tt before the redraw into six rows.
 - The calibrate bench leaves the counter's twelve flops out and holds the count inputs at zero in their place. With TRACK low they are held cleared behind a closed clock gate, which the bench keeps, and the idle flops as transistors would about triple its CPU time (doc/design_notes.rst). The track_power bench simulates them.
